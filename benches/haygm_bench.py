@@ -1,0 +1,179 @@
+"""Deck writing and ngspice runs for the command benches"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by the sign-off command: " + ", ".join(missing) + " unset")
+    return {
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+def code_bits(code):
+    if not 0 <= code <= 31:
+        raise BenchError(f"trim code {code} outside 0 to 31")
+    return [(code >> bit) & 1 for bit in range(5)]
+
+
+def fixture(env, code, tm_at=None, drive="quiet"):
+    """Supply, trim pins, test mode, source, clock, next stage and the filter itself."""
+    vdd = env["vdd"]
+    lines = [f".include {env['header']}", f".include {env['netlist']}",
+             f".include {ROOT / 'cells' / 'haygm.spice'}", f".include {ROOT / 'benches' / 'fixture.inc'}",
+             "", "* supply and trim code", f"Vdd vdd 0 {vdd}"]
+    for bit, level in enumerate(code_bits(code)):
+        lines.append(f"Vt{bit} t{bit} 0 {vdd * level}")
+    lines.append("")
+    lines.append("* test mode")
+    if tm_at is None:
+        lines.append("Vtm tm 0 0")
+    else:
+        lines.append(f"Vtm tm 0 pwl(0 0 {tm_at} 0 {tm_at + 100e-12} {vdd})")
+    lines += ["", "* input through 1 kOhm a side at 0.85 V common mode", "Vcm cm 0 0.85"]
+    if drive == "quiet":
+        lines += ["Rsp cm inp 1k", "Rsn cm inn 1k"]
+    elif drive == "ac":
+        lines += ["Esp sp cm drive 0 0.5", "Esn sn cm drive 0 -0.5", "Vdrive drive 0 dc 0 ac 1",
+                  "Rsp sp inp 1k", "Rsn sn inn 1k"]
+    elif drive.startswith("sine"):
+        amplitude, frequency = (float(value) for value in drive.split(":")[1:3])
+        lines += [f"Vdrive drive 0 sin(0 {amplitude / 2} {frequency})",
+                  "Esp sp cm drive 0 0.5", "Esn sn cm drive 0 -0.5", "Rsp sp inp 1k", "Rsn sn inn 1k"]
+    else:
+        raise BenchError(f"unknown drive {drive}")
+    lines += ["", "* clock through a buffer, on its own supply",
+              f"Vddc vddc 0 {vdd}",
+              f"Vclk clks 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)",
+              "XCLK clks clk vddc 0 haygm_clock_buffer", "",
+              "XDUT inp inn outp outn clk tm t0 t1 t2 t3 t4 cmp vdd 0 haygm",
+              "XNEXT outp outn 0 haygm_next_stage", ""]
+    return lines
+
+
+def counter(env):
+    """The SystemVerilog counter, co-simulated by Icarus through d_cosim."""
+    vvp = ROOT / "build" / "rtl" / "haygm_counter_cosim.vvp"
+    if not vvp.exists():
+        raise BenchError(f"{vvp} is missing; run 'make rtl' first")
+    vdd = env["vdd"]
+    digital = " ".join(f"dcount{bit}" for bit in reversed(range(10)))
+    analog = " ".join(f"count{bit}" for bit in reversed(range(10)))
+    # The Icarus shim maps the first node listed to the top bit of each vector.
+    return ["* counter, co-simulated, in = {cmp, tm, clk} and out = {done, count}",
+            "Aadc [cmp tm clk] [dcmp dtm dclk] bridge_in",
+            f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p",
+            f"Acount [dcmp dtm dclk] [ddone {digital}] counter_model",
+            f".model counter_model d_cosim simulation=\"ivlng\" delay=100p sim_args=[\"{vvp}\"]",
+            f"Adac [ddone {digital}] [done {analog}] bridge_out",
+            f".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p", ""]
+
+
+def run(env, name, lines):
+    """Write and run one deck in the run folder; return the figures it printed and its log."""
+    deck = env["dir"] / f"{name}.sp"
+    log = env["dir"] / f"{name}.log"
+    deck.write_text("\n".join([f"haygm {name}"] + lines + [".end", ""]))
+    print(f"running {deck.name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=env["dir"], capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    text = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}); see {log}")
+    for line in text.splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
+            raise BenchError(f"ngspice reported an error in {deck.name}: {line.strip()}")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    return figures, text
+
+
+def one(figures, name, deck):
+    values = figures.get(name)
+    if not values:
+        raise BenchError(f"{deck} printed no '{name} = number'")
+    return values[-1]
+
+
+TM_AT = 100e-9
+TM_STOP = 13.4e-6
+
+
+def test_mode(env, code, temp, name="test_mode"):
+    """Raise tm at 100 ns and return the counter's count, the X and Y swings and the oscillation frequency."""
+    lines = fixture(env, code, tm_at=TM_AT) + counter(env)
+    saves = " ".join(["v(xdut.xp)", "v(xdut.xn)", "v(outp)", "v(outn)", "v(done)"]
+                     + [f"v(count{bit})" for bit in range(10)])
+    lines += [".control", f"option temp={temp}", f"save {saves}",
+              f"tran 0.5n {TM_STOP} 0 0.5n",
+              "let vx = v(xdut.xp) - v(xdut.xn)", "let vy = v(outp) - v(outn)",
+              "meas tran x_pp pp vx from=11.4u to=13.4u", "meas tran y_pp pp vy from=11.4u to=13.4u",
+              "meas tran t_first when vx=0 rise=1 from=5u", "meas tran t_last when vx=0 rise=61 from=5u",
+              "let f_osc_mhz = 60 / (t_last - t_first) / 1e6", "echo \"f_osc_mhz = $&f_osc_mhz\"",
+              "let x_amp_mvpp = x_pp * 1e3", "let y_amp_mvpp = y_pp * 1e3",
+              "echo \"x_amp_mvpp = $&x_amp_mvpp\"", "echo \"y_amp_mvpp = $&y_amp_mvpp\""]
+    for bit in range(10):
+        lines += [f"meas tran bit{bit} find v(count{bit}) at={TM_STOP}", f"echo \"bit{bit} = $&bit{bit}\""]
+    lines += ["meas tran done_v find v(done) at=13.4u", "echo \"done_v = $&done_v\"", ".endc"]
+    figures, _ = run(env, name, lines)
+    vdd = env["vdd"]
+    if one(figures, "done_v", name) < vdd / 2:
+        raise BenchError(f"{name}: the counter never raised done")
+    count = 0
+    for bit in range(10):
+        level = one(figures, f"bit{bit}", name)
+        if vdd * 0.1 < level < vdd * 0.9:
+            raise BenchError(f"{name}: count bit {bit} sits at {level:.3f} V, neither 0 nor 1")
+        count |= (level > vdd / 2) << bit
+    return {"count": count, "f_osc_mhz": one(figures, "f_osc_mhz", name),
+            "x_amp_mvpp": one(figures, "x_amp_mvpp", name), "y_amp_mvpp": one(figures, "y_amp_mvpp", name)}
+
+
+def ac_response(env, code, temps, name="ac", noise=False):
+    """Differential gain (and output noise) at each temperature; returns the measured figures per temperature."""
+    import measure
+    lines = fixture(env, code, drive="ac") + [".control"]
+    for index, temp in enumerate(temps):
+        lines += [f"option temp={temp}", "ac dec 40 10k 100meg",
+                  "let vod = v(outp) - v(outn)",
+                  f"wrdata {name}_gain_{index}.txt vod"]
+        if noise:
+            lines += ["noise v(outp, outn) Vdrive dec 40 10k 10meg",
+                      "setplot previous", f"wrdata {name}_noise_{index}.txt onoise_spectrum"]
+    lines += [".endc"]
+    run(env, name, lines)
+    results = []
+    for index, temp in enumerate(temps):
+        freq, data = measure.read_wrdata(env["dir"] / f"{name}_gain_{index}.txt", ["vod"])
+        vod = data["vod"]
+        if not (hasattr(vod, "dtype") and vod.dtype.kind == "c"):
+            raise BenchError(f"{name}: the ac output was not written as a complex vector")
+        entry = {"temp": temp, "f3db_mhz": measure.f3db(freq, vod) / 1e6,
+                 "peaking_db": measure.peaking_db(freq, vod), "dc_gain_db": measure.dc_gain_db(freq, vod)}
+        if noise:
+            nfreq, data = measure.read_wrdata(env["dir"] / f"{name}_noise_{index}.txt", ["density"])
+            density = data["density"]
+            entry["noise_uvrms"] = measure.noise_uvrms(nfreq, density)
+        results.append(entry)
+    return results

@@ -1,0 +1,56 @@
+"""Trim at 27 C, then gain and THD at 1 MHz and the corner's temperature"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches.haygm_bench import BenchError, counter, environment, fixture, run, test_mode  # noqa: E402
+import measure  # noqa: E402
+from trim import haygm_trim  # noqa: E402
+
+MID_CODE = 16
+TRIM_TEMP = 27
+TONE_HZ = 1e6
+SETTLE_S = 2e-6
+PERIODS = 2
+
+
+def tone(env, code, amplitude_vpp, name):
+    stop = SETTLE_S + PERIODS / TONE_HZ
+    lines = fixture(env, code, drive=f"sine:{amplitude_vpp}:{TONE_HZ}") + counter(env)
+    lines += [".control", f"option temp={env['temp']}", "save v(outp) v(outn) v(drive)",
+              f"tran 0.2n {stop} 0 0.5n",
+              "let vout = v(outp) - v(outn)",
+              f"wrdata {name}.txt vout v(drive)", ".endc"]
+    run(env, name, lines)
+    time, data = measure.read_wrdata(env["dir"] / f"{name}.txt", ["vout", "vin"])
+    vout, vin = data["vout"], data["vin"]
+    thd = measure.thd_dbc(time, vout, TONE_HZ, PERIODS)
+    gain_db = measure.gain_db(time, vin, vout, TONE_HZ, PERIODS)
+    return thd, gain_db
+
+
+def main():
+    env = environment()
+
+    # trim once at 27 C
+    oscillation = test_mode(env, MID_CODE, TRIM_TEMP)
+    code = haygm_trim.pick_code(oscillation["count"], haygm_trim.load_law()).code
+    print(f"count = {oscillation['count']}")
+    print(f"code = {code}")
+
+    # drive 200 and 400 mVpp differential at 1 MHz
+    thd, gain_db = tone(env, code, 0.2, "tone_200mvpp")
+    print(f"thd_dbc = {thd:.2f}")
+    print(f"gain_db = {gain_db:.4f}")
+    thd400, gain400_db = tone(env, code, 0.4, "tone_400mvpp")
+    print(f"thd400_dbc = {thd400:.2f}")
+    print(f"gain400_db = {gain400_db:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError) as error:
+        print(f"thd bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

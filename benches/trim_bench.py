@@ -1,0 +1,42 @@
+"""Trim at 27 C, then the corner, peaking and noise at -40, 27 and 105 C"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches.haygm_bench import BenchError, environment, test_mode, ac_response  # noqa: E402
+from trim import haygm_trim  # noqa: E402
+
+MID_CODE = 16
+TRIM_TEMP = 27
+TEMPS = [-40, 27, 105]
+TARGET_MHZ = 10.0
+
+
+def main():
+    env = environment()
+
+    # trim once at 27 C
+    oscillation = test_mode(env, MID_CODE, TRIM_TEMP)
+    code = haygm_trim.pick_code(oscillation["count"], haygm_trim.load_law()).code
+    print(f"count = {oscillation['count']}")
+    print(f"code = {code}")
+
+    # measure untrimmed and trimmed with the code held
+    untrimmed = ac_response(env, MID_CODE, TEMPS, name="ac_untrimmed")
+    trimmed = ac_response(env, code, TEMPS, name="ac_trimmed", noise=True)
+    for before, after in zip(untrimmed, trimmed):
+        print(f"f3db_untrimmed_err_pct = {(before['f3db_mhz'] / TARGET_MHZ - 1) * 100:.3f}")
+        print(f"f3db_err_pct = {(after['f3db_mhz'] / TARGET_MHZ - 1) * 100:.3f}")
+        print(f"peaking_db = {after['peaking_db']:.4f}")
+        print(f"noise_uvrms = {after['noise_uvrms']:.2f}")
+        label = f"m{-after['temp']}" if after["temp"] < 0 else str(after["temp"])
+        print(f"f3db_mhz_{label}c = {after['f3db_mhz']:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,11 @@
+"""haygm measurements"""
+
+from .distortion import Harmonics, fundamental, gain_db, harmonics, thd_dbc
+from .filters import F3DB_DROP_DB, dc_gain_db, f3db, noise_uvrms, peaking_db, response_db
+from .selection import worst
+from .wrdata import read_wrdata
+
+__all__ = [
+    "F3DB_DROP_DB", "Harmonics", "dc_gain_db", "f3db", "fundamental", "gain_db", "harmonics",
+    "noise_uvrms", "peaking_db", "read_wrdata", "response_db", "thd_dbc", "worst",
+]

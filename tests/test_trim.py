@@ -1,0 +1,123 @@
+# Trim procedure tests
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+TRIM = ROOT / "trim"
+sys.path.insert(0, str(TRIM))
+
+import haygm_trim  # noqa: E402
+import make_law_table  # noqa: E402
+
+
+def independent_pick(count):
+    # recompute the pick straight from the stand-in law, without the table
+    law = [((12 + code) / 28) ** 0.45 for code in range(32)]
+    predicted = [count * 50e3 * f / law[16] for f in law]
+    code = min(range(32), key=lambda c: abs(predicted[c] - 10e6))
+    if code in (0, 31):
+        step = abs(predicted[code] - predicted[1 if code == 0 else 30])
+        if abs(predicted[code] - 10e6) > step / 2:
+            return None
+    return code
+
+
+@pytest.fixture(scope="module")
+def law():
+    return haygm_trim.load_law(TRIM / "law_table.csv")
+
+
+def run_cli(*arguments):
+    return subprocess.run([sys.executable, str(TRIM / "haygm_trim.py"), *arguments],
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_committed_table_matches_its_generator(law):
+    assert (TRIM / "law_table.csv").read_text() == make_law_table.table_text()
+    assert law.k == 1.0 and len(law.f_rel) == 32 and law.f_rel[16] == 1.0
+
+
+def test_count_200_gives_mid_code(law):
+    trim = haygm_trim.pick_code(200, law)
+    print(f"count 200: code {trim.code}, implied {trim.f_implied_hz:g} Hz")
+    assert trim.code == 16 and trim.bits == (0, 0, 0, 0, 1)
+    assert trim.f_implied_hz == pytest.approx(10e6)
+
+
+def test_fast_and_slow_counts_move_the_code(law):
+    fast = haygm_trim.pick_code(230, law)
+    slow = haygm_trim.pick_code(170, law)
+    print(f"count 230: code {fast.code}, count 170: code {slow.code}")
+    assert fast.code < 16 < slow.code
+    assert fast.code == independent_pick(230) and slow.code == independent_pick(170)
+    assert fast.bits == tuple((fast.code >> bit) & 1 for bit in range(5))
+
+
+@pytest.mark.parametrize("count", [100, 400, 163, 165, 293, 296])
+def test_range_ends_follow_the_table(law, count):
+    expected = independent_pick(count)
+    print(f"count {count}: independent pick {expected}")
+    if expected is None:
+        with pytest.raises(haygm_trim.TrimError, match="needs a code beyond"):
+            haygm_trim.pick_code(count, law)
+    else:
+        assert haygm_trim.pick_code(count, law).code == expected
+
+
+@pytest.mark.parametrize("count, message", [
+    (0, "outside 100 to 400"),
+    (99, "outside 100 to 400"),
+    (401, "outside 100 to 400"),
+    (1023, "outside 100 to 400"),
+    ("abc", "whole number"),
+    ("", "whole number"),
+    ("12.5", "whole number"),
+    (12.5, "integer"),
+    (None, "integer"),
+    (True, "integer"),
+])
+def test_bad_counts_fail(law, count, message):
+    with pytest.raises(haygm_trim.TrimError, match=message):
+        haygm_trim.pick_code(count, law)
+
+
+def test_cli_prints_code_and_pins():
+    result = run_cli("--count", "230")
+    print(result.stdout)
+    assert result.returncode == 0
+    code = independent_pick(230)
+    assert f"code = {code}" in result.stdout
+    for bit in range(5):
+        assert f"t{bit} = {(code >> bit) & 1}" in result.stdout
+
+
+@pytest.mark.parametrize("count", ["0", "1023", "abc", "", "12.5", "100", "400"])
+def test_cli_fails_with_message(count):
+    result = run_cli("--count", count)
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert "haygm_trim: error:" in result.stderr and "code =" not in result.stdout
+
+
+def test_bad_tables_fail(tmp_path):
+    good = (TRIM / "law_table.csv").read_text()
+    cases = {
+        "absent": None,
+        "no k": good.replace("k,1.000000\n", ""),
+        "bad k": good.replace("k,1.000000", "k,one"),
+        "short": "\n".join(good.splitlines()[:-1]) + "\n",
+        "not rising": good.replace("\n5,", "\n5,9").replace("\n6,", "\n6,0"),
+        "garbled": good.replace("\n7,", "\n7;"),
+    }
+    for name, text in cases.items():
+        path = tmp_path / f"{name.replace(' ', '_')}.csv"
+        if text is not None:
+            path.write_text(text)
+        with pytest.raises(haygm_trim.TrimError):
+            haygm_trim.load_law(path)
+    result = run_cli("--count", "200", "--table", str(tmp_path / "absent.csv"))
+    assert result.returncode != 0 and "does not exist" in result.stderr
