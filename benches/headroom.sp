@@ -48,31 +48,31 @@ foreach vid 0.1 -0.1
   op
   let least_mv = $least
   * xg1
-  let xg1_tail1 = v(xdut.xg1.s1) - @n.xdut.xg1.xt11.nsg13_lv_nmos[vdss]
-  let xg1_tail2 = v(xdut.xg1.s2) - @n.xdut.xg1.xt21.nsg13_lv_nmos[vdss]
-  let xg1_loadp = v(vdd) - v(xdut.xp) - abs(@n.xdut.xg1.xlp1.nsg13_lv_pmos[vdss])
-  let xg1_loadn = v(vdd) - v(xdut.xn) - abs(@n.xdut.xg1.xln1.nsg13_lv_pmos[vdss])
+  let xg1_tail1 = v(xdut.xg1.s1) - @n.xdut.xg1.xt1.nsg13_lv_nmos[vdss]
+  let xg1_tail2 = v(xdut.xg1.s2) - @n.xdut.xg1.xt2.nsg13_lv_nmos[vdss]
+  let xg1_loadp = v(vdd) - v(xdut.xp) - abs(@n.xdut.xg1.xlp.nsg13_lv_pmos[vdss])
+  let xg1_loadn = v(vdd) - v(xdut.xn) - abs(@n.xdut.xg1.xln.nsg13_lv_pmos[vdss])
   let xg1_cmcp = v(vdd) - v(xdut.xp) - abs(@n.xdut.xg1.xcp.nsg13_lv_pmos[vdss])
   let xg1_cmcn = v(vdd) - v(xdut.xn) - abs(@n.xdut.xg1.xcn.nsg13_lv_pmos[vdss])
   * xg2
-  let xg2_tail1 = v(xdut.xg2.s1) - @n.xdut.xg2.xt11.nsg13_lv_nmos[vdss]
-  let xg2_tail2 = v(xdut.xg2.s2) - @n.xdut.xg2.xt21.nsg13_lv_nmos[vdss]
-  let xg2_loadp = v(vdd) - v(outp) - abs(@n.xdut.xg2.xlp1.nsg13_lv_pmos[vdss])
-  let xg2_loadn = v(vdd) - v(outn) - abs(@n.xdut.xg2.xln1.nsg13_lv_pmos[vdss])
+  let xg2_tail1 = v(xdut.xg2.s1) - @n.xdut.xg2.xt1.nsg13_lv_nmos[vdss]
+  let xg2_tail2 = v(xdut.xg2.s2) - @n.xdut.xg2.xt2.nsg13_lv_nmos[vdss]
+  let xg2_loadp = v(vdd) - v(outp) - abs(@n.xdut.xg2.xlp.nsg13_lv_pmos[vdss])
+  let xg2_loadn = v(vdd) - v(outn) - abs(@n.xdut.xg2.xln.nsg13_lv_pmos[vdss])
   let xg2_cmcp = v(vdd) - v(outp) - abs(@n.xdut.xg2.xcp.nsg13_lv_pmos[vdss])
   let xg2_cmcn = v(vdd) - v(outn) - abs(@n.xdut.xg2.xcn.nsg13_lv_pmos[vdss])
   * xg3
-  let xg3_tail1 = v(xdut.xg3.s1) - @n.xdut.xg3.xt11.nsg13_lv_nmos[vdss]
-  let xg3_tail2 = v(xdut.xg3.s2) - @n.xdut.xg3.xt21.nsg13_lv_nmos[vdss]
-  let xg3_loadp = v(vdd) - v(xdut.xp) - abs(@n.xdut.xg3.xlp1.nsg13_lv_pmos[vdss])
-  let xg3_loadn = v(vdd) - v(xdut.xn) - abs(@n.xdut.xg3.xln1.nsg13_lv_pmos[vdss])
+  let xg3_tail1 = v(xdut.xg3.s1) - @n.xdut.xg3.xt1.nsg13_lv_nmos[vdss]
+  let xg3_tail2 = v(xdut.xg3.s2) - @n.xdut.xg3.xt2.nsg13_lv_nmos[vdss]
+  let xg3_loadp = v(vdd) - v(xdut.xp) - abs(@n.xdut.xg3.xlp.nsg13_lv_pmos[vdss])
+  let xg3_loadn = v(vdd) - v(xdut.xn) - abs(@n.xdut.xg3.xln.nsg13_lv_pmos[vdss])
   let xg3_cmcp = v(vdd) - v(xdut.xp) - abs(@n.xdut.xg3.xcp.nsg13_lv_pmos[vdss])
   let xg3_cmcn = v(vdd) - v(xdut.xn) - abs(@n.xdut.xg3.xcn.nsg13_lv_pmos[vdss])
   * xg4
-  let xg4_tail1 = v(xdut.xg4.s1) - @n.xdut.xg4.xt11.nsg13_lv_nmos[vdss]
-  let xg4_tail2 = v(xdut.xg4.s2) - @n.xdut.xg4.xt21.nsg13_lv_nmos[vdss]
-  let xg4_loadp = v(vdd) - v(xdut.xp) - abs(@n.xdut.xg4.xlp1.nsg13_lv_pmos[vdss])
-  let xg4_loadn = v(vdd) - v(xdut.xn) - abs(@n.xdut.xg4.xln1.nsg13_lv_pmos[vdss])
+  let xg4_tail1 = v(xdut.xg4.s1) - @n.xdut.xg4.xt1.nsg13_lv_nmos[vdss]
+  let xg4_tail2 = v(xdut.xg4.s2) - @n.xdut.xg4.xt2.nsg13_lv_nmos[vdss]
+  let xg4_loadp = v(vdd) - v(xdut.xp) - abs(@n.xdut.xg4.xlp.nsg13_lv_pmos[vdss])
+  let xg4_loadn = v(vdd) - v(xdut.xn) - abs(@n.xdut.xg4.xln.nsg13_lv_pmos[vdss])
   let xg4_cmcp = v(vdd) - v(xdut.xp) - abs(@n.xdut.xg4.xcp.nsg13_lv_pmos[vdss])
   let xg4_cmcn = v(vdd) - v(xdut.xn) - abs(@n.xdut.xg4.xcn.nsg13_lv_pmos[vdss])
 

@@ -22,10 +22,10 @@ XCMX xp xn vref cmcx vbn vdd vss haygm_cmfb
 XCMY outp outn vref cmcy vbn vdd vss haygm_cmfb
 
 * integrating capacitors, each split in two with opposite plates to balance the plate parasitics
-XC1A xp xn cap_cmim w=28.98u l=28.98u                 ; C1 2.52 pF, C1/C2 = 0.75 for a flat response with the node losses at X
-XC1B xn xp cap_cmim w=28.98u l=28.98u
-XC2A outp outn cap_cmim w=33.37u l=33.37u             ; C2 3.34 pF, sets f-3dB at 10.35 MHz at tt and mid code
-XC2B outn outp cap_cmim w=33.37u l=33.37u
+XC1A xp xn cap_cmim w=28.81u l=28.81u                 ; C1 2.49 pF, C1/C2 = 0.75 for a flat response with the node losses at X
+XC1B xn xp cap_cmim w=28.81u l=28.81u
+XC2A outp outn cap_cmim w=33.17u l=33.17u             ; C2 3.30 pF, sets f-3dB near 10.3 MHz at tt and mid code
+XC2B outn outp cap_cmim w=33.17u l=33.17u
 
 * estimated wire and plate loads
 CWXP xp vss 30f

@@ -5,14 +5,15 @@
 * common-mode sense
 XRP outp sense vss rppd w=0.5u l=116u b=4      ; 300 kOhm, above 100/G so the loss stays under 1% of G
 XRN outn sense vss rppd w=0.5u l=116u b=4      ; matches XRP
+XCFP outp sense cap_cmim w=9u l=9u               ; bypasses the sense pole of 150 kOhm with the resistor and gate parasitics
+XCFN outn sense cap_cmim w=9u l=9u
 
 * error amplifier pair, sense on the far side so a high common mode raises cmc
 XN1 cmc vref cs vss sg13_lv_nmos w=6u l=1u ng=1     ; gm/Id near 20 for loop gain, PM still 55 deg at ff on node Y
 XN2 drain2 sense cs vss sg13_lv_nmos w=6u l=1u ng=1
 
 * tail, 2 bias units
-XT1 cs vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
-XT2 cs vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
+XT1 cs vbn vss vss sg13_lv_nmos w=8u l=2u ng=4
 
 * diode loads
 XP1 cmc cmc vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1      ; one finger of the OTA cmc device, wide for low VSG at ss 1.08 V

@@ -10,45 +10,13 @@ XM2 outp inn s2 vss sg13_lv_nmos w=8u l=0.5u ng=4     ; matches M1
 XM3 s1 inp s2 vss sg13_lv_nmos w=1.75u l=0.5u ng=1   ; beta1/beta3 = 4.6, flattest G over +/-200 mV at ss -40 C
 XM4 s1 inn s2 vss sg13_lv_nmos w=1.75u l=0.5u ng=1   ; matches M3
 
-* tail at s1, 9 bias units
-XT11 s1 vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
-XT12 s1 vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
-XT13 s1 vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
-XT14 s1 vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
-XT15 s1 vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
-XT16 s1 vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
-XT17 s1 vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
-XT18 s1 vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
-XT19 s1 vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
+* tails, nine bias units as fingers each
+XT1 s1 vbn vss vss sg13_lv_nmos w=36u l=2u ng=18    ; 90 uA, same finger as the vbn diode so the ratio is 9
+XT2 s2 vbn vss vss sg13_lv_nmos w=36u l=2u ng=18
 
-* tail at s2, 9 bias units
-XT21 s2 vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
-XT22 s2 vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
-XT23 s2 vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
-XT24 s2 vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
-XT25 s2 vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
-XT26 s2 vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
-XT27 s2 vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
-XT28 s2 vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
-XT29 s2 vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
-
-* load at outp, 7 bias units
-XLp1 outp vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2
-XLp2 outp vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2
-XLp3 outp vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2
-XLp4 outp vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2
-XLp5 outp vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2
-XLp6 outp vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2
-XLp7 outp vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2
-
-* load at outn, 7 bias units
-XLn1 outn vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2
-XLn2 outn vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2
-XLn3 outn vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2
-XLn4 outn vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2
-XLn5 outn vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2
-XLn6 outn vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2
-XLn7 outn vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2
+* fixed loads, seven bias units as fingers each
+XLP outp vbp vdd vdd sg13_lv_pmos w=112u l=2u ng=14  ; 70 uA from vbp, L = 2 um for low gds
+XLN outn vbp vdd vdd sg13_lv_pmos w=112u l=2u ng=14
 
 * CMFB share of the load
 XCP outp cmc vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2   ; two fingers of the CMFB diode for 20 uA, short L keeps the cmc pole high

@@ -14,60 +14,23 @@ XI4N t4b t4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XI4P t4b t4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * fixed part, 12 units
-XUF01 dfix pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1     ; unit of the bias mirror, Iref/28 = 0.357 uA at mid code
-XUF02 dfix pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XUF03 dfix pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XUF04 dfix pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XUF05 dfix pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XUF06 dfix pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XUF07 dfix pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XUF08 dfix pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XUF09 dfix pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XUF10 dfix pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XUF11 dfix pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XUF12 dfix pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
+XUF dfix pbias vdd vdd sg13_lv_pmos w=6u l=2u ng=12   ; units of Iref/28 = 0.357 uA at mid code as fingers of one device
 XSF dfix vss vbn vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=12    ; always on, gives the fixed units the same drain drop as the switched ones
 
 * bit 0, 1 unit
-XU0A d0 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
+XU0 d0 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
 
 * bit 1, 2 units
-XU1A d1 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XU1B d1 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
+XU1 d1 pbias vdd vdd sg13_lv_pmos w=1u l=2u ng=2
 
 * bit 2, 4 units
-XU2A d2 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XU2B d2 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XU2C d2 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XU2D d2 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
+XU2 d2 pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=4
 
 * bit 3, 8 units
-XU3A d3 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XU3B d3 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XU3C d3 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XU3D d3 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XU3E d3 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XU3F d3 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XU3G d3 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XU3H d3 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
+XU3 d3 pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=8
 
 * bit 4, 16 units
-XU4A d4 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XU4B d4 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XU4C d4 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XU4D d4 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XU4E d4 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XU4F d4 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XU4G d4 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XU4H d4 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XU4I d4 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XU4J d4 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XU4K d4 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XU4L d4 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XU4M d4 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XU4N d4 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XU4O d4 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XU4P d4 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
+XU4 d4 pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=16
 
 * steering switches, sized per unit so every unit sees the same drop
 XS0O d0 t0b vbn vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
