@@ -118,6 +118,7 @@ def one(figures, name, deck):
 
 TM_AT = 100e-9
 TM_STOP = 13.4e-6
+TM_READ = 13.35e-6
 
 
 def test_mode(env, code, temp, name="test_mode"):
@@ -134,8 +135,8 @@ def test_mode(env, code, temp, name="test_mode"):
               "let x_amp_mvpp = x_pp * 1e3", "let y_amp_mvpp = y_pp * 1e3",
               "echo \"x_amp_mvpp = $&x_amp_mvpp\"", "echo \"y_amp_mvpp = $&y_amp_mvpp\""]
     for bit in range(10):
-        lines += [f"meas tran bit{bit} find v(count{bit}) at={TM_STOP}", f"echo \"bit{bit} = $&bit{bit}\""]
-    lines += ["meas tran done_v find v(done) at=13.4u", "echo \"done_v = $&done_v\"", ".endc"]
+        lines += [f"meas tran bit{bit} find v(count{bit}) at={TM_READ}", f"echo \"bit{bit} = $&bit{bit}\""]
+    lines += [f"meas tran done_v find v(done) at={TM_READ}", "echo \"done_v = $&done_v\"", ".endc"]
     figures, _ = run(env, name, lines)
     vdd = env["vdd"]
     if one(figures, "done_v", name) < vdd / 2:

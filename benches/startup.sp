@@ -49,9 +49,14 @@ foreach ramp_us 0.1 10
   meas tran t_bias when vbn_err=2m cross=last
   let t_last = max(t_out, max(t_x, t_bias))
   let settle_us = (t_last - ramp_s) * 1e6
+  echo "ramp of $ramp_us us: last 5 mV or 2 mV crossing at $&settle_us us after the ramp end"
+* A slow ramp can settle before it ends, which counts as no wait after the ramp.
+  if settle_us lt 0
+    let settle_us = 0
+  end
   echo "settle_us = $&settle_us"
-  echo "ramp_us_$ramp_us\_supply_ua = $&supply_final"
-  echo "ramp_us_$ramp_us\_out_cm_v = $&out_cm_final"
+  echo "ramp of $ramp_us us: supply $&supply_final uA"
+  echo "ramp of $ramp_us us: output common mode $&out_cm_final V"
 end
 .endc
 .end

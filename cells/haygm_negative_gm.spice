@@ -6,31 +6,20 @@ XMI1 tmb tm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMI2 tmb tm vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * cross-coupled pair
-XMX1 xp xn sx vss sg13_lv_nmos w=2u l=0.5u ng=1     ; weak inversion at 1.7 uA, so the pair limits at a small swing
-XMX2 xn xp sx vss sg13_lv_nmos w=2u l=0.5u ng=1
+XMX1 xp xn sx vss sg13_lv_nmos w=16u l=0.5u ng=4    ; weak inversion at 10 uA, most gm for the tail current
+XMX2 xn xp sx vss sg13_lv_nmos w=16u l=0.5u ng=4
 
-* tail, three bias units in series
-* A series stack of units carries about a third of a unit current and still tracks the code and temperature.
-XMT1 sx tm t1 vss sg13_lv_nmos w=1u l=0.13u ng=1    ; enable switch
-XMT2 t1 vbn t2 vss sg13_lv_nmos w=4u l=2u ng=2
-XMT3 t2 vbn t3 vss sg13_lv_nmos w=4u l=2u ng=2
-XMT4 t3 vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
+* tail, two bias units
+* Its 20 uA limits the swing at X, and the pair's weak-inversion gm of about twice
+* the losses of three cells at X starts the oscillation within the 3 us wait.
+XMT1 sx tm t1 vss sg13_lv_nmos w=4u l=0.13u ng=1    ; enable switch
+XMT2 t1 vbn vss vss sg13_lv_nmos w=8u l=2u ng=4
 
-* matched PMOS sources, six units in series each for half the tail
-XMP1 xp tmb p1 vdd sg13_lv_pmos w=1u l=0.13u ng=1   ; enable switch
-XMP2 p1 vbp p2 vdd sg13_lv_pmos w=16u l=2u ng=2
-XMP3 p2 vbp p3 vdd sg13_lv_pmos w=16u l=2u ng=2
-XMP4 p3 vbp p4 vdd sg13_lv_pmos w=16u l=2u ng=2
-XMP5 p4 vbp p5 vdd sg13_lv_pmos w=16u l=2u ng=2
-XMP6 p5 vbp p6 vdd sg13_lv_pmos w=16u l=2u ng=2
-XMP7 p6 vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2
-XMQ1 xn tmb q1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMQ2 q1 vbp q2 vdd sg13_lv_pmos w=16u l=2u ng=2
-XMQ3 q2 vbp q3 vdd sg13_lv_pmos w=16u l=2u ng=2
-XMQ4 q3 vbp q4 vdd sg13_lv_pmos w=16u l=2u ng=2
-XMQ5 q4 vbp q5 vdd sg13_lv_pmos w=16u l=2u ng=2
-XMQ6 q5 vbp q6 vdd sg13_lv_pmos w=16u l=2u ng=2
-XMQ7 q6 vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2
+* matched PMOS sources, one bias unit for half the tail each
+XMP1 xp tmb p1 vdd sg13_lv_pmos w=4u l=0.13u ng=1   ; enable switch
+XMP2 p1 vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2
+XMQ1 xn tmb q1 vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMQ2 q1 vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2
 
 * start-up kick
 * tm and tmb step in opposite directions, so the two equal caps put a differential

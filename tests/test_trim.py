@@ -1,5 +1,6 @@
 # Trim procedure tests
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -14,10 +15,10 @@ import haygm_trim  # noqa: E402
 import make_law_table  # noqa: E402
 
 
-def independent_pick(count):
+def independent_pick(count, k=1.0):
     # recompute the pick straight from the stand-in law, without the table
     law = [((12 + code) / 28) ** 0.45 for code in range(32)]
-    predicted = [count * 50e3 * f / law[16] for f in law]
+    predicted = [k * count * 50e3 * f / law[16] for f in law]
     code = min(range(32), key=lambda c: abs(predicted[c] - 10e6))
     if code in (0, 31):
         step = abs(predicted[code] - predicted[1 if code == 0 else 30])
@@ -28,7 +29,8 @@ def independent_pick(count):
 
 @pytest.fixture(scope="module")
 def law():
-    return haygm_trim.load_law(TRIM / "law_table.csv")
+    # pick with k = 1 so the counts below map onto codes directly
+    return haygm_trim.Law(1.0, haygm_trim.load_law(TRIM / "law_table.csv").f_rel)
 
 
 def run_cli(*arguments):
@@ -36,9 +38,11 @@ def run_cli(*arguments):
                           capture_output=True, text=True, timeout=60)
 
 
-def test_committed_table_matches_its_generator(law):
+def test_committed_table_matches_its_generator():
+    committed = haygm_trim.load_law(TRIM / "law_table.csv")
     assert (TRIM / "law_table.csv").read_text() == make_law_table.table_text()
-    assert law.k == 1.0 and len(law.f_rel) == 32 and law.f_rel[16] == 1.0
+    assert committed.k == pytest.approx(make_law_table.K_MEASURED)
+    assert len(committed.f_rel) == 32 and committed.f_rel[16] == 1.0
 
 
 def test_count_200_gives_mid_code(law):
@@ -89,7 +93,7 @@ def test_cli_prints_code_and_pins():
     result = run_cli("--count", "230")
     print(result.stdout)
     assert result.returncode == 0
-    code = independent_pick(230)
+    code = independent_pick(230, make_law_table.K_MEASURED)
     assert f"code = {code}" in result.stdout
     for bit in range(5):
         assert f"t{bit} = {(code >> bit) & 1}" in result.stdout
@@ -107,8 +111,8 @@ def test_bad_tables_fail(tmp_path):
     good = (TRIM / "law_table.csv").read_text()
     cases = {
         "absent": None,
-        "no k": good.replace("k,1.000000\n", ""),
-        "bad k": good.replace("k,1.000000", "k,one"),
+        "no k": re.sub(r"^k,.*\n", "", good, flags=re.M),
+        "bad k": re.sub(r"^k,.*$", "k,one", good, flags=re.M),
         "short": "\n".join(good.splitlines()[:-1]) + "\n",
         "not rising": good.replace("\n5,", "\n5,9").replace("\n6,", "\n6,0"),
         "garbled": good.replace("\n7,", "\n7;"),
