@@ -25,7 +25,7 @@ def tone(env, code, amplitude_vpp, name):
     run(env, name, lines)
     time, data = measure.read_wrdata(env["dir"] / f"{name}.txt", ["vout", "vin"])
     vout, vin = data["vout"], data["vin"]
-    thd = measure.thd_dbc(time, vout, TONE_HZ, PERIODS)
+    thd = measure.thd_dbc(time, vout, TONE_HZ, PERIODS).thd_dbc
     gain_db = measure.gain_db(time, vin, vout, TONE_HZ, PERIODS)
     return thd, gain_db
 
