@@ -15,7 +15,7 @@ The plan was reviewed before design work by reading and hand calculation. The ta
    * - 1
      - The corner came out at half its value. A cell drives a floating capacitor with Iod/2, so w0 = G/(2 sqrt(C1 C2)), and the first sizing gave 5 MHz at tt and mid code.
      - high
-     - G is defined as dIod/dVid, w0 = G/(2 sqrt(C1 C2)), and G is about 375 uS with sqrt(C1 C2) about 2.8 pF.
+     - G is defined as dIod/dVid, w0 = G/(2 sqrt(C1 C2)), and G is 377 uS at tt with C1 = 2.49 pF and C2 = 3.30 pF.
      - benches/ota_integrator.sp (unity-gain frequency against G/(4 pi C)); ac bench (function_typ)
    * - 2
      - M3 and M4 wired in series between the sources give G = gm1/7.7 and no linearization, so either power or THD fails.
@@ -30,7 +30,7 @@ The plan was reviewed before design work by reading and hand calculation. The ta
    * - 4
      - Node losses of a few percent of G lower Q, and their drift over corners moves f-3dB/f_osc, which one constant K cannot follow.
      - high
-     - C1/C2 is chosen with the nominal losses counted. The tm bench prints f-3dB/f_osc at every corner so the drift is visible.
+     - C1/C2 is chosen with the nominal losses counted (0.75, because each output still carries 5.4% of G). The tm bench prints f-3dB/f_osc at every corner so the drift is visible.
      - tm bench (test_mode, f3db_over_fosc); trim bench (f3db_trimmed)
    * - 5
      - The trim range or step was too coarse at the ss and ff ends, and one count with a square-root law misses by 2 to 3%.

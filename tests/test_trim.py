@@ -15,9 +15,16 @@ import haygm_trim  # noqa: E402
 import make_law_table  # noqa: E402
 
 
+def swept_f3db():
+    # read the code sweep straight from its file, without the generator
+    rows = [line.split() for line in (TRIM / "code_sweep_tt.txt").read_text().splitlines()
+            if line.startswith("code")]
+    return [float(row[3]) for row in sorted(rows, key=lambda row: int(row[1]))]
+
+
 def independent_pick(count, k=1.0):
-    # recompute the pick straight from the stand-in law, without the table
-    law = [((12 + code) / 28) ** 0.45 for code in range(32)]
+    # recompute the pick straight from the swept law, without the table
+    law = swept_f3db()
     predicted = [k * count * 50e3 * f / law[16] for f in law]
     code = min(range(32), key=lambda c: abs(predicted[c] - 10e6))
     if code in (0, 31):
@@ -125,3 +132,14 @@ def test_bad_tables_fail(tmp_path):
             haygm_trim.load_law(path)
     result = run_cli("--count", "200", "--table", str(tmp_path / "absent.csv"))
     assert result.returncode != 0 and "does not exist" in result.stderr
+
+
+def test_garbled_sweep_fails(tmp_path):
+    good = (TRIM / "code_sweep_tt.txt").read_text()
+    for name, text in {"missing code": good.replace("code 7 ", "cod 7 "),
+                       "short": "\n".join(good.splitlines()[:-1]) + "\n",
+                       "not a number": good.replace("code 9 f3db_mhz ", "code 9 f3db_mhz x")}.items():
+        path = tmp_path / f"{name.replace(' ', '_')}.txt"
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            make_law_table.swept_law(path)
