@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -109,6 +110,25 @@ def run(env, name, lines):
     return figures, text
 
 
+def trim_at_27c(env):
+    """Run test mode at code 16 and 27 C, print the count and return the code the trim procedure picks."""
+    from trim import haygm_trim
+    oscillation = test_mode(env, 16, 27)
+    code = haygm_trim.pick_code(oscillation["count"], haygm_trim.load_law()).code
+    print(f"count = {oscillation['count']}")
+    print(f"code = {code}")
+    return code
+
+
+def bench_main(main, bench):
+    """Run a command bench, turning a failed run into a message and exit status 1."""
+    try:
+        main()
+    except (BenchError, ValueError) as error:
+        print(f"{bench} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 def one(figures, name, deck):
     values = figures.get(name)
     if not values:
@@ -130,8 +150,8 @@ def test_mode(env, code, temp, name="test_mode"):
               f"tran 0.5n {TM_STOP} 0 0.5n",
               "let vx = v(xdut.xp) - v(xdut.xn)", "let vy = v(outp) - v(outn)",
               "meas tran x_pp pp vx from=11.4u to=13.4u", "meas tran y_pp pp vy from=11.4u to=13.4u",
-              "meas tran t_first when vx=0 rise=1 from=5u", "meas tran t_last when vx=0 rise=61 from=5u",
-              "let f_osc_mhz = 60 / (t_last - t_first) / 1e6", "echo \"f_osc_mhz = $&f_osc_mhz\"",
+              "meas tran t_first when vx=0 rise=1 from=5u", "meas tran t_last when vx=0 rise=41 from=5u",
+              "let f_osc_mhz = 40 / (t_last - t_first) / 1e6", "echo \"f_osc_mhz = $&f_osc_mhz\"",
               "let x_amp_mvpp = x_pp * 1e3", "let y_amp_mvpp = y_pp * 1e3",
               "echo \"x_amp_mvpp = $&x_amp_mvpp\"", "echo \"y_amp_mvpp = $&y_amp_mvpp\""]
     for bit in range(10):

@@ -4,12 +4,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches.haygm_bench import BenchError, counter, environment, fixture, run, test_mode  # noqa: E402
+from benches.haygm_bench import bench_main, counter, environment, fixture, run, trim_at_27c  # noqa: E402
 import measure  # noqa: E402
-from trim import haygm_trim  # noqa: E402
 
 MID_CODE = 16
-TRIM_TEMP = 27
 TONE_HZ = 1e6
 SETTLE_S = 2e-6
 PERIODS = 2
@@ -34,10 +32,7 @@ def main():
     env = environment()
 
     # trim once at 27 C
-    oscillation = test_mode(env, MID_CODE, TRIM_TEMP)
-    code = haygm_trim.pick_code(oscillation["count"], haygm_trim.load_law()).code
-    print(f"count = {oscillation['count']}")
-    print(f"code = {code}")
+    code = trim_at_27c(env)
 
     # drive 200 and 400 mVpp differential at 1 MHz
     thd, gain_db = tone(env, code, 0.2, "tone_200mvpp")
@@ -49,8 +44,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError) as error:
-        print(f"thd bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "thd")

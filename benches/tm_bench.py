@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches.haygm_bench import BenchError, environment, test_mode, ac_response  # noqa: E402
+from benches.haygm_bench import ac_response, bench_main, environment, test_mode  # noqa: E402
 from trim import haygm_trim  # noqa: E402
 
 MID_CODE = 16
@@ -31,8 +31,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError) as error:
-        print(f"tm bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "tm")

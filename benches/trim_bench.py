@@ -4,11 +4,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches.haygm_bench import BenchError, environment, test_mode, ac_response  # noqa: E402
-from trim import haygm_trim  # noqa: E402
+from benches.haygm_bench import ac_response, bench_main, environment, trim_at_27c  # noqa: E402
 
 MID_CODE = 16
-TRIM_TEMP = 27
 TEMPS = [-40, 27, 105]
 TARGET_MHZ = 10.0
 
@@ -17,10 +15,7 @@ def main():
     env = environment()
 
     # trim once at 27 C
-    oscillation = test_mode(env, MID_CODE, TRIM_TEMP)
-    code = haygm_trim.pick_code(oscillation["count"], haygm_trim.load_law()).code
-    print(f"count = {oscillation['count']}")
-    print(f"code = {code}")
+    code = trim_at_27c(env)
 
     # measure untrimmed and trimmed with the code held
     untrimmed = ac_response(env, MID_CODE, TEMPS, name="ac_untrimmed")
@@ -35,8 +30,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError) as error:
-        print(f"trim bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "trim")
