@@ -2,7 +2,7 @@
 
 CORNER ?= tt
 CONFIG := signoff/haygm.toml
-BENCHES := ac power cmfb headroom startup tm trim thd
+BENCHES := ac power cmfb headroom startup tm trim thd ota_dc ota_integrator bias_dac comparator code_sweep
 PYTHON ?= python3
 
 .PHONY: all typical test rtl signoff devices law-table clean $(BENCHES)

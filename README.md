@@ -30,7 +30,41 @@ The trim DAC has a vref port beyond the plan's list. Its vbp branch uses vref to
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run in a clean clone of commit 7477b81 (37 min on 8 cores), and is measured on the schematic: no block is drawn yet. Rows that are missed or not measured stand in signoff/pending with their reasons, so that run ends in SIGNOFF OPEN once the pending list is complete. The model, logic and flow rows are not built yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| f-3dB error from 10 MHz at -40, 27 and 105 C, code held from the 27 C trim, on transistors | at least -7, at most 7 | -9.072 | % | ss | -9.072 | 5.193 | missed on the schematic |
+| f-3dB error from 10 MHz at mid code and -40, 27 and 105 C, untrimmed spread (reported) | no limit | 5.871 | % | tt | -28.632 | 42.484 | measured on the schematic (stretch) |
+| passband peaking at the trimmed code, at -40, 27 and 105 C, on transistors | at most 0.5 | 0.0482 | dB | ff | 0 | 0.0482 | met on the schematic |
+| integrated differential output noise, 10 kHz to 10 MHz, at the trimmed code and -40, 27 and 105 C, estimate from .noise, extracted core in the filter | at most 300 | 178.66 | uV | ff | 129.47 | 178.66 | met on the schematic |
+| THD at 200 mVpp differential and 1 MHz, trimmed, mismatch included, on transistors | at most -40 |  | dBc |  |  |  | not measured |
+| THD at 400 mVpp differential and 1 MHz, trimmed, mismatch included | at most -40 |  | dBc |  |  |  | not measured (stretch) |
+| passband gain at 1 MHz after trim, whole circuit with its logic, on transistors | at least -1, at most 1 |  | dB |  |  |  | not measured |
+| f-3dB at the typical corner and mid code, untrimmed, on transistors | at least 9.3, at most 10.7 | 10.291 | MHz | tt | 10.291 | 10.291 | met on the schematic |
+| supply power at mid code, normal mode, from a transient | at most 1.2 | 0.93899 | mW | tt | 0.93899 | 0.93899 | met on the schematic |
+| phase margin of each CMFB loop, on transistors | at least 55 | 74.103 | deg | ff | 74.103 | 90.716 | met on the schematic |
+| each output common mode minus 0.85 V, mismatch included | at least -30, at most 30 | -24.475 | mV | ss sample 4 | -24.475 | 11.22 | met on the schematic |
+| least VDS - VDSsat of the tails and PMOS loads at code 31, outputs at the peaks of 200 mVpp | at least 0 | -40.672 | mV | ss temp=105 | -40.672 | 145.08 | missed on the schematic |
+| bias and output common mode settled after the supply ramp, self-biased start-up | at most 5 | 1.5486 | us | ss | 0 | 1.5486 | met on the schematic |
+| f-3dB implied by the test-mode count against the ac f-3dB at the same code, on transistors | at least -3, at most 3 | 2.147 | % | ss | -1.253 | 2.147 | met on the schematic |
+| Verilog-A model against transistors on f-3dB at mid code, parameters from block runs at the same corner | at least -2, at most 2 |  | % |  |  |  | not measured |
+| self-checking counter bench around the filter's behavioural model | at most 0 |  |  |  |  |  | not measured |
+| outputs after reset that are X or Z | at most 0 |  |  |  |  |  | not measured |
+| DRC violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| worst setup and hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst setup and hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+
+Block figures at tt from `make ota_dc` and `make ota_integrator` on the same commit: G = 377 uS, G/gm1 = 0.45 with beta1/beta3 = 4.6, G ripple 1.6% over +/-200 mV, output conductance 20.4 uS (5.4% of G) per output, and an integrator unity-gain frequency within 3.4% of G/(4 pi C).
+
+## Known limits
+
+These are the open design items behind the pending rows.
+
+- Each OTA output carries about 5.4% of G against a 1% budget. C1/C2 is 0.75 to keep the response flat, the passband gain is -0.9 dB, and the test-mode swing at X is about 430 mVpp at tt instead of 100 to 200 mVpp.
+- The bias core's gm falls about 5% from 27 to 105 C, which takes the trimmed corner to -9.1% at ss, 105 C.
+- The ss corner is 23% slow at mid code. Some mismatch samples need a code beyond 31, and the trim procedure then stops with an error, as it must.
+- The OTA tails lose saturation (by PSP's vdss) at 105 C and code 31.
 
 ## Running it
 
@@ -44,11 +78,11 @@ Run the project's own tests (measurement code, trim procedure, counter):
 
     make test
 
-`make BENCH CORNER=ss` runs one bench (ac, power, cmfb, headroom, startup, tm, trim or thd) at one corner, `make signoff` runs every row at every corner, and `make devices` repeats the device points of doc/notes/device_points.md. A test-mode run (13.4 us of transient with the clock, the comparator and the co-simulated counter) took TM_TIME at tt on this machine, and the whole sign-off run takes about CI_TIME on 8 cores.
+`make BENCH CORNER=ss` runs one bench (ac, power, cmfb, headroom, startup, tm, trim, thd, or the block benches ota_dc, ota_integrator, bias_dac, comparator and code_sweep) at one corner, `make signoff` runs every row at every corner, and `make devices` repeats the device points of doc/notes/device_points.md. A test-mode run (13.4 us of transient with the clock, the comparator and the co-simulated counter) took 9 min 15 s of one core at tt (`make tm`), and the whole sign-off run takes about 37 min on 8 cores, because every thd sample trims itself with a test-mode run.
 
 ## Trim procedure
 
-The tester sets code 16, raises tm, waits for done and reads the count. `python3 trim/haygm_trim.py --count N` converts the count into an implied f-3dB of k x N x 50 kHz, predicts f-3dB at every code from trim/law_table.csv and prints the code nearest 10 MHz with its pins t0 to t4. A count outside 100 to 400, or a code pinned at 0 or 31 with more than half a step left, is an error, and the command exits with status 1. The table is generated by trim/make_law_table.py. Its law is still the stand-in ((12 + code)/28)^0.45, and k = 1.0898 was measured by the tm bench at tt.
+The tester sets code 16, raises tm, waits for done and reads the count. `python3 trim/haygm_trim.py --count N` converts the count into an implied f-3dB of k x N x 50 kHz, predicts f-3dB at every code from trim/law_table.csv and prints the code nearest 10 MHz with its pins t0 to t4. A count outside 100 to 400, or a code pinned at 0 or 31 with more than half a step left, is an error, and the command exits with status 1. The table is generated by `make law-table` from an ac sweep of all 32 codes at tt (the code_sweep bench), and k = 1.0898 was measured by the tm bench at tt.
 
 ## Layout of the repository
 
