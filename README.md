@@ -30,7 +30,7 @@ The trim DAC has a vref port beyond the plan's list. Its vbp branch uses vref to
 
 ## Results
 
-Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run in a clean clone of commit 7477b81 (37 min on 8 cores), and is measured on the schematic: no block is drawn yet. Rows that are missed or not measured stand in signoff/pending with their reasons, so that run ends in SIGNOFF OPEN once the pending list is complete. The model, logic and flow rows are not built yet.
+Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run in a clean clone of commit 7477b81 (37 min on 8 cores), and is measured on the schematic: no block is drawn yet. That run ended in SIGNOFF FAIL, because four of the missed rows were not yet on the pending list. Every row that is missed or not measured now stands in signoff/pending with its reason and figure. The model, logic and flow rows are not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
