@@ -36,7 +36,7 @@ The plan was reviewed before design work by reading and hand calculation. The ta
      - The trim range or step was too coarse at the ss and ff ends, and one count with a square-root law misses by 2 to 3%.
      - high
      - DAC law I = Iref (12 + code)/28, both comparator edges counted, committed law table used by the trim procedure.
-     - trim bench (code and f3db_err_pct at each temperature); tests/test_trim.py
+     - code_sweep bench (ac f-3dB of all 32 codes at tt, the source of the law table); trim bench (code and f3db_err_pct at each temperature); tests/test_trim.py
    * - 6
      - A count of 0 from a dead oscillator drove the pick to code 31, which looks right at ss, so a stuck comparator would pass.
      - medium
@@ -46,12 +46,12 @@ The plan was reviewed before design work by reading and hand calculation. The ta
      - A large test-mode swing compresses G2 and G3 and moves f_osc by up to 2%.
      - medium
      - The negative-gm pair limits the swing, with its tail from the DAC output so the amplitude tracks the losses.
-     - tm bench (x_amp_mvpp, y_amp_mvpp)
+     - tm bench (x_amp_mvpp, y_amp_mvpp). The run at two negative-gm currents has not been made yet, and the swing is still above the plan's range (doc/notes/negative_gm_start.md).
    * - 8
      - CI time was undercounted once the THD transients and repeated trims were included.
      - medium
      - Trim once per corner with three temperatures in the same run.
-     - .ci/run wall time
+     - .ci/run wall time (37 min on 8 cores, recorded in the README)
    * - 9
      - The CMFB amplifier ran from a bias that does not follow the trim code, while the tails do. At a low code the CMFB share of the load current is off by a factor of about 0.4, and the output common mode moves by about 60 mV.
      - high

@@ -55,6 +55,8 @@ Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run i
 | worst setup and hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst setup and hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
+The THD and gain rows read 'not measured' because four ss samples stop in the trim procedure. On the eleven samples that trimmed, the same run's thd bench logs give THD from -73.0 to -57.4 dBc at 200 mVpp and -65.3 to -48.3 dBc at 400 mVpp, and a gain of -0.76 to -1.10 dB at 1 MHz.
+
 Block figures at tt from `make ota_dc` and `make ota_integrator` on the same commit: G = 377 uS, G/gm1 = 0.45 with beta1/beta3 = 4.6, G ripple 1.6% over +/-200 mV, output conductance 20.4 uS (5.4% of G) per output, and an integrator unity-gain frequency within 3.4% of G/(4 pi C).
 
 ## Known limits
