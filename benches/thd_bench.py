@@ -7,7 +7,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.haygm_bench import bench_main, counter, environment, fixture, run, trim_at_27c  # noqa: E402
 import measure  # noqa: E402
 
-MID_CODE = 16
 TONE_HZ = 1e6
 SETTLE_S = 2e-6
 PERIODS = 2

@@ -9,7 +9,7 @@ XCFP outp sense cap_cmim w=9u l=9u               ; bypasses the sense pole of 15
 XCFN outn sense cap_cmim w=9u l=9u
 
 * error amplifier pair, sense on the far side so a high common mode raises cmc
-XN1 cmc vref cs vss sg13_lv_nmos w=6u l=1u ng=1     ; gm/Id near 20 for loop gain, PM still 55 deg at ff on node Y
+XN1 cmc vref cs vss sg13_lv_nmos w=6u l=1u ng=1     ; gm/Id near 20 for loop gain at a phase margin of 74 deg or more
 XN2 drain2 sense cs vss sg13_lv_nmos w=6u l=1u ng=1
 
 * tail, 2 bias units

@@ -10,8 +10,8 @@ XMX1 xp xn sx vss sg13_lv_nmos w=16u l=0.5u ng=4    ; weak inversion at 10 uA, m
 XMX2 xn xp sx vss sg13_lv_nmos w=16u l=0.5u ng=4
 
 * tail, two bias units
-* Its 20 uA limits the swing at X, and the pair's weak-inversion gm of about twice
-* the losses of three cells at X starts the oscillation within the 3 us wait.
+* Its 20 uA limits the swing at X, and the pair's weak-inversion gm beats the
+* losses of three cells at X, so the oscillation grows from the kick.
 XMT1 sx tm t1 vss sg13_lv_nmos w=4u l=0.13u ng=1    ; enable switch
 XMT2 t1 vbn vss vss sg13_lv_nmos w=8u l=2u ng=4
 
