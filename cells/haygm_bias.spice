@@ -2,11 +2,11 @@
 
 .subckt haygm_bias pbias nbias vdd vss
 * core NMOS, 1 to 4
-XM1 nbias nbias vss vss sg13_lv_nmos w=0.56u l=0.5u ng=1     ; 9 uA/um at 5 uA and L = 0.5 um, the density of the OTA input pair
-XM2A pbias nbias source vss sg13_lv_nmos w=0.56u l=0.5u ng=1
-XM2B pbias nbias source vss sg13_lv_nmos w=0.56u l=0.5u ng=1
-XM2C pbias nbias source vss sg13_lv_nmos w=0.56u l=0.5u ng=1
-XM2D pbias nbias source vss sg13_lv_nmos w=0.56u l=0.5u ng=1
+XM1 nbias nbias vss vss sg13_lv_nmos w=3.2u l=3.5u ng=1      ; 5.5 uA/sq at 5 uA, the OTA input pair's density; 11 um2 for 2.3% sigma of Iref
+XM2A pbias nbias source vss sg13_lv_nmos w=3.2u l=3.5u ng=1
+XM2B pbias nbias source vss sg13_lv_nmos w=3.2u l=3.5u ng=1
+XM2C pbias nbias source vss sg13_lv_nmos w=3.2u l=3.5u ng=1
+XM2D pbias nbias source vss sg13_lv_nmos w=3.2u l=3.5u ng=1
 
 * reference resistor
 XR1 source vss vss rppd w=0.5u l=39.3u b=0     ; about 20 kOhm, sets 10 uA at the DAC output at mid code
