@@ -4,8 +4,10 @@ CORNER ?= tt
 CONFIG := signoff/haygm.toml
 BENCHES := ac power cmfb headroom startup tm trim thd ota_dc ota_integrator bias_dac comparator code_sweep
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+DRAWN := haygm_ota haygm_cmfb
 
-.PHONY: all typical test rtl signoff devices law-table clean $(BENCHES)
+.PHONY: all typical test rtl signoff devices law-table layout-rules clean $(BENCHES)
 
 all: rtl test
 
@@ -42,6 +44,14 @@ law-table:
 	  echo "# Each line is the ac f-3dB of the whole filter at one trim code."; \
 	  grep '^code' build/signoff/haygm.sim.code_sweep/spec/code_sweep/tt/run.log; } > trim/code_sweep_tt.txt
 	$(PYTHON) trim/make_law_table.py
+
+# latch-up and wide-metal spacing rules on the drawn cells
+layout-rules:
+	@status=0; \
+	for cell in $(DRAWN); do \
+	  $(KLAYOUT_PYTHON) layout/check_rules.py build/layout/$$cell.gds --top $$cell || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
