@@ -7,7 +7,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 DRAWN := haygm_ota haygm_cmfb
 
-.PHONY: all typical test rtl signoff devices law-table layout-rules clean $(BENCHES)
+.PHONY: all typical test rtl signoff devices law-table layout-rules crossings clean $(BENCHES)
 
 all: rtl test
 
@@ -52,6 +52,11 @@ layout-rules:
 	  $(KLAYOUT_PYTHON) layout/check_rules.py build/layout/$$cell.gds --top $$cell || status=1; \
 	done; \
 	exit $$status
+
+# run each block's shortest bench once at the corner crossings, then write doc/crossings.md
+crossings: rtl
+	$(PYTHON) crossings/run_crossings.py
+	$(PYTHON) crossings/write_crossings.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,61 @@
+# Corner crossing runs
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "crossings/haygm_crossings.toml"
+BUILD = ROOT / "build" / "crossings"
+
+# Shortest bench of each block, test mode last because it runs longest
+BENCHES = ["ota_dc", "bias_dac", "comparator", "cmfb", "headroom", "ac", "startup", "tm"]
+PROCESSES = 2
+
+
+def crossings():
+    with open(ROOT / CONFIG, "rb") as handle:
+        return tomllib.load(handle)["corner"]
+
+
+def simulate(crossing, bench):
+    name = crossing["name"]
+    folder = BUILD / name
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Pin the temperature, since a row's own temperature sweep would replace it
+    command = ["signoff", "sim", CONFIG, bench, "--corner", name, "--at", f"temp={crossing['temp']}",
+               "--samples", "0", "-j", "1", "--out", f"build/crossings/{name}/{bench}"]
+    started = time.time()
+    with open(folder / f"{bench}.out", "w") as output:
+        status = subprocess.run(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT).returncode
+    (folder / f"{bench}.status").write_text(f"{status}\n")
+    print(f"{name} {bench}: exit {status} after {time.time() - started:.0f} s", flush=True)
+    return status
+
+
+def main():
+    shutil.rmtree(BUILD, ignore_errors=True)
+    BUILD.mkdir(parents=True)
+
+    # Record the commit that the cells come from
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "cells", "benches"], cwd=ROOT,
+                             capture_output=True, text=True).stdout.strip()
+    (BUILD / "commit.txt").write_text(f"{commit}{' with local changes' if changed else ''}\n")
+
+    jobs = [(crossing, bench) for bench in BENCHES for crossing in crossings()]
+    print(f"running {len(jobs)} simulations, {PROCESSES} at a time", flush=True)
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        statuses = list(pool.map(lambda job: simulate(*job), jobs))
+
+    failed = sum(1 for status in statuses if status)
+    print(f"{len(jobs) - failed} of {len(jobs)} simulations ran, {failed} failed")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
