@@ -55,6 +55,9 @@ def read_top(path, top_name):
     except RuntimeError as error:
         fail(f"cannot read {path}: {error}")
 
+    if layout.cells() == 0:
+        fail(f"{path} is empty")
+
     if top_name:
         if not layout.has_cell(top_name):
             fail(f"{path} has no cell {top_name}")
@@ -145,9 +148,8 @@ def check_wide_spacing(layout, top, layer):
             metal_wide = metal
 
         # Keep the parts wider than the width, then check space to them
-        # Shielding stays off because the wide part lies on its own line, whose
-        # edge then shields it, and two wide lines would pass. The kit's deck
-        # (shielded) misses them that way.
+        # Turn shielding off. Each wide part lies on its own line, whose edge
+        # shields it, so two wide lines would pass, as they do in the kit's deck.
         half = round(width / 2 / dbu)
         wide = metal_wide.sized(-half).sized(half)
         pairs = metal.separation_check(wide, round(space / dbu), min_projection=round(run / dbu) + 1,
@@ -194,6 +196,9 @@ def main():
     violations = check_latchup(layout, top, layer)
     print(f"checking {len(WIDE_SPACING)} wide-metal spacing rules")
     violations += check_wide_spacing(layout, top, layer)
+
+    if shape_count == 0:
+        fail(f"{top.name} has no shapes on the checked layers")
 
     for violation in violations:
         print(violation)

@@ -140,6 +140,22 @@ def test_unreadable_file_is_an_error(tmp_path):
     assert "cannot read" in result.stdout
 
 
+def test_zero_byte_file_is_an_error(tmp_path):
+    empty = tmp_path / "zero.gds"
+    empty.write_bytes(b"")
+    result = check(empty)
+    assert result.returncode == 2
+    assert "cannot read" in result.stdout
+
+
+def test_layout_without_cells_is_an_error(tmp_path):
+    gds = tmp_path / "no_cells.gds"
+    db.Layout().write(str(gds))
+    result = check(gds)
+    assert result.returncode == 2
+    assert "empty" in result.stdout
+
+
 def test_empty_layout_is_an_error(tmp_path):
     gds = write_gds(tmp_path / "empty.gds", [])
     result = check(gds)
