@@ -53,8 +53,8 @@ def main():
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         statuses = list(pool.map(lambda job: simulate(*job), jobs))
 
-    failed = sum(1 for status in statuses if status)
-    print(f"{len(jobs) - failed} of {len(jobs)} simulations ran, {failed} failed")
+    nonzero = sum(1 for status in statuses if status)
+    print(f"{len(jobs)} simulations done, {nonzero} exited non-zero (a missed row does too)")
 
 
 if __name__ == "__main__":

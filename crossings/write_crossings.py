@@ -29,8 +29,11 @@ def rows():
 
 def figures(crossing, bench):
     # Collect every value printed under a name, in the order printed
+    # A deck's output is run.log and a command bench's is command.log. The
+    # other logs beside them belong to a command's own decks.
     values = {}
-    for log in sorted((BUILD / crossing / bench / "spec" / bench).glob("*/run.log")):
+    folder = BUILD / crossing / bench / "spec" / bench
+    for log in sorted(folder.glob("*/run.log")) + sorted(folder.glob("*/command.log")):
         for line in log.read_text(errors="replace").splitlines():
             match = FIGURE.match(line)
             if match:
@@ -90,7 +93,8 @@ def main():
         "You can repeat the runs with `make crossings`, which runs every bench with `signoff sim` at the corners "
         "of crossings/haygm_crossings.toml, two simulations at a time, and writes this file. "
         "A figure that a row of the specification judges has the row's limit beside it, and a value outside "
-        "that limit is marked (miss).",
+        "that limit is marked (miss). A figure printed more than once lists its values in the order the bench "
+        "printed them.",
         "",
         "## Crossings",
         "",
@@ -143,8 +147,8 @@ def main():
         for figure in figure_names:
             row = limits.get(f"{bench}.{figure}")
             row_text = row["name"] if row else ""
-            if row and "corners" in row:
-                row_text += f" ({', '.join(row['corners'])} only)"
+            if row and not any(judges(row, corner) for corner in corners):
+                row_text += " (stretch)" if row.get("stretch") else f" ({', '.join(row['corners'])} only)"
             cells = [cell_text(row, corner, results[corner["name"], bench].get(figure, [])) for corner in corners]
             lines.append(f"| {figure} | {row_text} | {limit_text(row) if row else ''} | " + " | ".join(cells) + " |")
 
