@@ -51,10 +51,14 @@ let g_ratio = g0/$gm1_value
 let inside = abs(v(vid)) le 0.2001
 let ripple = abs(gd/g0 - 1)*inside
 let g_ripple_pct = vecmax(ripple)*100
+let inside100 = abs(v(vid)) le 0.1001
+let ripple100 = abs(gd/g0 - 1)*inside100
+let g_ripple100_pct = vecmax(ripple100)*100
 set g_value = "$&g_us"
 echo "g_us = $&g_us"
 echo "g_ratio = $&g_ratio"
 echo "g_ripple_pct = $&g_ripple_pct"
+echo "g_ripple100_pct = $&g_ripple100_pct"
 
 * output admittance, one output at a time
 alter @voutp[acmag] = 1
@@ -76,6 +80,19 @@ echo "gds_outn_us = $&gds_outn_us"
 echo "gds_outn_pct = $&gds_outn_pct"
 echo "c_outn_ff = $&c_outn_ff"
 alter @voutn[acmag] = 0
+
+* output admittance, outputs in antiphase, counted like G
+alter @voutp[acmag] = 0.5
+alter @voutn[acmag] = 0.5
+alter @voutn[acphase] = 180
+ac lin 1 1meg 1meg
+let gds_diff_us = -real(i(voutp) - i(voutn))*1e6
+let gds_diff_pct = gds_diff_us/$g_value*100
+echo "gds_diff_us = $&gds_diff_us"
+echo "gds_diff_pct = $&gds_diff_pct"
+alter @voutp[acmag] = 0
+alter @voutn[acmag] = 0
+alter @voutn[acphase] = 0
 
 * input admittance, one gate at a time
 alter @vtp[acmag] = 1
