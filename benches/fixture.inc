@@ -9,7 +9,7 @@ Vln ln vss 0.85
 Ibn vddl lbn 10u
 XMBN lbn lbn vss vss sg13_lv_nmos w=4u l=2u ng=2
 Ibp lbp vss 10u
-XMBP lbp lbp vddl vddl sg13_lv_pmos w=16u l=2u ng=2
+XMBP lbp lbp vddl vddl sg13_lv_pmos w=104u l=5u ng=13
 Vlcm lcm vss {vdd-0.55}
 CLP yp vss 50f
 CLN yn vss 50f

@@ -9,11 +9,11 @@ Vss vss 0 0
 Ibn vdd vbn {iu}
 XBN vbn vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
 Ibp vbp vss {iu}
-XBP vbp vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2
+XBP vbp vbp vdd vdd sg13_lv_pmos w=104u l=5u ng=13
 
 * CMFB diode at its balance current, half the CMFB tail
 Icmc cmc vss {iu}
-XBC cmc cmc vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1
+XBC cmc cmc vdd vdd sg13_lv_pmos w=32u l=1.5u ng=4
 
 * differential input around the common mode
 Vcm cm 0 {vcm}

@@ -10,7 +10,7 @@ Vref vref 0 {vcm}
 Ibn vdd vbn {iu}
 XBN vbn vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
 Ibp vbp vss {iu}
-XBP vbp vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2
+XBP vbp vbp vdd vdd sg13_lv_pmos w=104u l=5u ng=13
 
 * differential input through 1 kOhm a side
 Vid vid 0 0 ac 1

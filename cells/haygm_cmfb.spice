@@ -16,6 +16,6 @@ XN2 drain2 sense cs vss sg13_lv_nmos w=6u l=1u ng=1
 XT1 cs vbn vss vss sg13_lv_nmos w=8u l=2u ng=4
 
 * diode loads
-XP1 cmc cmc vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1      ; one finger of the OTA cmc device, wide for low VSG at ss 1.08 V
-XP2 drain2 drain2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1
+XP1 cmc cmc vdd vdd sg13_lv_pmos w=32u l=1.5u ng=4      ; equal to the OTA cmc device
+XP2 drain2 drain2 vdd vdd sg13_lv_pmos w=32u l=1.5u ng=4
 .ends

@@ -51,7 +51,7 @@ XMN vbn vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
 * The cascode copies the OTA input pair (both devices) at vref, so this unit sees the tails' VDS
 * and the fixed loads match the tails over supply and corner.
 XMNP dp vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
-XMNC vbp vref dpc vss sg13_lv_nmos w=24u l=0.5u ng=3  ; one seventh of the OTA input pair at one unit
+XMNC vbp vref dpc vss sg13_lv_nmos w=24u l=0.8u ng=3  ; one seventh of the OTA input pair at one unit
 XMNB dpc vref dp vss sg13_lv_nmos w=1.5u l=0.3u ng=1
-XMP vbp vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2
+XMP vbp vbp vdd vdd sg13_lv_pmos w=104u l=5u ng=13  ; one unit of the OTA fixed load
 .ends
