@@ -7,7 +7,7 @@ XLOAD yp yn lp ln lbn lbp lcm vddl vss haygm_ota
 Vlp lp vss 0.85
 Vln ln vss 0.85
 Ibn vddl lbn 10u
-XMBN lbn lbn vss vss sg13_lv_nmos w=4u l=2u ng=2
+XMBN lbn lbn vss vss sg13_lv_nmos w=8u l=1u ng=2
 Ibp lbp vss 10u
 XMBP lbp lbp vddl vddl sg13_lv_pmos w=104u l=5u ng=13
 Vlcm lcm vss {vdd-0.55}

@@ -7,7 +7,7 @@ Vss vss 0 0
 
 * bias from unit diodes
 Ibn vdd vbn {iu}
-XBN vbn vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
+XBN vbn vbn vss vss sg13_lv_nmos w=8u l=1u ng=2
 Ibp vbp vss {iu}
 XBP vbp vbp vdd vdd sg13_lv_pmos w=104u l=5u ng=13
 

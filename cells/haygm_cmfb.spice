@@ -13,7 +13,7 @@ XN1 cmc vref cs vss sg13_lv_nmos w=6u l=1u ng=1     ; gm/Id near 20 for loop gai
 XN2 drain2 sense cs vss sg13_lv_nmos w=6u l=1u ng=1
 
 * tail, 2 bias units
-XT1 cs vbn vss vss sg13_lv_nmos w=8u l=2u ng=4
+XT1 cs vbn vss vss sg13_lv_nmos w=16u l=1u ng=4
 
 * diode loads
 XP1 cmc cmc vdd vdd sg13_lv_pmos w=32u l=1.5u ng=4      ; equal to the OTA cmc device

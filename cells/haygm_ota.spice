@@ -3,20 +3,21 @@
 .subckt haygm_ota inp inn outp outn vbn vbp cmc vdd vss
 
 * input pair, each side a bottom device and a wide top device sharing the gate
-* The top device holds the bottom one's drain near its own VGS lower, so the pair acts
-* as one long device with about six times the output resistance and no extra bias.
-XM1 d1 inp s1 vss sg13_lv_nmos w=10.5u l=0.3u ng=5    ; 2.0 uA/sq at 70 uA
-XM1C outn inp d1 vss sg13_lv_nmos w=168u l=0.8u ng=21 ; 0.33 uA/sq, its lower VGS leaves XM1 0.16 V of VDS at tt
-XM2 d2 inn s2 vss sg13_lv_nmos w=10.5u l=0.3u ng=5    ; matches XM1
-XM2C outp inn d2 vss sg13_lv_nmos w=168u l=0.8u ng=21 ; matches XM1C
+* The top device holds the bottom one's drain near its own VGS lower, which raises the
+* output resistance about five times without a bias line. The bottom device alone sets
+* the inversion level, and the triode pair has the same L so that G tracks gm1 over temperature.
+XM1 d1 inp s1 vss sg13_lv_nmos w=8u l=0.5u ng=4     ; 4.4 uA/sq at 70 uA, gm/Id 10, the first circuit's inversion level
+XM1C outn inp d1 vss sg13_lv_nmos w=98u l=0.8u ng=4 ; wide fingers for the lowest VT, leaves XM1 0.21 V of VDS at tt
+XM2 d2 inn s2 vss sg13_lv_nmos w=8u l=0.5u ng=4     ; matches XM1
+XM2C outp inn d2 vss sg13_lv_nmos w=98u l=0.8u ng=4 ; matches XM1C
 
 * triode degeneration, each device across both sources
-XM3 s1 inp s2 vss sg13_lv_nmos w=1.75u l=0.5u ng=1   ; beta1/beta3 = 10, G 365 uS with 2% ripple over +/-200 mV at tt
+XM3 s1 inp s2 vss sg13_lv_nmos w=1.75u l=0.5u ng=1   ; beta1/beta3 = 4.6, G/gm1 moves about 2% from -40 to 105 C
 XM4 s1 inn s2 vss sg13_lv_nmos w=1.75u l=0.5u ng=1   ; matches M3
 
 * tails, seven bias units as fingers each
-XT1 s1 vbn vss vss sg13_lv_nmos w=28u l=2u ng=14    ; 70 uA, same finger as the vbn diode so the ratio is 7
-XT2 s2 vbn vss vss sg13_lv_nmos w=28u l=2u ng=14
+XT1 s1 vbn vss vss sg13_lv_nmos w=56u l=1u ng=14    ; 70 uA, same finger as the vbn diode so the ratio is 7
+XT2 s2 vbn vss vss sg13_lv_nmos w=56u l=1u ng=14
 
 * fixed loads, six bias units as fingers each
 * Weak inversion keeps PSP's vdss near 0.18 V at ss, 105 C, code 31, and L = 5 um

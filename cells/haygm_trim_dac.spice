@@ -45,13 +45,13 @@ XS4O d4 t4b vbn vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=16
 XS4D d4 t4 vss vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=16
 
 * NMOS bias unit
-XMN vbn vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
+XMN vbn vbn vss vss sg13_lv_nmos w=8u l=1u ng=2     ; 1.25 uA/sq, keeps the tails' vdss near 0.18 V at ss, 105 C, code 31
 
 * PMOS bias unit, fed by one NMOS unit
 * The cascode copies the OTA input pair (both devices) at vref, so this unit sees the tails' VDS
 * and the fixed loads match the tails over supply and corner.
-XMNP dp vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
-XMNC vbp vref dpc vss sg13_lv_nmos w=24u l=0.8u ng=3  ; one seventh of the OTA input pair at one unit
-XMNB dpc vref dp vss sg13_lv_nmos w=1.5u l=0.3u ng=1
+XMNP dp vbn vss vss sg13_lv_nmos w=8u l=1u ng=2
+XMNC vbp vref dpc vss sg13_lv_nmos w=14u l=0.8u ng=1  ; one seventh of the OTA input pair at one unit
+XMNB dpc vref dp vss sg13_lv_nmos w=1.14u l=0.5u ng=1
 XMP vbp vbp vdd vdd sg13_lv_pmos w=104u l=5u ng=13  ; one unit of the OTA fixed load
 .ends
