@@ -13,7 +13,7 @@ XBP vbp vbp vdd vdd sg13_lv_pmos w=104u l=5u ng=13
 
 * CMFB diode at its balance current, half the CMFB tail
 Icmc cmc vss {iu}
-XBC cmc cmc vdd vdd sg13_lv_pmos w=32u l=1.5u ng=4
+XBC cmc cmc vdd vdd sg13_lv_pmos w=26u l=1.25u ng=4
 
 * differential input around the common mode
 Vcm cm 0 {vcm}

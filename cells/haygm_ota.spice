@@ -26,6 +26,6 @@ XLP outp vbp vdd vdd sg13_lv_pmos w=624u l=5u ng=78  ; 60 uA from vbp, 0.48 uA/s
 XLN outn vbp vdd vdd sg13_lv_pmos w=624u l=5u ng=78
 
 * CMFB share of the load
-XCP outp cmc vdd vdd sg13_lv_pmos w=32u l=1.5u ng=4   ; one CMFB diode for 10 uA, L = 1.5 um keeps the cmc pole above the loop's unity gain
-XCN outn cmc vdd vdd sg13_lv_pmos w=32u l=1.5u ng=4   ; matches XCP
+XCP outp cmc vdd vdd sg13_lv_pmos w=26u l=1.25u ng=4   ; one CMFB diode for 10 uA, L = 1.25 um keeps the cmc pole above the loop's unity gain
+XCN outn cmc vdd vdd sg13_lv_pmos w=26u l=1.25u ng=4   ; matches XCP
 .ends
