@@ -2,6 +2,10 @@ haygm output common mode and saturation margins
 .include $ROOT/cells/haygm.spice
 .include $ROOT/benches/fixture.inc
 
+* Tighten reltol because the operating point at ff, -40 C, code 31 with the input at its
+* low peak otherwise stops with 'timestep too small', while a supply ramp settles normally.
+.option reltol=1e-4
+
 * supply and trim code
 .param code=31 vid=0
 Vdd vdd 0 {vdd}
