@@ -47,11 +47,12 @@ XS4D d4 t4 vss vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=16
 * NMOS bias unit
 XMN vbn vbn vss vss sg13_lv_nmos w=8u l=1u ng=2     ; 1.25 uA/sq, keeps the tails' vdss near 0.18 V at ss, 105 C, code 31
 
-* PMOS bias unit, fed by one NMOS unit
-* The cascode copies the OTA input pair (both devices) at vref, so this unit sees the tails' VDS
+* PMOS bias, four units fed by four NMOS units
+* Four units give vbp the gm to charge the fixed loads' gates within the start-up time.
+* The cascode copies the OTA input pair (both devices) at vref, so these units see the tails' VDS
 * and the fixed loads match the tails over supply and corner.
-XMNP dp vbn vss vss sg13_lv_nmos w=8u l=1u ng=2
-XMNC vbp vref dpc vss sg13_lv_nmos w=14u l=0.8u ng=1  ; one seventh of the OTA input pair at one unit
-XMNB dpc vref dp vss sg13_lv_nmos w=1.14u l=0.5u ng=1
-XMP vbp vbp vdd vdd sg13_lv_pmos w=104u l=5u ng=13  ; one unit of the OTA fixed load
+XMNP dp vbn vss vss sg13_lv_nmos w=32u l=1u ng=8
+XMNC vbp vref dpc vss sg13_lv_nmos w=56u l=0.8u ng=2  ; four sevenths of the OTA input pair at four units
+XMNB dpc vref dp vss sg13_lv_nmos w=4.56u l=0.5u ng=2
+XMP vbp vbp vdd vdd sg13_lv_pmos w=416u l=5u ng=52  ; four units of the OTA fixed load
 .ends
