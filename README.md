@@ -91,7 +91,7 @@ The tester sets code 16, raises tm, waits for done and reads the count. `python3
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block |
-| benches/ | ngspice decks and the command benches (tm, trim, thd) |
+| benches/ | ngspice decks and the command benches (cmfb, tm, trim, thd) |
 | rtl/ | the counter and its co-simulation wrapper |
 | trim/ | the trim procedure and its law table |
 | measure/ | f-3dB, peaking, THD and noise measurements |
