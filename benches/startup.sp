@@ -1,10 +1,10 @@
-haygm start-up on slow and fast supply ramps
+haygm start-up on slow and fast supply ramps and from zero bias current
 .include $ROOT/cells/haygm.spice
 .include $ROOT/benches/fixture.inc
 
-* supply ramp, then mid code
-.param ramp=100n
-Vdd vdd 0 pwl(0 0 {ramp} {vdd})
+* supply ramp, or supply already up with held = 1, then mid code
+.param ramp=100n held=0
+Vdd vdd 0 pwl(0 {vdd*held} {ramp} {vdd})
 Vt0 t0 0 0
 Vt1 t1 0 0
 Vt2 t2 0 0
@@ -12,13 +12,17 @@ Vt3 t3 0 0
 Vt4 t4 vdd 0
 Vtm tm 0 0
 
+* hold the bias core at zero current through the operating point
+* With held = 0 these are the supply-off values anyway. The hold ends at the start of the transient.
+.ic v(xdut.nbias)=0 v(xdut.pbias)={vdd*held}
+
 * input from a stage that is already up, through 1 kOhm a side
 Vcm cm 0 0.85
 Rsp cm inp 1k
 Rsn cm inn 1k
 
 * clock through a buffer, its supply ramped alike but kept apart from the filter's current
-Vddc vddc 0 pwl(0 0 {ramp} {vdd})
+Vddc vddc 0 pwl(0 {vdd*held} {ramp} {vdd})
 Vclk clks 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 XCLK clks clk vddc 0 haygm_clock_buffer
 
@@ -26,13 +30,24 @@ XDUT inp inn outp outn clk tm t0 t1 t2 t3 t4 cmp vdd 0 haygm
 XNEXT outp outn 0 haygm_next_stage
 
 .control
-* run a fast and a slow ramp, each 20 us past the ramp
-foreach ramp_us 0.1 10
-  let ramp_s = $ramp_us * 1e-6
-  alterparam ramp = $&ramp_s
+* run a fast ramp and a slow ramp for 20 us after the ramp, then a release from zero current for 10 us
+* The fast ramp's final supply current is the operating point that every case must reach.
+foreach ramp_us 0.1 10 0
+  if $ramp_us eq 0
+    alterparam held = 1
+    alterparam ramp = 1e-7
+    let start_s = 0
+    let stop_s = 10e-6
+  else
+    let start_s = $ramp_us * 1e-6
+    alterparam held = 0
+    alterparam ramp = $&start_s
+    let stop_s = start_s + 20e-6
+  end
   reset
-  let stop_s = ramp_s + 20e-6
   tran 1n $&stop_s
+
+* average the last 2 us
   let out_cm = (v(outp) + v(outn)) / 2
   let x_cm = (v(xdut.xp) + v(xdut.xn)) / 2
   let supply_ua = -i(vdd) * 1e6
@@ -40,23 +55,39 @@ foreach ramp_us 0.1 10
   meas tran out_cm_final avg out_cm from=$&from_s to=$&stop_s
   meas tran x_cm_final avg x_cm from=$&from_s to=$&stop_s
   meas tran supply_final avg supply_ua from=$&from_s to=$&stop_s
-  let out_cm_err = abs(out_cm - out_cm_final)
-  let x_cm_err = abs(x_cm - x_cm_final)
   meas tran vbn_final avg v(xdut.vbn) from=$&from_s to=$&stop_s
-  let vbn_err = abs(v(xdut.vbn) - vbn_final)
-  meas tran t_out when out_cm_err=5m cross=last
-  meas tran t_x when x_cm_err=5m cross=last
-  meas tran t_bias when vbn_err=2m cross=last
-  let t_last = max(t_out, max(t_x, t_bias))
-  let settle_us = (t_last - ramp_s) * 1e6
-  echo "ramp of $ramp_us us: last 5 mV or 2 mV crossing at $&settle_us us after the ramp end"
+
+* find the last time each node is outside its band
+* A node that never leaves its band gives 0, where a crossing measure would fail.
+  let out_cm_late = time * (abs(out_cm - out_cm_final) gt 5m)
+  let x_cm_late = time * (abs(x_cm - x_cm_final) gt 5m)
+  let vbn_late = time * (abs(v(xdut.vbn) - vbn_final) gt 2m)
+  let t_last = max(vecmax(out_cm_late), max(vecmax(x_cm_late), vecmax(vbn_late)))
+  let settle_us = (t_last - start_s) * 1e6
+  echo "start $ramp_us us: last 5 mV or 2 mV excursion at $&settle_us us after the start"
 * A slow ramp can settle before it ends, which counts as no wait after the ramp.
   if settle_us lt 0
     let settle_us = 0
   end
+
+* check the final supply current against the fast ramp's
+* Keep the reference as a variable because vectors stay behind in the plot of their run.
+  if $ramp_us eq 0.1
+    set supply_op = "$&supply_final"
+  end
+  let supply_dev_pct = (supply_final / $supply_op - 1) * 100
+  if abs(supply_dev_pct) gt 10
+    let settle_us = (stop_s - start_s) * 1e6
+    echo "start $ramp_us us: supply $&supply_final uA is $&supply_dev_pct % from $supply_op uA, not started"
+  end
+  if $ramp_us eq 0
+    let supply_release = supply_ua[0]
+    echo "start from zero current: supply $&supply_release uA at release, $&supply_final uA at the end"
+  end
+
   echo "settle_us = $&settle_us"
-  echo "ramp of $ramp_us us: supply $&supply_final uA"
-  echo "ramp of $ramp_us us: output common mode $&out_cm_final V"
+  echo "start $ramp_us us: supply $&supply_final uA"
+  echo "start $ramp_us us: output common mode $&out_cm_final V"
 end
 .endc
 .end
