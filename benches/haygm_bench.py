@@ -146,7 +146,9 @@ def test_mode(env, code, temp, name="test_mode"):
     lines = fixture(env, code, tm_at=TM_AT) + counter(env)
     saves = " ".join(["v(xdut.xp)", "v(xdut.xn)", "v(outp)", "v(outn)", "v(done)"]
                      + [f"v(count{bit})" for bit in range(10)])
-    lines += [".control", f"option temp={temp}", f"save {saves}",
+    # Loosen chgtol from its 1e-14 C default, which holds every clock edge to steps of a few ps.
+    # At 1e-12 C the count moves at tt and ss stops with 'timestep too small', and so does a tmax above 0.5 ns.
+    lines += [".control", f"option temp={temp}", "option chgtol=1e-13", f"save {saves}",
               f"tran 0.5n {TM_STOP} 0 0.5n",
               "let vx = v(xdut.xp) - v(xdut.xn)", "let vy = v(outp) - v(outn)",
               "meas tran x_pp pp vx from=11.4u to=13.4u", "meas tran y_pp pp vy from=11.4u to=13.4u",

@@ -80,7 +80,7 @@ Run the project's own tests (measurement code, trim procedure, counter):
 
     make test
 
-`make BENCH CORNER=ss` runs one bench (ac, power, cmfb, headroom, startup, tm, trim, thd, or the block benches ota_dc, ota_integrator, bias_dac, comparator and code_sweep) at one corner, `make signoff` runs every row at every corner, and `make devices` repeats the device points of doc/notes/device_points.md. A test-mode run (13.4 us of transient with the clock, the comparator and the co-simulated counter) took 9 min 15 s of one core at tt (`make tm`), and the whole sign-off run takes about 37 min on 8 cores, because every thd sample trims itself with a test-mode run.
+`make BENCH CORNER=ss` runs one bench (ac, power, cmfb, headroom, startup, tm, trim, thd, the block benches ota_dc, ota_integrator, bias_dac, comparator and code_sweep, or core, the drawn core's bench) at one corner, `make signoff` runs every row at every corner, and `make devices` repeats the device points of doc/notes/device_points.md. `make comparator-offset` runs the tm and comparator benches with 20 mismatch samples at ss and ff and writes doc/comparator_offset.md, which compares the comparator's offset with the least test-mode swing at X. It is not part of CI. A test-mode run (13.4 us of transient with the clock, the comparator and the co-simulated counter) takes about 6 CPU-minutes at tt (`make tm`, 369 s, see the design note Test-mode run time), against 3 in the plan. The whole sign-off run took about 37 min on 8 cores before that change, because every thd sample trims itself with a test-mode run, and .ci/run now prints the CPU time it used.
 
 ## Trim procedure
 
