@@ -54,8 +54,8 @@ def instance_nodes(words):
 def break_cmfb_loops(top_text, cmfb_ports, top="haygm", name=BROKEN):
     """Copy the top level with each haygm_cmfb output cut from the loads it drives.
 
-    Returns the new subcircuit text and its extra ports, one (amplifier side,
-    load side) pair a loop in LOOPS order.
+    Returns the new subcircuit text, the ports of the top level and the added
+    ports, an amplifier side and a load side for each loop in LOOPS order.
     """
     ports, body = subckt(top_text, top)
     for port in ("outp", "outn", "cmc"):
