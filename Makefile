@@ -2,10 +2,10 @@
 
 CORNER ?= tt
 CONFIG := signoff/haygm.toml
-BENCHES := ac power cmfb headroom startup tm trim thd ota_dc ota_integrator bias_dac comparator code_sweep
+BENCHES := ac power cmfb headroom startup tm trim thd ota_dc ota_integrator bias_dac comparator code_sweep core
 PYTHON ?= python3
 
-.PHONY: all typical test rtl signoff devices law-table clean $(BENCHES)
+.PHONY: all typical test rtl signoff devices law-table comparator-offset clean $(BENCHES)
 
 all: rtl test
 
@@ -42,6 +42,16 @@ law-table:
 	  echo "# Each line is the ac f-3dB of the whole filter at one trim code."; \
 	  grep '^code' build/signoff/haygm.sim.code_sweep/spec/code_sweep/tt/run.log; } > trim/code_sweep_tt.txt
 	$(PYTHON) trim/make_law_table.py
+
+# comparator offset against the least test-mode swing, with mismatch at ss and ff
+OFFSET_CORNERS ?= ss,ff
+OFFSET_SAMPLES ?= 20
+OFFSET_RUNS ?= build/comparator_offset
+OFFSET_DOC ?= doc/comparator_offset.md
+comparator-offset: rtl
+	signoff sim $(CONFIG) tm --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES) --out $(OFFSET_RUNS)/tm
+	signoff sim $(CONFIG) comparator --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES) --out $(OFFSET_RUNS)/comparator
+	$(PYTHON) measure/comparator_offset.py $(OFFSET_RUNS) $(OFFSET_DOC)
 
 clean:
 	rm -rf build
