@@ -14,7 +14,7 @@ Each run is `signoff sim signoff/haygm.toml tm --corner CORNER`, timed with /usr
 | ss | 629 | 363 | 144, 144 | 7.2092, 7.2092 | 281.2, 281.2 | 251.2, 251.2 | 2.147, 2.147 |
 | ff | 568 | 342 | 231, 231 | 11.569, 11.569 | 576.9, 576.9 | 517.9, 517.9 | -1.253, -1.253 |
 
-The count is identical at every corner, so match_err_pct and every trim code that follows from a count are unchanged. f_osc_mhz moves by less than 0.01%, against the 0.5% of one count, and the swings by less than 0.1%, far inside what their use (the comparator's margin and the planned 100 to 200 mVpp) can resolve.
+The count is identical at every corner, so match_err_pct and every trim code that follows from a count are unchanged. The thd bench at tt (`signoff sim signoff/haygm.toml thd --corner tt`, 5 mismatch samples) gives the same counts (173 to 202), codes and THD and gain figures before and after, and its CPU time fell from 76 to 40 min. f_osc_mhz moves by less than 0.01%, against the 0.5% of one count, and the swings by less than 0.1%, far inside what their use (the comparator's margin and the planned 100 to 200 mVpp) can resolve.
 
 ## What else was tried
 
