@@ -2,12 +2,12 @@
 
 CORNER ?= tt
 CONFIG := signoff/haygm.toml
-BENCHES := ac power cmfb headroom startup tm trim thd ota_dc ota_integrator bias_dac comparator code_sweep
+BENCHES := ac power cmfb headroom startup tm trim thd ota_dc ota_integrator bias_dac comparator code_sweep core
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 DRAWN := haygm_ota haygm_cmfb
 
-.PHONY: all typical test rtl signoff devices law-table layout-rules crossings clean $(BENCHES)
+.PHONY: all typical test rtl signoff devices law-table layout-rules crossings comparator-offset clean $(BENCHES)
 
 all: rtl test
 
@@ -57,6 +57,16 @@ layout-rules:
 crossings: rtl
 	$(PYTHON) crossings/run_crossings.py
 	$(PYTHON) crossings/write_crossings.py
+
+# comparator offset against the least test-mode swing, with mismatch at ss and ff
+OFFSET_CORNERS ?= ss,ff
+OFFSET_SAMPLES ?= 20
+OFFSET_RUNS ?= build/comparator_offset
+OFFSET_DOC ?= doc/comparator_offset.md
+comparator-offset: rtl
+	signoff sim $(CONFIG) tm --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES) --out $(OFFSET_RUNS)/tm
+	signoff sim $(CONFIG) comparator --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES) --out $(OFFSET_RUNS)/comparator
+	$(PYTHON) measure/comparator_offset.py $(OFFSET_RUNS) $(OFFSET_DOC)
 
 clean:
 	rm -rf build
