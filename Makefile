@@ -6,8 +6,9 @@ BENCHES := ac power cmfb headroom startup tm trim thd ota_dc ota_integrator bias
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 DRAWN := haygm_ota haygm_cmfb
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typical test rtl signoff devices law-table layout-rules crossings clean $(BENCHES)
+.PHONY: all typical test rtl signoff devices law-table layout layout-png layout-rules crossings clean $(BENCHES)
 
 all: rtl test
 
@@ -44,6 +45,21 @@ law-table:
 	  echo "# Each line is the ac f-3dB of the whole filter at one trim code."; \
 	  grep '^code' build/signoff/haygm.sim.code_sweep/spec/code_sweep/tt/run.log; } > trim/code_sweep_tt.txt
 	$(PYTHON) trim/make_law_table.py
+
+# draw the core cells from the kit's device generators
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/add_extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	$(KLAYOUT_PYTHON) layout/add_extblock.py $@
+
+# write the committed snapshots of the drawn cells
+layout-png: layout
+	for cell in $(DRAWN); do \
+	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=build/layout/$$cell.gds \
+	    -rd png=layout/$$cell.png -r layout/write_png.py || exit 1; \
+	done
 
 # latch-up and wide-metal spacing rules on the drawn cells
 layout-rules:

@@ -1,0 +1,20 @@
+# Layout snapshot
+import os
+
+import pya
+
+# Run as: klayout -zz -rd gds=FILE.gds -rd png=FILE.png -r layout/write_png.py
+layers = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(layers)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.zoom_fit()
+
+# Keep the image small, with the long side at 800 pixels
+box = view.box()
+scale = 800 / max(box.width(), box.height())
+view.save_image(png, max(1, round(box.width() * scale)), max(1, round(box.height() * scale)))
+print(f"wrote {png}")
