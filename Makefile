@@ -62,7 +62,7 @@ layout-png: layout
 	done
 
 # latch-up and wide-metal spacing rules on the drawn cells
-layout-rules:
+layout-rules: layout
 	@status=0; \
 	for cell in $(DRAWN); do \
 	  $(KLAYOUT_PYTHON) layout/check_rules.py build/layout/$$cell.gds --top $$cell || status=1; \

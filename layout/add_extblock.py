@@ -15,6 +15,7 @@ def main():
     top = layout.top_cells()[0]
 
     # Cover the pSD of every resistor, which already encloses its poly by 0.18 um
+    # Magic writes rppd without EXTBlock, and the kit's deck then finds no resistor.
     psd = db.Region(top.begin_shapes_rec(layout.layer(*PSD))).merged()
     bodies = db.Region(top.begin_shapes_rec(layout.layer(*POLYRES)))
     block = psd.interacting(bodies)

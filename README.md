@@ -90,11 +90,53 @@ The tester sets code 16, raises tm, waits for done and reads the count. `python3
 
 `make crossings` runs the shortest bench of every block once at six crossings of the sign-off corners, where one setting of ss or ff moves to the other end of the specification's range (for example ss at 105 C, or ss transistors with bcs resistors and capacitors). It writes every figure, with the limit of the row that judges it, to the Corner crossings document in doc/. The crossing corners are declared in crossings/haygm_crossings.toml, outside signoff/, because CI runs every configuration there whole and `signoff sim --at` cannot move the resistor and capacitor corners. The run takes about an hour with two simulations at a time (about two CPU-hours), most of it in the startup and tm benches.
 
-## Layout rules
+## Layout
 
-`make layout-rules` checks two of the kit's rules on build/layout/haygm_ota.gds and build/layout/haygm_cmfb.gds: latch-up (LU.b, every part of an N+ active area outside NWell within 20 um of a substrate tie) and the wide-metal spacing rules (M1.e, M1.f, M2.e to M5.f and TM2.bR). You can check any GDS with `python3 layout/check_rules.py FILE.gds --top CELL`. Each violation is printed with its rule, layer, place and measured value, and the command exits with status 1. A missing, unreadable or empty file, or a missing top cell, is an error with status 2, so the target fails until both cells are drawn.
+The drawn core is one transconductor, haygm_ota, and its common-mode feedback, haygm_cmfb. Each cell is placed and wired by one Magic script, layout/haygm_ota.tcl and layout/haygm_cmfb.tcl, from the kit's device generators in Magic's sg13g2 technology. Every device size sits at the top of its script, so a size change is a one-line edit. Build both cells with
 
-The script is stricter than the kit's KLayout deck in two cases. The deck passes an N+ shape as a whole once any part of it is near a tie, and it misses two wide lines that are too close, because each wide line shields itself in the deck's spacing check. Both cases are flagged here.
+    make layout
+
+which writes build/layout/haygm_ota.gds and build/layout/haygm_cmfb.gds. Magic leaves EXTBlock (111/0) out of its rppd resistors, so the target adds it with layout/add_extblock.py. `make layout-png` renews the snapshots layout/haygm_ota.png and layout/haygm_cmfb.png.
+
+| Cell | Size | Area | DRC errors | LVS | Wiring capacitance |
+|---|---|---|---|---|---|
+| haygm_ota | 164.4 x 128.3 um | 21081 um2 | 0 | match | 1368 fF |
+| haygm_cmfb | 44.4 x 122.3 um | 5428 um2 | 0 | match | 248 fF |
+
+The figures come from `signoff run signoff/haygm_core.toml --only drc,lvs,pex` (the kit's KLayout deck, Magic's extraction of capacitance only). The extracted core's CMFB phase margin from `signoff sim signoff/haygm_core.toml core` is 87.9 deg at tt, 90.3 deg at ss and 87.3 deg at ff, with the bias and the DAC still simulated from their schematics (84.7 deg at tt on the schematic).
+
+### Matching
+
+Every matched group is a row of unit devices with a dummy at each end. A dummy has its gate, source and drain shorted to its own rail (vss for NMOS, vdd for PMOS, both ends on vss for a resistor), and LVS drops shorted devices, so the schematics contain no dummies.
+
+| Group | Arrangement |
+|---|---|
+| XM1/XM2 and XM1C/XM2C | one row each, dummy A B B A dummy, units of two fingers with the source in the middle |
+| XM3/XM4 | dummy A B B A dummy, units of one finger |
+| XT1/XT2 | one row of 28 fingers whose drain stripes go to s1 and s2 in turn, symmetric about the row center |
+| XLP/XLN | six rows of 26 fingers whose drain stripes go to outp and outn in turn, every other row mirrored |
+| XCP/XCN | one row of 8 fingers, drains in turn as above |
+| XN1/XN2 | dummy A B B A dummy, units of one finger |
+| XP1/XP2 | dummy A B B A dummy, units of two fingers |
+| XRP/XRN | 12 straight rppd segments, dummy, XRP and XRN in turn, dummy |
+
+Each sense resistor is five straight 116 um segments in series, the schematic's b = 4. The chain reads 295.2 kOhm against 296.1 kOhm for the bent device at tt and 27 C (ngspice operating point, rppd typical), 0.3% low, because the kit's model adds length for each bend. Each triode device is split into units of 0.88 and 0.87 um, because the generators draw widths in 10 nm steps. The outer unit of each side takes the larger half, so each device keeps its 1.75 um.
+
+### Wiring and ties
+
+Devices connect on Metal1, each row on horizontal Metal2 tracks, and each net on one vertical Metal3 trunk at the left edge of the cell, where the port labels are. In haygm_ota the trunks of the two sides mirror about vdd, and the output tracks of the PMOS rows are spread over the stripes, because adjacent outp and outn tracks coupled the outputs (design note OTA output wiring). The sense caps connect on TopMetal1 and Metal5. Only vss taps the substrate. Substrate tie strips run between the NMOS rows, and NWell tie strips 1 um tall (NBL.a) run between the PMOS rows.
+
+### Checks
+
+`signoff extract signoff/haygm_core.toml haygm_ota` matches one cell in about 2 s and writes build/extracted/haygm_ota.spice. `signoff run signoff/haygm_core.toml --only drc,lvs,pex` checks both cells in about 10 s.
+
+`make layout-rules` builds both cells and checks two of the kit's rules on them: latch-up (LU.b, every part of an N+ active area outside NWell within 20 um of a substrate tie) and the wide-metal spacing rules (M1.e, M1.f, M2.e to M5.f and TM2.bR). You can check any GDS with `python3 layout/check_rules.py FILE.gds --top CELL`. Each violation is printed with its rule, layer, place and measured value, and the command exits with status 1. A missing, unreadable or empty file, or a missing top cell, is an error with status 2.
+
+The script is stricter than the kit's KLayout deck in two cases. The deck passes an N+ shape as a whole once any part of it is near a tie, and it misses two wide lines that are too close, because each wide line shields itself in the deck's spacing check. Both cases are flagged here. The fault tests/faults/layout_missing_upper_tie.patch drops the tie strip above the input pair top row of haygm_ota, which the deck passes and `make layout-rules` reports.
+
+### Extracted core in the filter benches
+
+signoff/haygm.toml gives both cells their layout, so the filter benches simulate the extracted netlists. These netlists renumber the devices. The headroom bench reads vdss by instance name (for example @n.xdut.xg1.xt1.nsg13_lv_nmos[vdss]), so it stops with 'no such device' and its rows (saturation and cm_error) are not measured. The block benches ota_dc and g_temp read gm the same way. Run them with `--schematic` until they read their figures another way.
 
 ## Layout of the repository
 
@@ -105,8 +147,8 @@ The script is stricter than the kit's KLayout deck in two cases. The deck passes
 | rtl/ | the counter and its co-simulation wrapper |
 | trim/ | the trim procedure and its law table |
 | measure/ | f-3dB, peaking, THD and noise measurements |
-| tests/ | pytest tests, with their inputs in tests/cases/ |
+| tests/ | pytest tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review table, the design notes and the corner crossings |
-| layout/ | the layout rule script |
+| layout/ | the layout scripts of the drawn core, their snapshots, the EXTBlock step and the layout rule script |
 | crossings/ | the crossing corners, their runner and the generator of the crossings document |
