@@ -229,7 +229,7 @@ for {set i 0} {$i <= $tail_nf} {incr i} {
     if {$i % 2 == 0} { tap $x $cs_track } else { tap $x $vss_track }
 }
 to_trunk cs [stripe_x nmos $device_left $tail_l $tail_nf] $cs_track
-to_trunk vss [stripe_x nmos $device_left $tail_l [expr {$tail_nf - 1}]] $vss_track
+to_trunk vss [stripe_x nmos $device_left $tail_l $tail_nf] $vss_track
 set gate_y [expr {$tail_y + $tail_finger + 0.72}]
 for {set k 0} {$k < $tail_nf} {incr k} {
     set x [gate_x nmos $device_left $tail_l $k]

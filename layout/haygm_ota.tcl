@@ -175,9 +175,10 @@ set tail_row_nf [expr {2 * $tail_nf}]
 set input_finger [expr {$input_w / double($input_nf)}]
 set upper_finger [expr {$upper_w / double($upper_nf)}]
 set tail_span [expr {[unit_width nmos $tail_l $tail_row_nf] + 2 * ([unit_width nmos $tail_l 1] + $unit_gap)}]
-set upper_span [expr {4 * [unit_width nmos $upper_l 2] + 2 * [unit_width nmos $upper_l 1] + 5 * $unit_gap}]
+set input_span [expr {4 * [unit_width nmos $input_l [expr {$input_nf / 2}]] + 2 * [unit_width nmos $input_l 1] + 5 * $unit_gap}]
+set upper_span [expr {4 * [unit_width nmos $upper_l [expr {$upper_nf / 2}]] + 2 * [unit_width nmos $upper_l 1] + 5 * $unit_gap}]
 set strip_left [expr {$device_left - 0.5}]
-set strip_right [expr {$device_left + max($tail_span, $upper_span) + 0.5}]
+set strip_right [expr {$device_left + max($tail_span, $input_span, $upper_span) + 0.5}]
 
 # Split each triode device into two units of 10 nm steps
 # The outer units take the larger half and the inner ones the smaller, so each
@@ -242,8 +243,8 @@ to_trunk inp $right $triode_gate_a
 to_trunk inn $right $triode_gate_b
 
 # Place the input pair bottom row, dummy A B B A dummy
-# A is XM1 (inp, d1 over s1), B is XM2 (inn, d2 over s2), two fingers a unit
-# with the source in the middle.
+# A is XM1 (inp, d1 over s1), B is XM2 (inn, d2 over s2). Each unit holds half
+# of a device's fingers, drains on the even stripes.
 set input_y [expr {$triode_s2 + 1.7}]
 set input_gate_a [expr {$input_y - 0.35}]
 set input_gate_b [expr {$input_gate_a - $track_pitch}]
@@ -253,15 +254,17 @@ set tracks [dict create s1 $input_top s2 [expr {$input_top + $track_pitch}] \
 set strip_y [expr {[dict get $tracks d2] + 0.8}]
 set x $device_left
 set index 0
-foreach {role nf} {dummy 1 A 2 B 2 B 2 A 2 dummy 1} {
+set unit_nf [expr {$input_nf / 2}]
+foreach {role nf} [list dummy 1 A $unit_nf B $unit_nf B $unit_nf A $unit_nf dummy 1] {
     mos nmos xinput$index $x $input_y $input_finger $input_l $nf 0
     if {$role eq "dummy"} {
         dummy nmos $x $input_l $input_y [expr {$strip_y + 0.15}]
     } else {
         set side [expr {$role eq "A" ? 1 : 2}]
-        stub [stripe_x nmos $x $input_l 0] [expr {$input_y + 0.6}] [dict get $tracks d$side]
-        stub [stripe_x nmos $x $input_l 1] [expr {$input_y + 0.6}] [dict get $tracks s$side]
-        stub [stripe_x nmos $x $input_l 2] [expr {$input_y + 0.6}] [dict get $tracks d$side]
+        for {set i 0} {$i <= $nf} {incr i} {
+            set net [expr {$i % 2 == 0 ? "d$side" : "s$side"}]
+            stub [stripe_x nmos $x $input_l $i] [expr {$input_y + 0.6}] [dict get $tracks $net]
+        }
         set gate [gate_x nmos $x $input_l 0]
         stub $gate [expr {$input_y + 0.15}] [set input_gate_[string tolower $role]]
     }
@@ -284,17 +287,18 @@ set tracks [dict create outn [expr {$upper_y + 0.75}] d1 [expr {$upper_y + 1.35}
     d2 [expr {$upper_y + 1.95}] outp [expr {$upper_y + 2.55}]]
 set x $device_left
 set index 0
-foreach {role nf} {dummy 1 A 2 B 2 B 2 A 2 dummy 1} {
+set unit_nf [expr {$upper_nf / 2}]
+foreach {role nf} [list dummy 1 A $unit_nf B $unit_nf B $unit_nf A $unit_nf dummy 1] {
     mos nmos xupper$index $x $upper_y $upper_finger $upper_l $nf
     if {$role eq "dummy"} {
         dummy nmos $x $upper_l $strip_y [expr {$upper_y + 0.6}]
     } else {
         set source [expr {$role eq "A" ? "d1" : "d2"}]
         set drain [expr {$role eq "A" ? "outn" : "outp"}]
-        tap [stripe_x nmos $x $upper_l 0] [dict get $tracks $drain]
-        tap [stripe_x nmos $x $upper_l 1] [dict get $tracks $source]
-        tap [stripe_x nmos $x $upper_l 2] [dict get $tracks $drain]
-        for {set k 0} {$k < 2} {incr k} {
+        for {set i 0} {$i <= $nf} {incr i} {
+            tap [stripe_x nmos $x $upper_l $i] [dict get $tracks [expr {$i % 2 == 0 ? $drain : $source}]]
+        }
+        for {set k 0} {$k < $nf} {incr k} {
             if {$role eq "A"} {
                 set upper_gate_a [gate_tap nmos $x $upper_y $upper_finger $upper_l $k top]
             } else {
