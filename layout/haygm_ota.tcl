@@ -181,8 +181,8 @@ set strip_left [expr {$device_left - 0.5}]
 set strip_right [expr {$device_left + max($tail_span, $input_span, $upper_span) + 0.5}]
 
 # Split each triode device into two units of 10 nm steps
-# The outer units take the larger half and the inner ones the smaller, so each
-# device keeps its exact width.
+# Each device gets one unit of each size, so it keeps its exact width. The
+# larger units sit left of center on both sides, to keep the centroids together.
 set triode_large [expr {ceil($triode_w / 2.0 * 100 - 1e-6) / 100.0}]
 set triode_small [expr {$triode_w - $triode_large}]
 
@@ -221,7 +221,7 @@ set triode_s1 [expr {$triode_y + $triode_large + 0.9}]
 set triode_s2 [expr {$triode_s1 + $track_pitch}]
 set x $device_left
 set index 0
-foreach {role w} [list dummy $triode_large A $triode_large B $triode_small B $triode_large A $triode_small dummy $triode_large] {
+foreach {role w} [list dummy $triode_large A $triode_large B $triode_large B $triode_small A $triode_small dummy $triode_large] {
     mos nmos xtriode$index $x $triode_y $w $triode_l 1 0
     set left [stripe_x nmos $x $triode_l 0]
     set right [stripe_x nmos $x $triode_l 1]

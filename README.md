@@ -120,7 +120,7 @@ Every matched group is a row of unit devices with a dummy at each end. A dummy h
 | XP1/XP2 | dummy A B B A dummy, units of two fingers |
 | XRP/XRN | 12 straight rppd segments, dummy, XRP and XRN in turn, dummy |
 
-Each sense resistor is five straight 116 um segments in series, the schematic's b = 4. The chain reads 295.2 kOhm against 296.1 kOhm for the bent device at tt and 27 C (ngspice operating point, rppd typical), 0.3% low, because the kit's model adds length for each bend. Each triode device is split into units of 0.88 and 0.87 um, because the generators draw widths in 10 nm steps. The outer unit of each side takes the larger half, so each device keeps its 1.75 um.
+Each sense resistor is five straight 116 um segments in series, the schematic's b = 4. The chain reads 295.2 kOhm against 296.1 kOhm for the bent device at tt and 27 C (ngspice operating point, rppd typical), 0.3% low, because the kit's model adds length for each bend. Each triode device is split into units of 0.88 and 0.87 um, because the generators draw widths in 10 nm steps. Each device gets one unit of each width, so it keeps its 1.75 um.
 
 ### Wiring and ties
 
