@@ -101,7 +101,7 @@ which writes build/layout/haygm_ota.gds and build/layout/haygm_cmfb.gds. Magic l
 | Cell | Size | Area | DRC errors | LVS | Wiring capacitance |
 |---|---|---|---|---|---|
 | haygm_ota | 164.4 x 128.3 um | 21081 um2 | 0 | match | 1368 fF |
-| haygm_cmfb | 44.4 x 122.3 um | 5428 um2 | 0 | match | 248 fF |
+| haygm_cmfb | 44.4 x 122.3 um | 5428 um2 | 0 | match | 249 fF |
 
 The figures come from `signoff run signoff/haygm_core.toml --only drc,lvs,pex` (the kit's KLayout deck, Magic's extraction of capacitance only). The extracted core's CMFB phase margin from `signoff sim signoff/haygm_core.toml core` is 87.9 deg at tt, 90.3 deg at ss and 87.3 deg at ff, with the bias and the DAC still simulated from their schematics (84.7 deg at tt on the schematic).
 
@@ -136,7 +136,9 @@ The script is stricter than the kit's KLayout deck in two cases. The deck passes
 
 ### Extracted core in the filter benches
 
-signoff/haygm.toml gives both cells their layout, so the filter benches simulate the extracted netlists. These netlists renumber the devices. The headroom bench reads vdss by instance name (for example @n.xdut.xg1.xt1.nsg13_lv_nmos[vdss]), so it stops with 'no such device' and its rows (saturation and cm_error) are not measured. The block benches ota_dc and g_temp read gm the same way. Run them with `--schematic` until they read their figures another way.
+signoff/haygm.toml gives both cells their layout, so the filter benches simulate the extracted netlists. Each OTA output carries about 163 fF of wiring, most of it to vbp and vdd across the PMOS load rows. With the extracted core the ac bench gives f-3dB of 8.88 MHz at tt and mid code, against 9.49 MHz with `--schematic` on the same cells, so the untrimmed typical row (9.3 to 10.7 MHz) is missed until C1 and C2 are scaled for the drawn core.
+
+The extracted netlists renumber the devices. The headroom bench reads vdss by instance name (for example @n.xdut.xg1.xt1.nsg13_lv_nmos[vdss]), so it stops with 'no such device' and its rows (saturation and cm_error) are not measured. The block benches ota_dc and g_temp read gm the same way. Run them with `--schematic` until they read their figures another way.
 
 ## Layout of the repository
 
