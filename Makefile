@@ -2,13 +2,14 @@
 
 CORNER ?= tt
 CONFIG := signoff/haygm.toml
-BENCHES := ac power cmfb headroom startup tm trim thd ota_dc ota_integrator bias_dac comparator code_sweep
+BENCHES := ac power cmfb headroom startup tm trim thd ota_integrator bias_dac comparator g_temp code_sweep
+SCHEMATIC_BENCHES := ota_dc
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 DRAWN := haygm_ota haygm_cmfb
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typical test rtl signoff devices law-table layout layout-png layout-rules crossings clean $(BENCHES)
+.PHONY: all typical test rtl signoff devices law-table layout layout-png layout-rules crossings clean $(BENCHES) $(SCHEMATIC_BENCHES)
 
 all: rtl test
 
@@ -29,6 +30,11 @@ build/rtl/haygm_counter_cosim.vvp: rtl/haygm_counter.sv rtl/haygm_counter_cosim.
 # one bench at one corner, for example 'make tm CORNER=ss'
 $(BENCHES): rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Run ota_dc on the schematic, because G/gm1 needs the gm of XM1 by name and the
+# extracted haygm_ota renumbers its devices
+$(SCHEMATIC_BENCHES): rtl
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --schematic
 
 # every row at every corner
 signoff: rtl

@@ -33,9 +33,6 @@ foreach celsius -40 27 105
   let i_unit_ua = @n.xdac.xmn.nsg13_lv_nmos[ids] * 1e6
   echo "g_us_at $celsius = $&g_us"
   echo "unit current at $celsius = $&i_unit_ua uA"
-  let gm1_us = @n.xota.xm1.nsg13_lv_nmos[gm] * 1e6
-  let gm_core_us = @n.xbias.xm1.nsg13_lv_nmos[gm] * 1e6
-  echo "gm1 at $celsius = $&gm1_us uS, core gm $&gm_core_us uS"
   set g_$celsius = "$&g_us"
 end
 

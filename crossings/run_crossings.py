@@ -15,6 +15,9 @@ BUILD = ROOT / "build" / "crossings"
 BENCHES = ["ota_dc", "bias_dac", "comparator", "cmfb", "headroom", "ac", "startup", "tm"]
 PROCESSES = 2
 
+# Benches that read devices by name, which the extracted core renumbers
+SCHEMATIC = {"ota_dc"}
+
 
 def crossings():
     with open(ROOT / CONFIG, "rb") as handle:
@@ -29,6 +32,8 @@ def simulate(crossing, bench):
     # Pin the temperature, since a row's own temperature sweep would replace it
     command = ["signoff", "sim", CONFIG, bench, "--corner", name, "--at", f"temp={crossing['temp']}",
                "--samples", "0", "-j", "1", "--out", f"build/crossings/{name}/{bench}"]
+    if bench in SCHEMATIC:
+        command.append("--schematic")
     started = time.time()
     with open(folder / f"{bench}.out", "w") as output:
         status = subprocess.run(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT).returncode
