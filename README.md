@@ -80,7 +80,7 @@ Run the project's own tests (measurement code, trim procedure, counter):
 
     make test
 
-`make BENCH CORNER=ss` runs one bench (ac, power, cmfb, headroom, startup, tm, trim, thd, or the block benches ota_dc, ota_integrator, bias_dac, comparator and code_sweep) at one corner, `make signoff` runs every row at every corner, and `make devices` repeats the device points of doc/notes/device_points.md. A test-mode run (13.4 us of transient with the clock, the comparator and the co-simulated counter) took 9 min 15 s of one core at tt (`make tm`), and the whole sign-off run takes about 37 min on 8 cores, because every thd sample trims itself with a test-mode run.
+`make BENCH CORNER=ss` runs one bench (ac, power, cmfb, headroom, startup, tm, trim, thd, or the block benches ota_dc, ota_integrator, bias_dac, comparator, g_temp and code_sweep) at one corner, `make signoff` runs every row at every corner, and `make devices` repeats the device points of doc/notes/device_points.md. A test-mode run (13.4 us of transient with the clock, the comparator and the co-simulated counter) took 9 min 15 s of one core at tt (`make tm`), and the whole sign-off run takes about 37 min on 8 cores, because every thd sample trims itself with a test-mode run.
 
 ## Trim procedure
 
@@ -138,7 +138,17 @@ The script is stricter than the kit's KLayout deck in two cases. The deck passes
 
 signoff/haygm.toml gives both cells their layout, so the filter benches simulate the extracted netlists. Each OTA output carries about 163 fF of wiring, most of it to vbp and vdd across the PMOS load rows. With the extracted core the ac bench gives f-3dB of 8.88 MHz at tt and mid code, against 9.49 MHz with `--schematic` on the same cells, so the untrimmed typical row (9.3 to 10.7 MHz) is missed until C1 and C2 are scaled for the drawn core.
 
-The extracted netlists renumber the devices. The headroom bench reads vdss by instance name (for example @n.xdut.xg1.xt1.nsg13_lv_nmos[vdss]), so it stops with 'no such device' and its rows (saturation and cm_error) are not measured. The block benches ota_dc and g_temp read gm the same way. Run them with `--schematic` until they read their figures another way.
+The extracted netlists renumber the devices, so a probe such as @n.xdut.xg1.xt1.nsg13_lv_nmos[vdss] finds nothing. Nets keep their schematic names, and v(xdut.xg1.s1) still works. The headroom bench is therefore a command bench (benches/headroom_bench.py). It reads haygm_ota from the netlist under test, finds every finger of the tails (gate on vbn), the fixed loads (vbp) and the CMFB loads (cmc) by its nets, and reads each finger's vdss in G1 to G4 at the filter's operating point. A device's margin is the least over its fingers. Because the filter's own devices are read, every mismatch sample is measured on its own draws. On the schematic the bench repeats the figures of the plain deck that it replaces within 0.001 mV at tt, ss and ff, mismatch samples included.
+
+| Corner | cm_err_mv, 5 samples, extracted | cm_err_mv, 5 samples, schematic | sat_margin_mv at -40, 27, 105 C, extracted | sat_margin_mv at -40, 27, 105 C, schematic |
+|---|---|---|---|---|
+| tt | -22.7 to 20.6 | -12.8 to 13.7 | 179.3, 143.2, 69.1 | 178.6, 142.5, 69.4 |
+| ss | -29.2 to 15.5 | -21.0 to 8.1 | 71.8, 37.8, 0.74 | 70.9, 37.0, 0.21 |
+| ff | -16.2 to 26.1 | -4.0 to 20.0 | 212.2, 160.1, 76.1 | 212.7, 160.3, 76.3 |
+
+These come from `signoff sim signoff/haygm.toml headroom --corner CORNER`, with `--schematic` for the schematic columns. The least margin at ss, 105 C belongs to the CMFB loads of G2 (XCP and XCN) at the output peaks. The common-mode spread is wider on the extracted core, where every finger takes its own mismatch draw, and ss sample 4 comes within 0.8 mV of the -30 mV limit.
+
+`make ota_dc` runs its bench on the schematic, because G/gm1 needs the gm of XM1 by name. The g_temp bench no longer prints gm1 and the bias core's gm, so it runs on the extracted core. There it gives G = 356.5 uS at tt, 27 C against 364.8 uS on the schematic, and a drift from 27 to -40 C of -2.79% against -1.64%. The schematic gives exactly the same figures when XM3 and XM4 are each split into the 0.88 and 0.87 um units of the layout, so the shift comes from the narrower triode devices in the model, not from wiring. The 2.3% loss of G accounts for about a third of the f-3dB drop above.
 
 ## Layout of the repository
 
