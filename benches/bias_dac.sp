@@ -39,7 +39,7 @@ echo "i_vbp_ua = $&i_vbp_ua"
 * sweep all 32 codes
 dc Vcode 0 31 1
 let current = @n.x2.xmn.nsg13_lv_nmos[ids]
-let ideal = (12 + v(code))/28
+let ideal = (6 + v(code))/22
 let ratio = current/current[16]
 let error_pct = (ratio/ideal - 1)*100
 let k = 0

@@ -22,10 +22,10 @@ XCMX xp xn vref cmcx vbn vdd vss haygm_cmfb
 XCMY outp outn vref cmcy vbn vdd vss haygm_cmfb
 
 * integrating capacitors, each split in two with opposite plates to balance the plate parasitics
-XC1A xp xn cap_cmim w=28.81u l=28.81u                 ; C1 2.49 pF, C1/C2 = 0.75 for a flat response with the node losses at X
-XC1B xn xp cap_cmim w=28.81u l=28.81u
-XC2A outp outn cap_cmim w=33.17u l=33.17u             ; C2 3.30 pF, sets f-3dB near 10.3 MHz at tt and mid code
-XC2B outn outp cap_cmim w=33.17u l=33.17u
+XC1A xp xn cap_cmim w=17.70u l=17.70u                 ; C1 0.94 pF, flat with about 1.3 pF of device capacitance across X
+XC1B xn xp cap_cmim w=17.70u l=17.70u
+XC2A outp outn cap_cmim w=30.99u l=30.99u             ; C2 2.88 pF, f-3dB 10.5 MHz at tt and mid code on the extracted core
+XC2B outn outp cap_cmim w=30.99u l=30.99u
 
 * estimated wire and plate loads
 CWXP xp vss 30f

@@ -12,8 +12,8 @@ XM2D pbias nbias source vss sg13_lv_nmos w=3.2u l=3.5u ng=1
 XR1 source vss vss rppd w=0.5u l=39.3u b=0     ; about 20 kOhm, sets 10 uA at the DAC output at mid code
 
 * PMOS mirror
-XM3 nbias pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=14   ; 14 DAC units, one unit is Iref/28 at 5 uA a branch
-XM4 pbias pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=14
+XM3 nbias pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=11   ; 11 DAC units, one unit is Iref/22 at 5 uA a branch
+XM4 pbias pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=11
 
 * start-up
 * kick stays high and XMS1 feeds pbias into nbias until XMS3 carries more than the pull-up.

@@ -13,9 +13,9 @@ XI3P t3b t3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XI4N t4b t4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XI4P t4b t4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* fixed part, 12 units
-XUF dfix pbias vdd vdd sg13_lv_pmos w=6u l=2u ng=12   ; units of Iref/28 = 0.357 uA at mid code as fingers of one device
-XSF dfix vss vbn vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=12    ; always on, gives the fixed units the same drain drop as the switched ones
+* fixed part, 6 units
+XUF dfix pbias vdd vdd sg13_lv_pmos w=3u l=2u ng=6   ; units of Iref/22 = 0.455 uA at mid code, a = 6 so ss still trims to 10 MHz
+XSF dfix vss vbn vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=6    ; always on, gives the fixed units the same drain drop as the switched ones
 
 * bit 0, 1 unit
 XU0 d0 pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
