@@ -9,12 +9,12 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 DRAWN := haygm_ota haygm_cmfb
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typical test rtl signoff devices law-table layout layout-png layout-rules crossings comparator-offset clean $(BENCHES) $(SCHEMATIC_BENCHES)
+.PHONY: all typical test rtl signoff devices law-table layout extract layout-png layout-rules crossings comparator-offset clean $(BENCHES) $(SCHEMATIC_BENCHES)
 
 all: rtl test
 
 # run the filter at the typical corner
-typical: rtl
+typical: rtl extract
 	signoff sim $(CONFIG) ac --corner tt
 
 # run the project's own tests
@@ -28,7 +28,7 @@ build/rtl/haygm_counter_cosim.vvp: rtl/haygm_counter.sv rtl/haygm_counter_cosim.
 	bash rtl/build.sh build/rtl
 
 # one bench at one corner, for example 'make tm CORNER=ss'
-$(BENCHES): rtl
+$(BENCHES): rtl extract
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Run ota_dc on the schematic, because G/gm1 needs the gm of XM1 by name and the
@@ -37,7 +37,7 @@ $(SCHEMATIC_BENCHES): rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --schematic
 
 # every row at every corner
-signoff: rtl
+signoff: rtl extract
 	signoff run $(CONFIG)
 
 # device operating points at the headroom and linearity corners
@@ -59,6 +59,13 @@ build/layout/%.gds: layout/%.tcl layout/add_extblock.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	$(KLAYOUT_PYTHON) layout/add_extblock.py $@
+
+# extract the drawn cells and merge their parallel fingers for the filter benches
+# The filter benches simulate the merged netlists: one instance a device in place of hundreds
+# of fingers keeps a test-mode run near the schematic's time, with the same wiring capacitance.
+extract: layout
+	signoff extract signoff/haygm_core.toml $(DRAWN)
+	for cell in $(DRAWN); do $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; done
 
 # write the committed snapshots of the drawn cells
 layout-png: layout

@@ -1,16 +1,11 @@
 haygm core CMFB loop gain, one transconductor loaded as node Y
 .include $ROOT/benches/fixture.inc
 
-* supply and mid code
+* supply
 Vdd vdd 0 {vdd}
-Vt0 t0 0 0
-Vt1 t1 0 0
-Vt2 t2 0 0
-Vt3 t3 0 0
-Vt4 t4 0 {vdd}
 
 * one transconductor with its CMFB, the CMFB output cut from the load gates
-.subckt core_probe vdd t0 t1 t2 t3 t4 cmc_amp cmc
+.subckt core_probe vdd cmc_amp cmc
 
 * drive the inputs at the input common mode through 1 kOhm a side
 Vcm cm 0 0.85
@@ -21,17 +16,20 @@ Rsn cm inn 1k
 XRS1 inp vref 0 rppd w=0.5u l=192u b=0
 XRS2 inn vref 0 rppd w=0.5u l=192u b=0
 
-* bias and trim
-XBIAS pbias nbias vdd 0 haygm_bias
-XDAC t0 t1 t2 t3 t4 pbias vref vbn vbp vdd 0 haygm_trim_dac
+* bias from one unit diode each, as the next stage is biased
+* The bias core and the DAC are not drawn, so the drawn core's bench leaves them out.
+Ibn vdd vbn 10u
+XMBN vbn vbn 0 0 sg13_lv_nmos w=8u l=1u ng=2
+Ibp vbp 0 10u
+XMBP vbp vbp vdd vdd sg13_lv_pmos w=104u l=5u ng=13
 
 * integrator under test
 XOTA inp inn yp yn vbn vbp cmc vdd 0 haygm_ota
 XCM yp yn vref cmc_amp vbn vdd 0 haygm_cmfb
 
 * load Y with C2 and the top level's wire estimate
-XC2A yp yn cap_cmim w=33.17u l=33.17u
-XC2B yn yp cap_cmim w=33.17u l=33.17u
+XC2A yp yn cap_cmim w=30.99u l=30.99u
+XC2B yn yp cap_cmim w=30.99u l=30.99u
 CWYP yp 0 30f
 CWYN yn 0 30f
 
@@ -46,9 +44,9 @@ XNEXT yp yn 0 haygm_next_stage
 .ends
 
 * place one copy for the voltage and one for the current injection
-XV vdd t0 t1 t2 t3 t4 v_a v_b core_probe
+XV vdd v_a v_b core_probe
 Vv v_b v_a dc 0 ac 1
-XI vdd t0 t1 t2 t3 t4 i_a i_b core_probe
+XI vdd i_a i_b core_probe
 Vi i_b i_a dc 0
 Ii 0 i_b dc 0 ac 1
 
