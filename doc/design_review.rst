@@ -67,3 +67,93 @@ The plan was reviewed before design work by reading and hand calculation. The ta
      - high
      - The comparator senses X, where the swing is 1.41 times larger and the DC offset comes from G2 alone.
      - tm bench (x_amp_mvpp); comparator offset budget listed in signoff/pending until mismatch runs cover it
+
+Second round
+------------
+
+The first circuit measured several budgets far from the plan, and the plan's budgets were revised. A reviewer who had no part in the revision worked cases 12 to 16 by hand calculation against the kit's model files. Cases 17 to 26 are the failures that the first circuit's own runs showed. Figures name the bench and corner that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 12
+     - An NMOS cascode on M1/M2 does not fit the 1.08 V stack when hot: at ss, 105 C, code 31 it needs VGS1 - vdss1 of 0.34 V, and the device points give 0.25 to 0.31 V.
+     - high
+     - No cascode on the input pair. Each input device has a wide top device with the gate shared (XM1C, XM2C), which needs no bias line and raises the drain resistance about five times.
+     - headroom bench (saturation at -40, 27, 105 C, code 31); ota_dc (gds_diff_pct)
+   * - 13
+     - A loss ceiling per corner lets the test-mode constant drift: 1.5% of G at tt and 3% at ss move f-3dB/f0 by 4.1% while test mode cancels the losses.
+     - high
+     - Losses are budgeted as their change from tt. The differential output conductance is 1.47% of G at tt, but it rises by up to 1.97% of G at ss, 105 C, where the loads have 0.23 V of VSD, so the budget is not met there.
+     - ota_dc at every corner (doc/notes/output_conductance.md); tm bench (f3db_over_fosc)
+   * - 14
+     - 16 times the bias core's area gives 2.3% sigma of Iref, not 1.5%.
+     - high
+     - sigma(Iref) budgeted at 2.5%; the core devices are 3.2/3.5 um (36 times the first area at the same current).
+     - bias_dac with 20 samples at tt: 2.27%
+   * - 15
+     - The load headroom at ss, 1.08 V, 105 C passed only because the output common mode sat 24.5 mV low.
+     - high
+     - Weak-inversion loads of L = 5 um (vdss near 0.19 V there) and tails of L = 1 um, budgeted together at the designed common mode.
+     - headroom bench at ss, 105 C, code 31
+   * - 16
+     - The re-centred DAC law came from the square-root law, while the measured table (exponent about 0.55) decides the reach.
+     - medium
+     - The law is judged on the measured table at ss and ff (case 20).
+     - code_sweep at tt, ss and ff; make law-table
+   * - 17
+     - The bias core's mismatch was 9.3% sigma of Iref (0.56/0.5 um devices), so ss samples needed codes beyond 31.
+     - high
+     - Core devices 3.2/3.5 um at the same 5 uA a branch.
+     - bias_dac, 20 samples at tt: 2.27% (first circuit 9.46%)
+   * - 18
+     - G fell about 5% from 27 to 105 C at a held code, because the core sat in moderate inversion and its gm times R was not constant.
+     - high
+     - The core devices sit at the input pair's current density with a longer L. G over temperature is printed by a block bench on the real bias. The remaining drift is within 2% at tt and reaches -3.5% at ss, -40 C, with opposite slopes at ss and ff, so a resistor temperature coefficient cannot cancel it.
+     - g_temp at tt, ss and ff (g_drift_pct)
+   * - 19
+     - Each output carried 5.4% of G, so the passband gain was -0.76 to -1.10 dB and the CMFB loop gain 17 to 22 dB.
+     - high
+     - Composite input devices, weak-inversion loads of L = 5 um and one CMFB unit of 26/1.25 um: 1.47% of G differential at tt. The single-ended figure is 2.40% because an output driven alone couples into vbp.
+     - ota_dc (gds_diff_pct, gds_outp_pct); ac bench (dc_gain_db)
+   * - 20
+     - With I = Iref (12 + code)/28 the ss corner, 27.5% slow at mid code on the extracted core, reached only 9.6 MHz at code 31.
+     - high
+     - The law is I = Iref (6 + code)/22. ss reaches 10.4 MHz at code 31 with tt at 10.5 MHz at mid code. With 3-sigma bias mismatch ss still needs code 31, so the criterion of two codes from the rail is not met.
+     - code_sweep at tt, ss and ff; trim and thd benches at ss
+   * - 21
+     - The tails were 41 mV short of PSP's vdss at ss, 1.08 V, 105 C, code 31.
+     - high
+     - Tails of L = 1 um at 1.25 uA per square and loads in weak inversion. The wider DAC law raises the code-31 current by 9%, which takes most of the margin back.
+     - headroom bench at ss, 105 C
+   * - 22
+     - The output common mode reached -24.5 mV with mismatch.
+     - medium
+     - Higher loop gain from the lower output conductance, and the vbp branch at four units.
+     - headroom bench, 5 samples at each corner
+   * - 23
+     - The comparator offset had no check against the test-mode swing.
+     - medium
+     - make comparator-offset runs tm and the comparator with 20 samples at ss and ff and writes the comparison.
+     - make comparator-offset (not yet run on the final circuit)
+   * - 24
+     - The CMFB bench carried its own copy of the top level, so an edit of the top level could be missed.
+     - medium
+     - The cmfb bench writes the broken copy from cells/haygm.spice itself and fails when it cannot find both CMFB instances.
+     - cmfb bench; tests/test_cmfb_break.py
+   * - 25
+     - A test-mode run took 9 min 15 s of one core, and the sign-off run 35 to 37 minutes on 8 cores.
+     - medium
+     - chgtol = 1e-13 in the test-mode deck (count unchanged at every corner), and the filter benches simulate the extracted core with its parallel fingers merged. A run still takes about 6 CPU-minutes on the schematic.
+     - doc/notes/test_mode_run_time.md; .ci/run prints its CPU time
+   * - 26
+     - The start-up bench passed with the bias start-up device removed, because the supply ramp alone starts the core in simulation.
+     - high
+     - A third case starts from the core's zero-current state with the supply up, and the figure fails when the final bias current is not within 10% of the ramp's.
+     - startup bench; fault startup_device_removed
