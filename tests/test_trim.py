@@ -106,12 +106,26 @@ def test_cli_prints_code_and_pins():
         assert f"t{bit} = {(code >> bit) & 1}" in result.stdout
 
 
-@pytest.mark.parametrize("count", ["0", "1023", "abc", "", "12.5", "100", "400"])
+@pytest.mark.parametrize("count", ["0", "1023", "abc", "", "12.5"])
 def test_cli_fails_with_message(count):
     result = run_cli("--count", count)
     print(result.stderr.strip())
     assert result.returncode != 0
     assert "haygm_trim: error:" in result.stderr and "code =" not in result.stdout
+
+
+@pytest.mark.parametrize("count", [100, 400])
+def test_cli_range_ends_follow_the_table(count):
+    # whether an end of the count range still trims depends on the law table's reach
+    result = run_cli("--count", str(count))
+    expected = independent_pick(count, make_law_table.K_MEASURED)
+    print(f"count {count}: independent pick {expected}")
+    if expected is None:
+        assert result.returncode != 0
+        assert "haygm_trim: error:" in result.stderr and "code =" not in result.stdout
+    else:
+        assert result.returncode == 0
+        assert f"code = {expected}" in result.stdout
 
 
 def test_bad_tables_fail(tmp_path):
