@@ -130,13 +130,13 @@ The first circuit measured several budgets far from the plan, and the plan's bud
    * - 21
      - The tails were 41 mV short of PSP's vdss at ss, 1.08 V, 105 C, code 31.
      - high
-     - Tails of L = 1 um at 1.25 uA per square and loads in weak inversion. The wider DAC law raises the code-31 current by 9%, which takes most of the margin back.
-     - headroom bench at ss, 105 C
+     - Tails of L = 1 um at 1.25 uA per square and loads in weak inversion gave +0.74 mV there. The wider DAC law (case 20) raises the code-31 current by 9%, and the margin is -3.96 mV at the CMFB loads of G2, so the row stays open.
+     - headroom bench at ss, 105 C (sign-off run of commit c99e4b3)
    * - 22
      - The output common mode reached -24.5 mV with mismatch.
      - medium
-     - Higher loop gain from the lower output conductance, and the vbp branch at four units.
-     - headroom bench, 5 samples at each corner
+     - Higher loop gain from the lower output conductance, and the vbp branch at four units. The worst figure is +20.4 mV at ff, inside the limit but above the 15 mV design target.
+     - headroom bench, 5 samples at each corner (sign-off run of commit c99e4b3)
    * - 23
      - The comparator offset had no check against the test-mode swing.
      - medium
@@ -150,7 +150,7 @@ The first circuit measured several budgets far from the plan, and the plan's bud
    * - 25
      - A test-mode run took 9 min 15 s of one core, and the sign-off run 35 to 37 minutes on 8 cores.
      - medium
-     - chgtol = 1e-13 in the test-mode deck (count unchanged at every corner), and the filter benches simulate the extracted core with its parallel fingers merged. A run still takes about 6 CPU-minutes on the schematic.
+     - chgtol = 1e-13 in the test-mode deck (count unchanged at every corner), and the filter benches simulate the extracted core with its parallel fingers merged. A run still takes about 6 CPU-minutes on the schematic and about 10 on the extracted core, against 3 in the plan.
      - doc/notes/test_mode_run_time.md; .ci/run prints its CPU time
    * - 26
      - The start-up bench passed with the bias start-up device removed, because the supply ramp alone starts the core in simulation.

@@ -12,7 +12,7 @@ inp/inn --[G1]--+--> X (C1) --[G2]--> Y (C2) --+--> outp/outn (next stage)
                      X --> comparator (test mode) --> cmp --> haygm_counter
 ```
 
-Four Krummenacher transconductors (G1 to G4) and two floating cap_cmim capacitors form a Tow-Thomas loop. G is the cell's dIod/dVid, and a cell drives a floating capacitor with Iod/2, so w0 = G/(2 sqrt(C1 C2)). Two CMFB loops hold X and Y at the input common mode (0.85 V), which two rppd resistors sense across the inputs. A constant-gm bias referenced to an rppd resistor feeds a 5-bit DAC with the law I = Iref (12 + code)/28, which sets every tail and fixed load. In test mode (tm high) G4's inputs move to the reference, a cross-coupled pair cancels the losses at X, and the loop oscillates. A clocked comparator on X squares the oscillation for the SystemVerilog counter, which counts both edges over 1000 clock periods, 300 periods after tm rises. The trim procedure turns the count into a code.
+Four Krummenacher transconductors (G1 to G4) and two floating cap_cmim capacitors form a Tow-Thomas loop. G is the cell's dIod/dVid, and a cell drives a floating capacitor with Iod/2, so w0 = G/(2 sqrt(C1 C2)). Two CMFB loops hold X and Y at the input common mode (0.85 V), which two rppd resistors sense across the inputs. A constant-gm bias referenced to an rppd resistor feeds a 5-bit DAC with the law I = Iref (6 + code)/22, which sets every tail and fixed load. In test mode (tm high) G4's inputs move to the reference, a cross-coupled pair cancels the losses at X, and the loop oscillates. A clocked comparator on X squares the oscillation for the SystemVerilog counter, which counts both edges over 1000 clock periods, 300 periods after tm rises. The trim procedure turns the count into a code.
 
 | Cell | File | Ports |
 |---|---|---|
@@ -30,24 +30,24 @@ The trim DAC has a vref port beyond the plan's list. Its vbp branch uses vref to
 
 ## Results
 
-Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run in a clean clone of commit 7477b81 (37 min on 8 cores), and is measured on the schematic: no block is drawn yet. That run ended in SIGNOFF FAIL, because four of the missed rows were not yet on the pending list. Every row that is missed or not measured now stands in signoff/pending with its reason and figure. The model, logic and flow rows are not built yet.
+Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run in a clean clone of commit c99e4b3 (the spec rows took 38 minutes on 8 cores). The commits after it change only documents and signoff/pending. haygm_ota and haygm_cmfb are simulated from their drawn layouts (the merged extraction below), while the bias, the DAC, the negative-gm pair, the test switch and the comparator are still schematics, which is why the status column reads 'on the schematic'. Every row that is missed or not measured stands in signoff/pending with its reason and figure. The model, logic and flow rows are not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| f-3dB error from 10 MHz at -40, 27 and 105 C, code held from the 27 C trim, on transistors | at least -7, at most 7 | -9.072 | % | ss | -9.072 | 5.193 | missed on the schematic |
-| f-3dB error from 10 MHz at mid code and -40, 27 and 105 C, untrimmed spread (reported) | no limit | 5.871 | % | tt | -28.632 | 42.484 | measured on the schematic (stretch) |
-| passband peaking at the trimmed code, at -40, 27 and 105 C, on transistors | at most 0.5 | 0.0482 | dB | ff | 0 | 0.0482 | met on the schematic |
-| integrated differential output noise, 10 kHz to 10 MHz, at the trimmed code and -40, 27 and 105 C, estimate from .noise, extracted core in the filter | at most 300 | 178.66 | uV | ff | 129.47 | 178.66 | met on the schematic |
+| f-3dB error from 10 MHz at -40, 27 and 105 C, code held from the 27 C trim, on transistors | at least -7, at most 7 | -7.311 | % | ss | -7.311 | 6.15 | missed on the schematic |
+| f-3dB error from 10 MHz at mid code and -40, 27 and 105 C, untrimmed spread (reported) | no limit | 2.299 | % | tt | -23.947 | 35.708 | measured on the schematic (stretch) |
+| passband peaking at the trimmed code, at -40, 27 and 105 C, on transistors | at most 0.5 | 0.1135 | dB | ff | 0 | 0.1135 | met on the schematic |
+| integrated differential output noise, 10 kHz to 10 MHz, at the trimmed code and -40, 27 and 105 C, estimate from .noise, extracted core in the filter | at most 300 | 184.02 | uV | ff | 137.88 | 184.02 | met on the schematic |
 | THD at 200 mVpp differential and 1 MHz, trimmed, mismatch included, on transistors | at most -40 |  | dBc |  |  |  | not measured |
 | THD at 400 mVpp differential and 1 MHz, trimmed, mismatch included | at most -40 |  | dBc |  |  |  | not measured (stretch) |
 | passband gain at 1 MHz after trim, whole circuit with its logic, on transistors | at least -1, at most 1 |  | dB |  |  |  | not measured |
-| f-3dB at the typical corner and mid code, untrimmed, on transistors | at least 9.3, at most 10.7 | 10.291 | MHz | tt | 10.291 | 10.291 | met on the schematic |
-| supply power at mid code, normal mode, from a transient | at most 1.2 | 0.93899 | mW | tt | 0.93899 | 0.93899 | met on the schematic |
-| phase margin of each CMFB loop, on transistors | at least 55 | 74.103 | deg | ff | 74.103 | 90.716 | met on the schematic |
-| each output common mode minus 0.85 V, mismatch included | at least -30, at most 30 | -24.475 | mV | ss sample 4 | -24.475 | 11.22 | met on the schematic |
-| least VDS - VDSsat of the tails and PMOS loads at code 31, outputs at the peaks of 200 mVpp | at least 0 | -40.672 | mV | ss temp=105 | -40.672 | 145.08 | missed on the schematic |
-| bias and output common mode settled after the supply ramp, self-biased start-up | at most 5 | 1.5486 | us | ss | 0 | 1.5486 | met on the schematic |
-| f-3dB implied by the test-mode count against the ac f-3dB at the same code, on transistors | at least -3, at most 3 | 2.147 | % | ss | -1.253 | 2.147 | met on the schematic |
+| f-3dB at the typical corner and mid code, untrimmed, on transistors | at least 9.3, at most 10.7 | 10.47 | MHz | tt | 10.47 | 10.47 | met on the schematic |
+| supply power at mid code, normal mode, from a transient | at most 1.2 | 0.82322 | mW | tt | 0.82322 | 0.82322 | met on the schematic |
+| phase margin of each CMFB loop, on transistors | at least 55 | 63.389 | deg | ff | 63.389 | 88.864 | met on the schematic |
+| each output common mode minus 0.85 V, mismatch included | at least -30, at most 30 | 20.432 | mV | ff sample 3 | -16.907 | 20.432 | met on the schematic |
+| least VDS - VDSsat of the tails and PMOS loads at code 31, outputs at the peaks of 200 mVpp | at least 0 | -3.956 | mV | ss temp=105 | -3.956 | 203.94 | missed on the schematic |
+| bias and output common mode settled after the supply ramp, self-biased start-up | at most 5 | 3.6232 | us | ss | 0 | 3.6232 | met on the schematic |
+| f-3dB implied by the test-mode count against the ac f-3dB at the same code, on transistors | at least -3, at most 3 | -2.728 | % | ff | -2.728 | 2.481 | met on the schematic |
 | Verilog-A model against transistors on f-3dB at mid code, parameters from block runs at the same corner | at least -2, at most 2 |  | % |  |  |  | not measured |
 | self-checking counter bench around the filter's behavioural model | at most 0 |  |  |  |  |  | not measured |
 | outputs after reset that are X or Z | at most 0 |  |  |  |  |  | not measured |
@@ -55,22 +55,26 @@ Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run i
 | worst setup and hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst setup and hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
-The THD and gain rows read 'not measured' because four ss samples stop in the trim procedure. On the eleven samples that trimmed, the same run's thd bench logs give THD from -73.0 to -57.4 dBc at 200 mVpp and -65.3 to -48.3 dBc at 400 mVpp, and a gain of -0.76 to -1.10 dB at 1 MHz.
+The THD and gain rows read 'not measured' because ss mismatch samples 2 and 3 stop in the trim procedure: their test-mode counts are 40 and 103, where the swing at X is near the comparator's offset. On the thirteen samples that trimmed, the same run's thd bench logs give THD from -67.3 to -52.2 dBc at 200 mVpp and -55.1 to -47.4 dBc at 400 mVpp, and a gain of -0.22 to -0.54 dB at 1 MHz.
 
-Block figures at tt from `make ota_dc` and `make ota_integrator` on the same commit: G = 377 uS, G/gm1 = 0.45 with beta1/beta3 = 4.6, G ripple 1.6% over +/-200 mV, output conductance 20.4 uS (5.4% of G) per output, and an integrator unity-gain frequency within 3.4% of G/(4 pi C).
+The drawn core's own configuration, `signoff run signoff/haygm_core.toml`, passes in the same CI run: zero DRC errors, LVS match, and a CMFB phase margin of 88.5 deg worst on the extracted core (core bench, 90.6 at tt, 92.8 at ss, 88.5 at ff).
+
+Block figures at tt from `make ota_dc` (schematic) on the haygm_ota of that commit: G = 364 uS, G/gm1 = 0.505 with beta1/beta3 = 4.6, G ripple 1.27% over +/-100 mV and 4.91% over +/-200 mV, differential output conductance 5.34 uS (1.47% of G) per output, output capacitance 742 fF and input capacitance 182 fF. The bias_dac bench gives 9.98 uA mean and 2.27% sigma of the mid-code current over 20 samples at tt (`signoff sim signoff/haygm.toml bias_dac --corner tt --samples 20`).
 
 ## Known limits
 
 These are the open design items behind the pending rows.
 
-- Each OTA output carries about 5.4% of G against a 1% budget. C1/C2 is 0.75 to keep the response flat, the passband gain is -0.9 dB, and the test-mode swing at X is about 430 mVpp at tt instead of 100 to 200 mVpp.
-- The bias core's gm falls about 5% from 27 to 105 C, which takes the trimmed corner to -9.1% at ss, 105 C.
-- The ss corner is 23% slow at mid code. Some mismatch samples need a code beyond 31, and the trim procedure then stops with an error, as it must.
-- The OTA tails lose saturation (by PSP's vdss) at 105 C and code 31.
+- The ss corner (slow transistors with wcs resistors and MIM capacitors) is 27.5% slow at mid code, so it trims near code 31 and its 3-sigma bias mismatch is not covered with two codes to spare (design note Trim reach of the DAC law).
+- G moves by up to -3.5% at ss, -40 C and -2.8% at ff, 105 C against 27 C at a held code (g_temp bench), beyond the 2% budget.
+- The output conductance rises from 1.47% of G at tt to 3.44% at ss, 105 C, because the loads have only 0.23 V of VSD at 1.08 V (design note Output conductance).
+- About half of the capacitance across X is device and wiring capacitance (C1 is 0.94 pF), which does not track G.
+- The test-mode swing at X is 36.5 mVpp at ss, -40 C and 377 mVpp at ff, 105 C, outside the planned 100 to 200 mVpp (design note Test-mode swing).
+- A test-mode run takes about 10 CPU-minutes on the extracted core, against 3 in the plan, so the whole sign-off takes more than 150 CPU-minutes.
 
 ## Running it
 
-You need the IHP SG13G2 PDK under $PDK_ROOT, ngspice 45 with OSDI and d_cosim, Icarus Verilog, Yosys, Python 3 with numpy and pytest, and the project's sign-off command `signoff`, which judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure is on the list in signoff/pending.
+You need the IHP SG13G2 PDK under $PDK_ROOT, ngspice 45 with OSDI and d_cosim, Icarus Verilog, Yosys, Magic, Python 3 with numpy, pytest and klayout, and the project's sign-off command `signoff`, which judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure is on the list in signoff/pending.
 
 Run the filter at the typical corner (the ac bench, f-3dB at mid code):
 
@@ -80,11 +84,11 @@ Run the project's own tests (measurement code, trim procedure, counter):
 
     make test
 
-`make BENCH CORNER=ss` runs one bench (ac, power, cmfb, headroom, startup, tm, trim, thd, or the block benches ota_dc, ota_integrator, bias_dac, comparator, g_temp and code_sweep) at one corner, `make signoff` runs every row at every corner, and `make devices` repeats the device points of doc/notes/device_points.md. A test-mode run (13.4 us of transient with the clock, the comparator and the co-simulated counter) took 9 min 15 s of one core at tt (`make tm`), and the whole sign-off run takes about 37 min on 8 cores, because every thd sample trims itself with a test-mode run.
+`make BENCH CORNER=ss` runs one bench (ac, power, cmfb, headroom, startup, tm, trim, thd, or the block benches ota_dc, ota_integrator, bias_dac, comparator, g_temp and code_sweep) at one corner, `make signoff` runs every row at every corner, and `make devices` repeats the device points of doc/notes/device_points.md. Each of these first builds the drawn core and its merged extraction (`make extract`). A test-mode run (13.4 us of transient with the clock, the comparator and the co-simulated counter) takes about 10 minutes of one core on the extracted core, and every thd sample trims itself with one, so the whole sign-off is the longest part of CI. .ci/run prints its wall time and the CPU time of everything it ran.
 
 ## Trim procedure
 
-The tester sets code 16, raises tm, waits for done and reads the count. `python3 trim/haygm_trim.py --count N` converts the count into an implied f-3dB of k x N x 50 kHz, predicts f-3dB at every code from trim/law_table.csv and prints the code nearest 10 MHz with its pins t0 to t4. A count outside 100 to 400, or a code pinned at 0 or 31 with more than half a step left, is an error, and the command exits with status 1. The table is generated by `make law-table` from an ac sweep of all 32 codes at tt (the code_sweep bench), and k = 1.0898 was measured by the tm bench at tt.
+The tester sets code 16, raises tm, waits for done and reads the count. `python3 trim/haygm_trim.py --count N` converts the count into an implied f-3dB of k x N x 50 kHz, predicts f-3dB at every code from trim/law_table.csv and prints the code nearest 10 MHz with its pins t0 to t4. A count outside 100 to 400, or a code pinned at 0 or 31 with more than half a step left, is an error, and the command exits with status 1. The table is generated by `make law-table` from an ac sweep of all 32 codes at tt on the extracted core (the code_sweep bench). k = 1.0825 is the mean of f-3dB over the oscillation frequency that the tm bench measures at ss (1.0544) and ff (1.1105), which centres the test-mode error between the two corners.
 
 ## Corner crossings
 
@@ -136,7 +140,7 @@ The script is stricter than the kit's KLayout deck in two cases. The deck passes
 
 ### Extracted core in the filter benches
 
-signoff/haygm.toml gives both cells their layout, so the filter benches simulate the extracted netlists. Each OTA output carries about 163 fF of wiring, most of it to vbp and vdd across the PMOS load rows. With the extracted core the ac bench gives f-3dB of 8.88 MHz at tt and mid code, against 9.49 MHz with `--schematic` on the same cells, so the untrimmed typical row (9.3 to 10.7 MHz) is missed until C1 and C2 are scaled for the drawn core.
+signoff/haygm.toml gives both cells their layout, so the filter benches simulate the drawn core. Magic extracts every finger as its own device (234 in haygm_ota), which made a test-mode run take more than 20 minutes. `make extract` therefore runs `signoff extract` and then layout/merge_fingers.py, which merges fingers that share every net, the length and the finger width into one device with ng fingers and their summed junctions. Every wiring capacitor stays as extracted, and signoff/haygm.toml names the merged netlists as the cells' extracted views. The ac bench reads 10.470 MHz at tt and mid code on the merged netlist against 10.514 MHz on Magic's. Each OTA output carries about 163 fF of wiring, most of it to vbp and vdd across the PMOS load rows, and C1 and C2 were resized for the drawn core.
 
 The extracted netlists renumber the devices, so a probe such as @n.xdut.xg1.xt1.nsg13_lv_nmos[vdss] finds nothing. Nets keep their schematic names, and v(xdut.xg1.s1) still works. The headroom bench is therefore a command bench (benches/headroom_bench.py). It reads haygm_ota from the netlist under test, finds every finger of the tails (gate on vbn), the fixed loads (vbp) and the CMFB loads (cmc) by its nets, and reads each finger's vdss in G1 to G4 at the filter's operating point. A device's margin is the least over its fingers. Because the filter's own devices are read, every mismatch sample is measured on its own draws. On the schematic the bench repeats the figures of the plain deck that it replaces within 0.001 mV at tt, ss and ff, mismatch samples included.
 
