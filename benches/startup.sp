@@ -2,9 +2,9 @@ haygm start-up on slow and fast supply ramps and from zero bias current
 .include $ROOT/cells/haygm.spice
 .include $ROOT/benches/fixture.inc
 
-* supply ramp, or supply already up with held = 1, then mid code
-.param ramp=100n held=0
-Vdd vdd 0 pwl(0 {vdd*held} {ramp} {vdd})
+* supply ramp, then mid code; with hold = 1 the bias core is held at zero current until trel
+.param ramp=100n hold=0 trel=2u
+Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 Vt0 t0 0 0
 Vt1 t1 0 0
 Vt2 t2 0 0
@@ -12,9 +12,14 @@ Vt3 t3 0 0
 Vt4 t4 vdd 0
 Vtm tm 0 0
 
-* hold the bias core at zero current through the operating point
-* With held = 0 these are the supply-off values anyway. The hold ends at the start of the transient.
-.ic v(xdut.nbias)=0 v(xdut.pbias)={vdd*held}
+* hold the bias core at zero current: 10 mS from nbias to ground and from pbias to the supply,
+* fading out over 10 ns at trel, so that the supply is up and steady when the core is let go.
+* The hold is a conductance rather than .ic, because the operating point of the core at zero
+* current does not converge at ss once the start-up device is gone; here the run starts from
+* the supply at zero, which always converges.
+Vhold hold 0 pwl(0 {hold} {trel} {hold} {trel+10n} 0)
+Bholdn xdut.nbias 0 i = v(hold) * v(xdut.nbias) * 10m
+Bholdp xdut.pbias vdd i = v(hold) * (v(xdut.pbias) - v(vdd)) * 10m
 
 * input from a stage that is already up, through 1 kOhm a side
 Vcm cm 0 0.85
@@ -22,7 +27,7 @@ Rsp cm inp 1k
 Rsn cm inn 1k
 
 * clock through a buffer, its supply ramped alike but kept apart from the filter's current
-Vddc vddc 0 pwl(0 {vdd*held} {ramp} {vdd})
+Vddc vddc 0 pwl(0 0 {ramp} {vdd})
 Vclk clks 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 XCLK clks clk vddc 0 haygm_clock_buffer
 
@@ -34,13 +39,13 @@ XNEXT outp outn 0 haygm_next_stage
 * The fast ramp's final supply current is the operating point that every case must reach.
 foreach ramp_us 0.1 10 0
   if $ramp_us eq 0
-    alterparam held = 1
+    alterparam hold = 1
     alterparam ramp = 1e-7
-    let start_s = 0
-    let stop_s = 10e-6
+    let start_s = 2e-6
+    let stop_s = start_s + 10e-6
   else
     let start_s = $ramp_us * 1e-6
-    alterparam held = 0
+    alterparam hold = 0
     alterparam ramp = $&start_s
     let stop_s = start_s + 20e-6
   end
@@ -81,7 +86,8 @@ foreach ramp_us 0.1 10 0
     echo "start $ramp_us us: supply $&supply_final uA is $&supply_dev_pct % from $supply_op uA, not started"
   end
   if $ramp_us eq 0
-    let supply_release = supply_ua[0]
+    meas tran supply_release find supply_ua at=$&start_s
+* At release the hold still carries what the start-up device feeds from pbias into nbias.
     echo "start from zero current: supply $&supply_release uA at release, $&supply_final uA at the end"
   end
 

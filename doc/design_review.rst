@@ -21,7 +21,7 @@ The plan was reviewed before design work by reading and hand calculation. The ta
      - M3 and M4 wired in series between the sources give G = gm1/7.7 and no linearization, so either power or THD fails.
      - high
      - M3 and M4 are each connected between both sources, gates on inp and inn.
-     - benches/ota_dc.sp (G/gm1 and G ripple over +/-200 mV); thd bench
+     - benches/ota_dc.sp (G/gm1 and G ripple over +/-200 mV); thd bench; fault krummenacher_series, planted in the schematic and the layout script, which brings the ac bench to 4.50 MHz at tt against 9.3 to 10.7 (function_typ)
    * - 3
      - The worst headroom is at ss, 1.08 V, 105 C and code 31, where the constant-gm bias gives the largest currents and overdrives. A row at -40 C and mid code alone could not see it.
      - high
@@ -155,5 +155,5 @@ The first circuit measured several budgets far from the plan, and the plan's bud
    * - 26
      - The start-up bench passed with the bias start-up device removed, because the supply ramp alone starts the core in simulation.
      - high
-     - A third case starts from the core's zero-current state with the supply up, and the figure fails when the final bias current is not within 10% of the ramp's.
+     - A third case holds the core at zero current through two fading 10 mS conductances while the supply comes up, lets it go at 2 us, and the figure fails when the final bias current is not within 10% of the ramp's. The hold replaced .ic, whose operating point did not converge at ss with the start-up device removed (design note Start from zero current).
      - startup bench; fault startup_device_removed
