@@ -83,8 +83,9 @@ layout-rules: layout
 	exit $$status
 
 # run each block's shortest bench once at the corner crossings, then write doc/crossings.md
-crossings: rtl
-	$(PYTHON) crossings/run_crossings.py
+CROSSINGS_JOBS ?= 2
+crossings: rtl extract
+	CROSSINGS_JOBS=$(CROSSINGS_JOBS) $(PYTHON) crossings/run_crossings.py
 	$(PYTHON) crossings/write_crossings.py
 
 # comparator offset against the least test-mode swing, with mismatch at ss and ff
@@ -92,9 +93,10 @@ OFFSET_CORNERS ?= ss,ff
 OFFSET_SAMPLES ?= 20
 OFFSET_RUNS ?= build/comparator_offset
 OFFSET_DOC ?= doc/comparator_offset.md
-comparator-offset: rtl
-	signoff sim $(CONFIG) tm --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES) --out $(OFFSET_RUNS)/tm
-	signoff sim $(CONFIG) comparator --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES) --out $(OFFSET_RUNS)/comparator
+OFFSET_JOBS ?= 8
+comparator-offset: rtl extract
+	signoff sim $(CONFIG) tm --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) --out $(OFFSET_RUNS)/tm
+	signoff sim $(CONFIG) comparator --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) --out $(OFFSET_RUNS)/comparator
 	$(PYTHON) measure/comparator_offset.py $(OFFSET_RUNS) $(OFFSET_DOC)
 
 clean:

@@ -1,4 +1,5 @@
 # Corner crossing runs
+import os
 import shutil
 import subprocess
 import sys
@@ -13,7 +14,7 @@ BUILD = ROOT / "build" / "crossings"
 
 # Shortest bench of each block, test mode last because it runs longest
 BENCHES = ["ota_dc", "bias_dac", "comparator", "cmfb", "headroom", "ac", "startup", "tm"]
-PROCESSES = 2
+DEFAULT_PROCESSES = 2
 
 # Benches that read devices by name, which the extracted core renumbers
 SCHEMATIC = {"ota_dc"}
@@ -42,7 +43,16 @@ def simulate(crossing, bench):
     return status
 
 
+def processes():
+    """Simulations at a time, from CROSSINGS_JOBS (make crossings CROSSINGS_JOBS=N), default 2."""
+    text = os.environ.get("CROSSINGS_JOBS", "").strip() or str(DEFAULT_PROCESSES)
+    if not text.isdigit() or int(text) < 1:
+        raise SystemExit(f"run_crossings: CROSSINGS_JOBS must be a whole number of 1 or more, got {text!r}")
+    return int(text)
+
+
 def main():
+    jobs_at_once = processes()
     shutil.rmtree(BUILD, ignore_errors=True)
     BUILD.mkdir(parents=True)
 
@@ -54,8 +64,9 @@ def main():
     (BUILD / "commit.txt").write_text(f"{commit}{' with local changes' if changed else ''}\n")
 
     jobs = [(crossing, bench) for bench in BENCHES for crossing in crossings()]
-    print(f"running {len(jobs)} simulations, {PROCESSES} at a time", flush=True)
-    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+    print(f"running {len(jobs)} simulations, {jobs_at_once} at a time", flush=True)
+    (BUILD / "processes.txt").write_text(f"{jobs_at_once}\n")
+    with ThreadPoolExecutor(max_workers=jobs_at_once) as pool:
         statuses = list(pool.map(lambda job: simulate(*job), jobs))
 
     nonzero = sum(1 for status in statuses if status)

@@ -76,6 +76,7 @@ def main():
     corners = crossings()
     limits = rows()
     commit = (BUILD / "commit.txt").read_text().strip()
+    processes = (BUILD / "processes.txt").read_text().strip()
     results = {(corner["name"], bench): figures(corner["name"], bench) for corner in corners for bench in BENCHES}
 
     lines = [
@@ -85,13 +86,14 @@ def main():
         "ss at 1.08 V and -40 C with the resistor, capacitor and HBT corners at wcs, and ff at 1.32 V and 105 C "
         "with them at bcs. Each crossing takes one of these settings of ss or ff to the other end of the "
         "specification's range and keeps the rest. The shortest bench of every block runs once at each crossing, "
-        "on the schematic, with no mismatch samples.",
+        "with no mismatch samples, on the merged extraction of the drawn haygm_ota and haygm_cmfb and the "
+        "schematics of the other cells; ota_dc runs on the schematic, because it reads devices by name.",
         "",
-        f"These figures come from the cells of commit {commit}. The cells are being resized, "
-        "so the figures are not final.",
+        f"These figures come from the cells of commit {commit}.",
         "",
-        "You can repeat the runs with `make crossings`, which runs every bench with `signoff sim` at the corners "
-        "of crossings/haygm_crossings.toml, two simulations at a time, and writes this file. "
+        "You can repeat the runs with `make crossings` (CROSSINGS_JOBS=N sets the simulations at a time, "
+        f"{processes} in this run), which runs every bench with `signoff sim` at the corners "
+        "of crossings/haygm_crossings.toml and writes this file. "
         "A figure that a row of the specification judges has the row's limit beside it, and a value outside "
         "that limit is marked (miss). A figure printed more than once lists its values in the order the bench "
         "printed them.",
