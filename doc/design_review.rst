@@ -115,8 +115,8 @@ The first circuit measured several budgets far from the plan, and the plan's bud
    * - 18
      - G fell about 5% from 27 to 105 C at a held code, because the core sat in moderate inversion and its gm times R was not constant.
      - high
-     - The core devices sit at the input pair's current density with a longer L. G over temperature is printed by a block bench on the real bias. The remaining drift is within 2% at tt and reaches -3.5% at ss, -40 C, with opposite slopes at ss and ff, so a resistor temperature coefficient cannot cancel it.
-     - g_temp at tt, ss and ff (g_drift_pct)
+     - The core devices sit at the input pair's current density with a longer L. G over temperature is printed by a block bench on the real bias. The remaining drift is within 2% at tt and reaches -3.5% at ss, -40 C, with opposite slopes at ss and ff, so a resistor temperature coefficient cannot cancel it. What drift remains is centred by the trim: the law table's 27 C target is 10.172 MHz, 10 MHz over one plus the mean middle of the drift bands at a held code (design note f3db_trimmed at ss, 105 C).
+     - g_temp at tt, ss and ff (g_drift_pct); trim bench (f3db_trimmed, -6.04 to +6.15% at tt, ss and ff)
    * - 19
      - Each output carried 5.4% of G, so the passband gain was -0.76 to -1.10 dB and the CMFB loop gain 17 to 22 dB.
      - high

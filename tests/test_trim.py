@@ -22,22 +22,28 @@ def swept_f3db():
     return [float(row[3]) for row in sorted(rows, key=lambda row: int(row[1]))]
 
 
-def independent_pick(count, k=1.0):
+def independent_pick(count, k=1.0, target=10e6):
     # recompute the pick straight from the swept law, without the table
     law = swept_f3db()
     predicted = [k * count * 50e3 * f / law[16] for f in law]
-    code = min(range(32), key=lambda c: abs(predicted[c] - 10e6))
+    code = min(range(32), key=lambda c: abs(predicted[c] - target))
     if code in (0, 31):
         step = abs(predicted[code] - predicted[1 if code == 0 else 30])
-        if abs(predicted[code] - 10e6) > step / 2:
+        if abs(predicted[code] - target) > step / 2:
             return None
     return code
 
 
+def table_target():
+    # the committed table's 27 C target, read from its text
+    match = re.search(r"^target_mhz,([0-9.]+)$", (TRIM / "law_table.csv").read_text(), flags=re.M)
+    return float(match.group(1)) * 1e6
+
+
 @pytest.fixture(scope="module")
 def law():
-    # pick with k = 1 so the counts below map onto codes directly
-    return haygm_trim.Law(1.0, haygm_trim.load_law(TRIM / "law_table.csv").f_rel)
+    # pick with k = 1 and a 10 MHz target so the counts below map onto codes directly
+    return haygm_trim.Law(1.0, 10e6, haygm_trim.load_law(TRIM / "law_table.csv").f_rel)
 
 
 def run_cli(*arguments):
@@ -50,6 +56,26 @@ def test_committed_table_matches_its_generator():
     assert (TRIM / "law_table.csv").read_text() == make_law_table.table_text()
     assert committed.k == pytest.approx(make_law_table.K_MEASURED)
     assert len(committed.f_rel) == 32 and committed.f_rel[16] == 1.0
+    assert committed.target_hz == pytest.approx(make_law_table.target_hz(), rel=1e-6)
+
+
+def test_target_centres_the_drift():
+    # a corner drifting -4% at -40 C and -2% at 105 C has its band's middle at -2%
+    assert make_law_table.drift_centre({"x": (9.6, 10.0, 9.8)}) == pytest.approx(-0.02)
+    # a band that straddles 27 C: +2% and -6% give -2%
+    assert make_law_table.drift_centre({"x": (10.2, 10.0, 9.4)}) == pytest.approx(-0.02)
+    # the middles of the corners are averaged
+    assert make_law_table.drift_centre({"a": (9.6, 10.0, 9.8), "b": (10.0, 10.0, 10.0)}) == pytest.approx(-0.01)
+    assert make_law_table.target_hz({"x": (9.6, 10.0, 9.8)}) == pytest.approx(10e6 / 0.98)
+    # the committed target lies above 10 MHz, since every corner drifts down from 27 C
+    assert 10e6 < table_target() < 10.3e6
+
+
+def test_target_moves_the_pick(law):
+    # count 200 at k = 1 puts code 16 on 10 MHz; a target one step higher picks code 17
+    higher = haygm_trim.Law(1.0, 10e6 * law.f_rel[17], law.f_rel)
+    assert haygm_trim.pick_code(200, higher).code == 17
+    assert independent_pick(200, target=10e6 * law.f_rel[17]) == 17
 
 
 def test_count_200_gives_mid_code(law):
@@ -100,7 +126,7 @@ def test_cli_prints_code_and_pins():
     result = run_cli("--count", "230")
     print(result.stdout)
     assert result.returncode == 0
-    code = independent_pick(230, make_law_table.K_MEASURED)
+    code = independent_pick(230, make_law_table.K_MEASURED, table_target())
     assert f"code = {code}" in result.stdout
     for bit in range(5):
         assert f"t{bit} = {(code >> bit) & 1}" in result.stdout
@@ -118,7 +144,7 @@ def test_cli_fails_with_message(count):
 def test_cli_range_ends_follow_the_table(count):
     # whether an end of the count range still trims depends on the law table's reach
     result = run_cli("--count", str(count))
-    expected = independent_pick(count, make_law_table.K_MEASURED)
+    expected = independent_pick(count, make_law_table.K_MEASURED, table_target())
     print(f"count {count}: independent pick {expected}")
     if expected is None:
         assert result.returncode != 0
@@ -130,10 +156,18 @@ def test_cli_range_ends_follow_the_table(count):
 
 def test_bad_tables_fail(tmp_path):
     good = (TRIM / "law_table.csv").read_text()
+    k_line = next(line for line in good.splitlines() if line.startswith("k,"))
+    target_line = next(line for line in good.splitlines() if line.startswith("target_mhz,"))
     cases = {
         "absent": None,
         "no k": re.sub(r"^k,.*\n", "", good, flags=re.M),
         "bad k": re.sub(r"^k,.*$", "k,one", good, flags=re.M),
+        "no target": re.sub(r"^target_mhz,.*\n", "", good, flags=re.M),
+        "bad target": re.sub(r"^target_mhz,.*$", "target_mhz,ten", good, flags=re.M),
+        "far target": re.sub(r"^target_mhz,.*$", "target_mhz,12.0", good, flags=re.M),
+        "target first": "\n".join(
+            {"k": target_line, "t": k_line}.get(line[:1], line) if line in (k_line, target_line) else line
+            for line in good.splitlines()) + "\n",
         "short": "\n".join(good.splitlines()[:-1]) + "\n",
         "not rising": good.replace("\n5,", "\n5,9").replace("\n6,", "\n6,0"),
         "garbled": good.replace("\n7,", "\n7;"),

@@ -9,7 +9,6 @@ import sys
 from collections import namedtuple
 from pathlib import Path
 
-TARGET_HZ = 10e6
 COUNT_MIN = 100
 COUNT_MAX = 400
 HZ_PER_COUNT = 50e3
@@ -17,7 +16,7 @@ MID_CODE = 16
 CODE_COUNT = 32
 DEFAULT_TABLE = Path(__file__).with_name("law_table.csv")
 
-Law = namedtuple("Law", "k f_rel")
+Law = namedtuple("Law", "k target_hz f_rel")
 Trim = namedtuple("Trim", "code bits f_implied_hz f_predicted_hz")
 
 
@@ -36,26 +35,32 @@ def _number(text, what, source):
 
 
 def load_law(path=DEFAULT_TABLE):
-    """Read k and f_rel per code from the law table."""
+    """Read k, the 27 C target and f_rel per code from the law table."""
     path = Path(path)
     if not path.is_file():
         raise TrimError(f"law table {path} does not exist")
     rows = [line.strip() for line in path.read_text().splitlines()]
     rows = [row for row in rows if row and not row.startswith("#")]
 
-    # read k, then the code table header
-    if len(rows) < 2:
-        raise TrimError(f"{path}: expected a k row and a code table")
+    # read k and the target, then the code table header
+    if len(rows) < 3:
+        raise TrimError(f"{path}: expected a k row, a target_mhz row and a code table")
     fields = [field.strip() for field in rows[0].split(",")]
     if len(fields) != 2 or fields[0] != "k":
         raise TrimError(f"{path}: first row must be 'k,<value>', got {rows[0]!r}")
     k = _number(fields[1], "k", path)
-    if [field.strip() for field in rows[1].split(",")] != ["code", "f_rel"]:
-        raise TrimError(f"{path}: expected the header 'code,f_rel', got {rows[1]!r}")
+    fields = [field.strip() for field in rows[1].split(",")]
+    if len(fields) != 2 or fields[0] != "target_mhz":
+        raise TrimError(f"{path}: second row must be 'target_mhz,<value>', got {rows[1]!r}")
+    target_mhz = _number(fields[1], "target_mhz", path)
+    if not 9.5 <= target_mhz <= 10.5:
+        raise TrimError(f"{path}: target_mhz must lie within 5% of 10 MHz, got {fields[1]!r}")
+    if [field.strip() for field in rows[2].split(",")] != ["code", "f_rel"]:
+        raise TrimError(f"{path}: expected the header 'code,f_rel', got {rows[2]!r}")
 
     # read one row per code, in order
     f_rel = []
-    for row in rows[2:]:
+    for row in rows[3:]:
         fields = [field.strip() for field in row.split(",")]
         if len(fields) != 2 or fields[0] != str(len(f_rel)):
             raise TrimError(f"{path}: expected code {len(f_rel)}, got {row!r}")
@@ -66,7 +71,7 @@ def load_law(path=DEFAULT_TABLE):
         raise TrimError(f"{path}: f_rel must rise with code")
     if abs(f_rel[MID_CODE] - 1.0) > 1e-6:
         raise TrimError(f"{path}: f_rel must be 1 at code {MID_CODE}, got {f_rel[MID_CODE]}")
-    return Law(k, tuple(f_rel))
+    return Law(k, target_mhz * 1e6, tuple(f_rel))
 
 
 def parse_count(count):
@@ -94,18 +99,18 @@ def pick_code(count, law):
     # predict f-3dB at every code from the implied frequency at code 16
     f_implied = law.k * count * HZ_PER_COUNT
     predicted = [f_implied * f / law.f_rel[MID_CODE] for f in law.f_rel]
-    code = min(range(CODE_COUNT), key=lambda c: abs(predicted[c] - TARGET_HZ))
+    code = min(range(CODE_COUNT), key=lambda c: abs(predicted[c] - law.target_hz))
 
     # refuse a rail code that still misses by more than half its local step
     if code in (0, CODE_COUNT - 1):
         neighbour = 1 if code == 0 else CODE_COUNT - 2
         step = abs(predicted[code] - predicted[neighbour])
-        miss = predicted[code] - TARGET_HZ
+        miss = predicted[code] - law.target_hz
         if abs(miss) > step / 2:
             raise TrimError(
                 f"count {count} needs a code beyond {code}: code {code} predicts "
-                f"{predicted[code] / 1e6:.3f} MHz, {abs(miss) / 1e3:.0f} kHz from 10 MHz "
-                f"with a step of {step / 1e3:.0f} kHz")
+                f"{predicted[code] / 1e6:.3f} MHz, {abs(miss) / 1e3:.0f} kHz from the "
+                f"{law.target_hz / 1e6:.3f} MHz target with a step of {step / 1e3:.0f} kHz")
 
     bits = tuple((code >> bit) & 1 for bit in range(5))
     return Trim(code, bits, f_implied, predicted[code])

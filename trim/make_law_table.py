@@ -11,6 +11,29 @@ SWEEP = Path(__file__).with_name("code_sweep_tt.txt")
 # which centres the test-mode error between the two corners (tt reads 1.0845).
 K_MEASURED = 1.0825
 
+# f-3dB in MHz at -40, 27 and 105 C with the code held from the 27 C trim, from the trim bench of the
+# sign-off run of commit d7c36e3 on a clean clone (extracted core; codes 14, 26 and 8 at tt, ss and ff).
+HELD_CODE_F3DB_MHZ = {
+    "tt": (9.6715, 9.9361, 9.8185),
+    "ss": (9.5280, 9.8068, 9.2689),
+    "ff": (10.4742, 10.6150, 10.4048),
+}
+SPEC_HZ = 10e6
+
+
+def drift_centre(f3db_mhz=HELD_CODE_F3DB_MHZ):
+    """Mean over corners of the middle of each corner's drift band, relative to its 27 C value."""
+    centres = []
+    for corner, (cold, room, hot) in f3db_mhz.items():
+        band = [0.0, cold / room - 1, hot / room - 1]
+        centres.append((min(band) + max(band)) / 2)
+    return sum(centres) / len(centres)
+
+
+def target_hz(f3db_mhz=HELD_CODE_F3DB_MHZ):
+    """The 27 C trim target that puts the mean drift band's middle on 10 MHz."""
+    return SPEC_HZ / (1 + drift_centre(f3db_mhz))
+
 
 def swept_law(path=SWEEP):
     """f-3dB per code from the code_sweep bench's lines 'code N f3db_mhz F'."""
@@ -35,6 +58,9 @@ def table_text(k=K_MEASURED, path=SWEEP):
         "# k converts the implied oscillation frequency into f-3dB: the mean of the tm bench's",
         "# f-3dB over oscillation frequency at ss and ff, mid code.",
         f"k,{k:.6f}",
+        "# target_mhz is the 27 C trim target: 10 MHz over one plus the mean middle of the drift band",
+        "# from -40 to 105 C at a held code (trim bench at tt, ss and ff), so that the drift is centred on 10 MHz.",
+        f"target_mhz,{target_hz() / 1e6:.6f}",
         "code,f_rel",
     ]
     for code in CODES:
