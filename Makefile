@@ -94,10 +94,13 @@ OFFSET_SAMPLES ?= 20
 OFFSET_RUNS ?= build/comparator_offset
 OFFSET_DOC ?= doc/comparator_offset.md
 OFFSET_JOBS ?= 8
+# every step runs, so that the document lists failed runs too; the target fails if any step did
 comparator-offset: rtl extract
-	signoff sim $(CONFIG) tm --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) --out $(OFFSET_RUNS)/tm
-	signoff sim $(CONFIG) comparator --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) --out $(OFFSET_RUNS)/comparator
-	$(PYTHON) measure/comparator_offset.py $(OFFSET_RUNS) $(OFFSET_DOC)
+	status=0; \
+	signoff sim $(CONFIG) tm --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) --out $(OFFSET_RUNS)/tm || status=1; \
+	signoff sim $(CONFIG) comparator --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) --out $(OFFSET_RUNS)/comparator || status=1; \
+	$(PYTHON) measure/comparator_offset.py $(OFFSET_RUNS) $(OFFSET_DOC) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -130,6 +130,10 @@ def main():
     dut = " ".join("0" if port == "vss" else port for port in ports)
     lines = [f".include {env['header']}", f".include {env['netlist']}",
              f".include {broken}", f".include {ROOT / 'benches' / 'fixture.inc'}", "",
+             "* 1 pS from every node to ground, far below every conductance of the loops (a sense",
+             "* resistor is 3.3 uS): without it the operating point of four filters at once did not",
+             "* converge at -40 C and 1.32 V with ss or ff devices (make crossings)",
+             ".option rshunt=1e12", "",
              "* supply and mid code", f"Vdd vdd 0 {vdd}",
              "Vt0 t0 0 0", "Vt1 t1 0 0", "Vt2 t2 0 0", "Vt3 t3 0 0", f"Vt4 t4 0 {vdd}",
              ".param tm_level=0", "Vtm tm 0 {vdd*tm_level}", "",

@@ -72,6 +72,17 @@ def cell_text(row, crossing, values):
     return ", ".join(texts)
 
 
+def reason(output):
+    """The first line of a run's output that names a failure, else its last line."""
+    if not output.exists():
+        return "not run"
+    text = output.read_text().strip().splitlines()
+    for line in text:
+        if "failed" in line or "rror" in line or "exited with" in line:
+            return line.strip()
+    return text[-1].strip() if text else "no output"
+
+
 def main():
     corners = crossings()
     limits = rows()
@@ -129,12 +140,11 @@ def main():
              if not results[corner["name"], bench]]
     if empty:
         lines += ["", "## Runs without figures", "",
-                  "These runs printed no figure. The last line of each run's output is given.", "",
-                  "| Crossing | Bench | Last line |", "|---|---|---|"]
+                  "These runs printed no figure. The first line of each run's output that says why is given "
+                  "(its last line where none does).", "",
+                  "| Crossing | Bench | Reason |", "|---|---|---|"]
         for name, bench in empty:
-            output = BUILD / name / f"{bench}.out"
-            last = output.read_text().strip().splitlines()[-1:] if output.exists() else ["not run"]
-            lines.append(f"| {name} | {bench} | {' '.join(last).replace('|', '/')} |")
+            lines.append(f"| {name} | {bench} | {reason(BUILD / name / f'{bench}.out').replace('|', '/')} |")
 
     # Tabulate every figure of every bench
     lines += ["", "## Figures"]

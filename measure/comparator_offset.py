@@ -18,18 +18,34 @@ def figures(log, name):
     return values
 
 
+def failure_reason(log):
+    """The first line of a run's log that says why it failed, or a plain note."""
+    for line in log.read_text(errors="replace").splitlines():
+        if "failed" in line or "rror" in line:
+            return line.strip()
+    return "no figure printed"
+
+
 def collect(folder, bench, log_name, name):
-    """Return {run folder name: last value of the figure} for every mismatch sample of one bench."""
-    runs = {}
+    """Return {run: last value of the figure} and {run: reason} for the mismatch samples of one bench.
+
+    A sample folder whose log is missing or holds no figure is a failed run, never a skipped one.
+    """
+    runs, failed = {}, {}
     root = folder / "spec" / bench
-    for log in sorted(root.glob(f"*_sample_*/{log_name}")):
+    for sample in sorted(path for path in root.glob("*_sample_*") if path.is_dir()):
+        log = sample / log_name
+        if not log.is_file():
+            failed[sample.name] = f"no {log_name}"
+            continue
         values = figures(log, name)
-        if not values:
-            raise ValueError(f"{log} holds no '{name} = number'")
-        runs[log.parent.name] = values[-1]
+        if values:
+            runs[sample.name] = values[-1]
+        else:
+            failed[sample.name] = failure_reason(log)
     if not runs:
-        raise ValueError(f"no mismatch sample with {log_name} under {root}")
-    return runs
+        raise ValueError(f"no mismatch sample with '{name} = number' in {log_name} under {root}")
+    return runs, failed
 
 
 def corner_of(run):
@@ -51,7 +67,8 @@ def summary(swings, offsets):
     return rows, least_run
 
 
-def document(swings, offsets, rows, least_run):
+def document(swings, offsets, rows, least_run, failed=None):
+    failed = failed or {}
     least = swings[least_run]
     limit = least / 4
     worst = max(rows, key=lambda row: row["total"])
@@ -68,8 +85,8 @@ def document(swings, offsets, rows, least_run):
         "## How it was run",
         "",
         f"`make comparator-offset` ran the tm bench and the comparator bench with mismatch at {corners} "
-        f"(signoff sim, schematic). The tm bench gave {len(swings)} runs and the comparator bench "
-        f"{len(offsets)} runs. The comparator bench ramps the input difference slowly up and down, and "
+        f"(signoff sim, on the merged extraction of the drawn core). The tm bench gave a swing in {len(swings)} runs "
+        f"and the comparator bench an offset in {len(offsets)} runs; {len(failed)} runs gave no figure. The comparator bench ramps the input difference slowly up and down, and "
         "its offset (offset_mv) is the mean of the two inputs at which the decision flips. "
         "The total offset of a corner is |mean| + 3 sigma over its samples.",
         "",
@@ -90,9 +107,27 @@ def document(swings, offsets, rows, least_run):
         f"| worst total offset | {worst['total']:.3f} mV | comparator, {worst['corner']} |",
         "",
         f"The worst total offset {verdict} the limit of half the least peak at X "
-        f"({worst['total']:.3f} mV against {limit:.2f} mV).",
+        f"({worst['total']:.3f} mV against {limit:.2f} mV) over the runs that gave a figure.",
         "",
+        "## Swing of every test-mode run",
+        "",
+        "| Run | x_amp_mvpp |",
+        "|---|---|",
     ]
+    lines += [f"| {run} | {swings[run]:.1f} |" for run in sorted(swings)]
+    if failed:
+        lines += [
+            "",
+            "## Runs that gave no figure",
+            "",
+            "These runs are failures, not skipped samples: the budget is not met while any of them stands, "
+            "since their swing is unknown.",
+            "",
+            "| Run | Reason |",
+            "|---|---|",
+        ]
+        lines += [f"| {run} | {reason.replace('|', '/')} |" for run, reason in sorted(failed.items())]
+    lines.append("")
     return "\n".join(lines)
 
 
@@ -104,19 +139,25 @@ def main():
 
     # read every run
     try:
-        swings = collect(arguments.runs / "tm", "tm", "command.log", "x_amp_mvpp")
-        offsets = collect(arguments.runs / "comparator", "comparator", "run.log", "offset_mv")
+        swings, failed_tm = collect(arguments.runs / "tm", "tm", "command.log", "x_amp_mvpp")
+        offsets, failed_comparator = collect(arguments.runs / "comparator", "comparator", "run.log", "offset_mv")
         rows, least_run = summary(swings, offsets)
     except ValueError as error:
         print(f"comparator_offset: {error}", file=sys.stderr)
         sys.exit(1)
-    print(f"read {len(swings)} tm runs and {len(offsets)} comparator runs")
+    failed = {f"tm {run}": reason for run, reason in failed_tm.items()}
+    failed.update({f"comparator {run}": reason for run, reason in failed_comparator.items()})
+    print(f"read {len(swings)} tm runs and {len(offsets)} comparator runs; {len(failed)} runs gave no figure")
 
-    # write the result
-    arguments.output.write_text(document(swings, offsets, rows, least_run))
+    # write the result, failures included
+    arguments.output.write_text(document(swings, offsets, rows, least_run, failed))
     for row in rows:
         print(f"{row['corner']}: offset mean {row['mean']:.3f} mV, sigma {row['sigma']:.3f} mV")
     print(f"least x_amp_mvpp {swings[least_run]:.1f} in {least_run}; wrote {arguments.output}")
+    worst = max(row["total"] for row in rows)
+    if failed or worst > swings[least_run] / 4:
+        print("comparator_offset: the budget is not met (a miss or a run with no figure)", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,63 @@
+# Comparator offset summary tests
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "measure"))
+
+import comparator_offset  # noqa: E402
+
+
+def write_runs(root, bench, log_name, values):
+    # one folder a sample, as signoff sim writes them; None is a run that printed no figure
+    for run, value in values.items():
+        folder = root / bench / "spec" / bench / run
+        folder.mkdir(parents=True)
+        text = "tm bench failed: ngspice failed on test_mode.sp (exit 1)\n" if value is None else f"x = {value}\n"
+        (folder / log_name).write_text(text.replace("x =", "x_amp_mvpp =" if bench == "tm" else "offset_mv ="))
+
+
+def run_script(root, output):
+    return subprocess.run([sys.executable, str(ROOT / "measure" / "comparator_offset.py"), str(root), str(output)],
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_failed_run_is_listed_and_fails(tmp_path):
+    write_runs(tmp_path, "tm", "command.log", {"ss_sample_1": 80.0, "ss_sample_2": None, "ff_sample_1": 380.0})
+    write_runs(tmp_path, "comparator", "run.log", {"ss_sample_1": 0.5, "ss_sample_2": -0.4,
+                                                    "ff_sample_1": 0.3, "ff_sample_2": -0.2})
+    swings, failed = comparator_offset.collect(tmp_path / "tm", "tm", "command.log", "x_amp_mvpp")
+    assert swings == {"ss_sample_1": 80.0, "ff_sample_1": 380.0}
+    assert list(failed) == ["ss_sample_2"] and "ngspice failed" in failed["ss_sample_2"]
+    result = run_script(tmp_path, tmp_path / "offset.md")
+    print(result.stdout, result.stderr)
+    text = (tmp_path / "offset.md").read_text()
+    assert result.returncode == 1
+    assert "tm ss_sample_2" in text and "Runs that gave no figure" in text
+
+
+def test_small_offset_passes_and_large_misses(tmp_path):
+    write_runs(tmp_path / "a", "tm", "command.log", {"ss_sample_1": 80.0, "ff_sample_1": 380.0})
+    write_runs(tmp_path / "a", "comparator", "run.log", {"ss_sample_1": 0.5, "ss_sample_2": -0.4,
+                                                          "ff_sample_1": 0.3, "ff_sample_2": -0.2})
+    result = run_script(tmp_path / "a", tmp_path / "a.md")
+    assert result.returncode == 0, result.stderr
+    assert "meets the limit" in (tmp_path / "a.md").read_text()
+    # offsets of about 20 mV against a least swing of 80 mVpp (limit 20 mV) miss
+    write_runs(tmp_path / "b", "tm", "command.log", {"ss_sample_1": 80.0, "ff_sample_1": 380.0})
+    write_runs(tmp_path / "b", "comparator", "run.log", {"ss_sample_1": 15.0, "ss_sample_2": -5.0,
+                                                          "ff_sample_1": 0.3, "ff_sample_2": -0.2})
+    result = run_script(tmp_path / "b", tmp_path / "b.md")
+    assert result.returncode == 1
+    assert "misses the limit" in (tmp_path / "b.md").read_text()
+
+
+def test_no_runs_is_an_error(tmp_path):
+    with pytest.raises(ValueError):
+        comparator_offset.collect(tmp_path / "tm", "tm", "command.log", "x_amp_mvpp")
+    result = run_script(tmp_path, tmp_path / "offset.md")
+    assert result.returncode == 1 and not (tmp_path / "offset.md").exists()
