@@ -141,7 +141,7 @@ The first circuit measured several budgets far from the plan, and the plan's bud
      - The comparator offset had no check against the test-mode swing.
      - medium
      - make comparator-offset runs tm and the comparator with 20 samples at ss and ff and writes the comparison.
-     - make comparator-offset (not yet run on the final circuit)
+     - make comparator-offset, run once on the extracted core: 3-sigma offset 19.9 mV at ss against a least swing of 4.7 mVpp at X, so the budget misses and stays open (document Comparator offset against the test-mode swing)
    * - 24
      - The CMFB bench carried its own copy of the top level, so an edit of the top level could be missed.
      - medium

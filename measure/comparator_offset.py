@@ -3,8 +3,11 @@
 import argparse
 import re
 import statistics
+import subprocess
 import sys
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -67,7 +70,16 @@ def summary(swings, offsets):
     return rows, least_run
 
 
-def document(swings, offsets, rows, least_run, failed=None):
+def source_commit():
+    """The commit whose cells and benches the runs came from, as far as the checkout tells."""
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    commit = git("rev-parse", "--short", "HEAD") or "unknown"
+    changed = git("status", "--porcelain", "cells", "benches")
+    return f"{commit} with local changes" if changed else commit
+
+
+def document(swings, offsets, rows, least_run, failed=None, commit="unknown"):
     failed = failed or {}
     least = swings[least_run]
     limit = least / 4
@@ -83,6 +95,9 @@ def document(swings, offsets, rows, least_run, failed=None):
         "and the limit is x_amp_mvpp / 4 of the least run.",
         "",
         "## How it was run",
+        "",
+        f"measure/comparator_offset.py wrote this file (`make comparator-offset`) from runs of the cells and "
+        f"benches of commit {commit}.",
         "",
         f"`make comparator-offset` ran the tm bench and the comparator bench with mismatch at {corners} "
         f"(signoff sim, on the merged extraction of the drawn core). The tm bench gave a swing in {len(swings)} runs "
@@ -150,7 +165,7 @@ def main():
     print(f"read {len(swings)} tm runs and {len(offsets)} comparator runs; {len(failed)} runs gave no figure")
 
     # write the result, failures included
-    arguments.output.write_text(document(swings, offsets, rows, least_run, failed))
+    arguments.output.write_text(document(swings, offsets, rows, least_run, failed, source_commit()))
     for row in rows:
         print(f"{row['corner']}: offset mean {row['mean']:.3f} mV, sigma {row['sigma']:.3f} mV")
     print(f"least x_amp_mvpp {swings[least_run]:.1f} in {least_run}; wrote {arguments.output}")

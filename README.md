@@ -69,7 +69,8 @@ These are the open design items behind the pending rows.
 - G moves by up to -3.5% at ss, -40 C and -2.8% at ff, 105 C against 27 C at a held code (g_temp bench), beyond the 2% budget.
 - The output conductance rises from 1.47% of G at tt to 3.44% at ss, 105 C, because the loads have only 0.23 V of VSD at 1.08 V (design note Output conductance).
 - About half of the capacitance across X is device and wiring capacitance (C1 is 0.94 pF), which does not track G.
-- The test-mode swing at X is 36.5 mVpp at ss, -40 C and 377 mVpp at ff, 105 C, outside the planned 100 to 200 mVpp (design note Test-mode swing).
+- The test-mode swing at X is 36.5 mVpp at ss, -40 C and 377 mVpp at ff, 105 C, outside the planned 100 to 200 mVpp (design note Test-mode swing), and with mismatch at ss it falls to 4.7 mVpp, far inside the comparator's 19.9 mV 3-sigma offset (make comparator-offset).
+- The tm deck stops with 'timestep too small' on 7 of 20 ss mismatch samples and at four corner crossings (design note Test-mode runs that stop with 'timestep too small').
 - A test-mode run takes about 10 CPU-minutes on the extracted core, against 3 in the plan, so the whole sign-off takes more than 150 CPU-minutes.
 
 ## Running it
@@ -93,6 +94,12 @@ The tester sets code 16, raises tm, waits for done and reads the count. `python3
 ## Corner crossings
 
 `make crossings` runs the shortest bench of every block once at six crossings of the sign-off corners, where one setting of ss or ff moves to the other end of the specification's range (for example ss at 105 C, or ss transistors with bcs resistors and capacitors). It writes every figure, with the limit of the row that judges it, to the Corner crossings document in doc/. The crossing corners are declared in crossings/haygm_crossings.toml, outside signoff/, because CI runs every configuration there whole and `signoff sim --at` cannot move the resistor and capacitor corners. The run takes about two CPU-hours, most of it in the startup and tm benches, and about an hour with the default two simulations at a time; `make crossings CROSSINGS_JOBS=6` runs six at a time.
+
+The run on the present cells (document Corner crossings) finds two saturation misses, at ss_hot (-3.96 mV) and ff_low_supply (-14.8 mV), and runs without figures: the cmfb and headroom operating points at ss_high_supply, and the tm bench, which stops with 'timestep too small' at four crossings (design notes CMFB bench operating point at the cold crossings and Test-mode runs that stop with 'timestep too small'). These stand in signoff/pending.
+
+## Comparator offset
+
+`make comparator-offset` runs the tm bench and the comparator bench with 20 mismatch samples at ss and at ff (OFFSET_JOBS=N simulations at a time) and writes the document Comparator offset against the test-mode swing in doc/. Its run on the extracted core gives a comparator offset of 19.9 mV (|mean| + 3 sigma) at ss against a least swing of 4.7 mVpp at X, so the budget of half the least peak misses; seven ss tm runs stopped with 'timestep too small' and are listed there as failures. In that run make stopped after the tm step, because the recipe then ended at the first failing command; the comparator step and the document were run by hand with the same commands, and the recipe now runs every step and fails at the end.
 
 ## Layout
 

@@ -1,10 +1,10 @@
 # Corner crossings
 
-The sign-off corners move process, supply, temperature and the passives together: tt at 1.2 V and 27 C, ss at 1.08 V and -40 C with the resistor, capacitor and HBT corners at wcs, and ff at 1.32 V and 105 C with them at bcs. Each crossing takes one of these settings of ss or ff to the other end of the specification's range and keeps the rest. The shortest bench of every block runs once at each crossing, on the schematic, with no mismatch samples.
+The sign-off corners move process, supply, temperature and the passives together: tt at 1.2 V and 27 C, ss at 1.08 V and -40 C with the resistor, capacitor and HBT corners at wcs, and ff at 1.32 V and 105 C with them at bcs. Each crossing takes one of these settings of ss or ff to the other end of the specification's range and keeps the rest. The shortest bench of every block runs once at each crossing, with no mismatch samples, on the merged extraction of the drawn haygm_ota and haygm_cmfb and the schematics of the other cells; ota_dc runs on the schematic, because it reads devices by name.
 
-These figures come from the cells of commit 1d9827c. The cells are being resized, so the figures are not final.
+These figures come from the cells of commit a017c06.
 
-You can repeat the runs with `make crossings`, which runs every bench with `signoff sim` at the corners of crossings/haygm_crossings.toml, two simulations at a time, and writes this file. A figure that a row of the specification judges has the row's limit beside it, and a value outside that limit is marked (miss). A figure printed more than once lists its values in the order the bench printed them.
+You can repeat the runs with `make crossings` (CROSSINGS_JOBS=N sets the simulations at a time, 3 in this run), which runs every bench with `signoff sim` at the corners of crossings/haygm_crossings.toml and writes this file. A figure that a row of the specification judges has the row's limit beside it, and a value outside that limit is marked (miss). A figure printed more than once lists its values in the order the bench printed them.
 
 ## Crossings
 
@@ -21,13 +21,21 @@ You can repeat the runs with `make crossings`, which runs every bench with `sign
 
 | Crossing | Bench | Figure | Value | Row | Limit |
 |---|---|---|---|---|---|
-| ss_hot | headroom | cm_err_mv | -30.6 | cm_error | -30 to 30 mV |
-| ss_hot | headroom | sat_margin_mv | -40.67 | saturation | at least 0 mV |
-| ss_hot | tm | match_err_pct | 6.891 | test_mode | -3 to 3 % |
-| ff_low_supply | headroom | cm_err_mv | -34.86 | cm_error | -30 to 30 mV |
-| ff_low_supply | headroom | cm_err_mv | -30.13 | cm_error | -30 to 30 mV |
-| ff_low_supply | headroom | sat_margin_mv | -36.21 | saturation | at least 0 mV |
-| ff_low_supply | tm | match_err_pct | -100 | test_mode | -3 to 3 % |
+| ss_hot | headroom | sat_margin_mv | -3.956 | saturation | at least 0 mV |
+| ff_low_supply | headroom | sat_margin_mv | -14.81 | saturation | at least 0 mV |
+
+## Runs without figures
+
+These runs printed no figure. The first line of each run's output that says why is given (its last line where none does).
+
+| Crossing | Bench | Reason |
+|---|---|---|
+| ss_hot | tm | tm ss_hot temp=105.0: the command of bench tm exited with 1: tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/crossings/ss_hot/tm/spec/tm/ss_hot_temp_105.0/test_mode.log; see build/crossings/ss_hot/tm/spec/tm/ss_hot_temp_105.0/command.log |
+| ss_high_supply | cmfb | cmfb ss_high_supply temp=-40.0: the command of bench cmfb exited with 1: cmfb bench failed: ngspice failed on cmfb.sp (exit 1); see /work/main/build/crossings/ss_high_supply/cmfb/spec/cmfb/ss_high_supply_temp_-40.0/cmfb.log; see build/crossings/ss_high_supply/cmfb/spec/cmfb/ss_high_supply_temp_-40.0/command.log |
+| ss_high_supply | headroom | headroom ss_high_supply temp=-40.0: the command of bench headroom exited with 1: headroom bench failed: ngspice failed on headroom.sp (exit 1); see /work/main/build/crossings/ss_high_supply/headroom/spec/headroom/ss_high_supply_temp_-40.0/headroom.log; see build/crossings/ss_high_supply/headroom/spec/headroom/ss_high_supply_temp_-40.0/command.log |
+| ss_high_supply | tm | tm ss_high_supply temp=-40.0: the command of bench tm exited with 1: tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/crossings/ss_high_supply/tm/spec/tm/ss_high_supply_temp_-40.0/test_mode.log; see build/crossings/ss_high_supply/tm/spec/tm/ss_high_supply_temp_-40.0/command.log |
+| ff_low_supply | tm | tm ff_low_supply temp=105.0: the command of bench tm exited with 1: tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/crossings/ff_low_supply/tm/spec/tm/ff_low_supply_temp_105.0/test_mode.log; see build/crossings/ff_low_supply/tm/spec/tm/ff_low_supply_temp_105.0/command.log |
+| ss_fast_passives | tm | tm ss_fast_passives temp=-40.0: the command of bench tm exited with 1: tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/crossings/ss_fast_passives/tm/spec/tm/ss_fast_passives_temp_-40.0/test_mode.log; see build/crossings/ss_fast_passives/tm/spec/tm/ss_fast_passives_temp_-40.0/command.log |
 
 ## Figures
 
@@ -35,31 +43,34 @@ You can repeat the runs with `make crossings`, which runs every bench with `sign
 
 | Figure | Row | Limit | ss_hot | ff_cold | ss_high_supply | ff_low_supply | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| gm1_us |  |  | 669.4 | 1015 | 948 | 707.6 | 948 | 707.6 |
-| ioc_ua |  |  | -0.6336 | -0.2493 | 9.625 | -8.306 | 3.177 | -2.504 |
-| g_us |  |  | 305.9 | 456.5 | 423.2 | 324.8 | 423.2 | 324.8 |
-| g_ratio |  |  | 0.457 | 0.4497 | 0.4465 | 0.459 | 0.4465 | 0.459 |
-| g_ripple_pct |  |  | 1.886 | 1.239 | 0.2211 | 2.416 | 0.2211 | 2.416 |
-| gds_outp_us |  |  | 40.62 | 19.45 | 17.9 | 40.07 | 31.8 | 16.32 |
-| gds_outp_pct |  |  | 13.28 | 4.26 | 4.228 | 12.33 | 7.513 | 5.024 |
-| c_outp_ff |  |  | 757.1 | 414.7 | 397.5 | 739.2 | 461.3 | 399.2 |
-| gds_outn_us |  |  | 40.62 | 19.45 | 17.9 | 40.07 | 31.8 | 16.32 |
-| gds_outn_pct |  |  | 13.28 | 4.26 | 4.228 | 12.33 | 7.513 | 5.024 |
-| c_outn_ff |  |  | 757.1 | 414.7 | 397.5 | 739.2 | 461.3 | 399.2 |
-| c_inp_ff |  |  | 20.2 | 21.4 | 20.18 | 21.44 | 20.18 | 21.44 |
-| c_inn_ff |  |  | 20.2 | 21.4 | 20.18 | 21.44 | 20.18 | 21.44 |
+| gm1_us |  |  | 574.3 | 881 | 800.2 | 618.1 | 800.2 | 618.1 |
+| ioc_ua |  |  | -2.912 | -7.719 | 9.113 | -17.45 | 6.578 | -15.54 |
+| g_us |  |  | 293 | 443.2 | 400.4 | 318.4 | 400.4 | 318.4 |
+| g_ratio |  |  | 0.5102 | 0.503 | 0.5003 | 0.5151 | 0.5003 | 0.5151 |
+| g_ripple_pct |  |  | 3.621 | 6.68 | 6.293 | 4.039 | 6.293 | 4.039 |
+| g_ripple100_pct |  |  | 0.9143 | 1.714 | 1.514 | 1.025 | 1.514 | 1.025 |
+| gds_outp_us |  |  | 13.86 | 8.468 | 8.144 | 13.8 | 13.18 | 6.946 |
+| gds_outp_pct |  |  | 4.73 | 1.911 | 2.034 | 4.336 | 3.292 | 2.182 |
+| c_outp_ff |  |  | 821 | 790.7 | 795.3 | 809.4 | 841.1 | 665.6 |
+| gds_outn_us |  |  | 13.86 | 8.468 | 8.144 | 13.8 | 13.18 | 6.946 |
+| gds_outn_pct |  |  | 4.73 | 1.911 | 2.034 | 4.336 | 3.292 | 2.182 |
+| c_outn_ff |  |  | 821 | 790.7 | 795.3 | 809.4 | 841.1 | 665.6 |
+| gds_diff_us |  |  | 9.896 | 4.75 | 4.438 | 9.997 | 9.23 | 4.2 |
+| gds_diff_pct |  |  | 3.377 | 1.072 | 1.109 | 3.14 | 2.306 | 1.319 |
+| c_inp_ff |  |  | 181.1 | 185.4 | 174.8 | 192.4 | 174.8 | 192.4 |
+| c_inn_ff |  |  | 181.1 | 185.4 | 174.8 | 192.4 | 174.8 | 192.4 |
 
 ### bias_dac (haygm_bias and haygm_trim_dac)
 
 | Figure | Row | Limit | ss_hot | ff_cold | ss_high_supply | ff_low_supply | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| i_mid_ua |  |  | 10.18 | 10.22 | 7.148 | 14.56 | 8.17 | 12.2 |
-| bias_supply_ua |  |  | 35.73 | 36.61 | 25.3 | 51.51 | 28.66 | 43.47 |
-| i_vbp_ua |  |  | 9.76 | 10.21 | 6.758 | 14.4 | 7.65 | 12.26 |
-| i_code0_ua |  |  | 4.362 | 4.38 | 3.064 | 6.243 | 3.502 | 5.23 |
-| i_code31_ua |  |  | 15.62 | 15.69 | 10.98 | 22.34 | 12.54 | 18.73 |
-| dac_law_err_pct |  |  | 0.03331 | 0.01397 | 0.01121 | 0.09953 | 0.02313 | 0.03844 |
-| dac_step_min_na |  |  | 362.9 | 364.3 | 255 | 517.7 | 291.4 | 435 |
+| i_mid_ua |  |  | 11.09 | 9.247 | 6.74 | 15.33 | 8.057 | 12.26 |
+| bias_supply_ua |  |  | 74.16 | 64.77 | 44.42 | 106.2 | 52.47 | 86.55 |
+| i_vbp_ua |  |  | 44.23 | 39.47 | 25.91 | 64.9 | 30.56 | 53.37 |
+| i_code0_ua |  |  | 3.024 | 2.522 | 1.838 | 4.182 | 2.198 | 3.344 |
+| i_code31_ua |  |  | 18.64 | 15.55 | 11.34 | 25.78 | 13.55 | 20.62 |
+| dac_law_err_pct |  |  | 0.02214 | 0.009405 | 0.009869 | 0.02218 | 0.01585 | 0.02546 |
+| dac_step_min_na |  |  | 503.4 | 420.3 | 305.9 | 696 | 366.1 | 556.8 |
 | dac_monotonic |  |  | 1 | 1 | 1 | 1 | 1 | 1 |
 
 ### comparator (haygm_comparator)
@@ -83,58 +94,56 @@ You can repeat the runs with `make crossings`, which runs every bench with `sign
 | out_idle |  |  | 3.141e-07 | 1.114e-07 | 8.659e-09 | 1.12e-05 | 5.434e-09 | 1.086e-05 |
 | cmp_idle_ua |  |  | 0.03289 | 0.02466 | 0.01716 | 0.1108 | 0.0188 | 0.1276 |
 | out_tm_low_v |  |  | 3.141e-07 | 1.114e-07 | 8.659e-09 | 1.12e-05 | 5.434e-09 | 1.086e-05 |
+| t_up |  |  | 1.656e-06 | 1.655e-06 | 1.656e-06 | 1.656e-06 | 1.656e-06 | 1.656e-06 |
+| t_down |  |  | 4.656e-06 | 4.655e-06 | 4.656e-06 | 4.656e-06 | 4.656e-06 | 4.656e-06 |
+| vid_up |  |  | 0.0001231 | 0.0001098 | 0.0001139 | 0.0001147 | 0.0001253 | 0.0001109 |
+| vid_down |  |  | -0.000122 | -0.0001092 | -0.0001133 | -0.0001137 | -0.0001243 | -0.0001103 |
+| offset_mv |  |  | 0.00057 | 0.00027 | 0.00028 | 0.00048 | 0.00051 | 0.0003 |
+| hysteresis_mv |  |  | 0.2451 | 0.219 | 0.2272 | 0.2284 | 0.2496 | 0.2212 |
 
 ### cmfb (haygm_cmfb in the filter)
 
 | Figure | Row | Limit | ss_hot | ff_cold | ss_high_supply | ff_low_supply | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| x_dc_db |  |  | 9.815, 12.51 | 19.91, 25.16 | 19.89, 25.93 | 7.222, 9.044 | 14.82, 18.14 | 18.36, 23.42 |
-| y_dc_db |  |  | 12.37, 12.31 | 26.21, 26.27 | 27.16, 27.26 | 8.821, 8.749 | 18.67, 18.71 | 24.33, 24.4 |
-| x_unity |  |  | 2.031e+07, 2.324e+07 | 5.516e+07, 5.357e+07 | 4.532e+07, 4.434e+07 | 1.02e+07, 1.596e+07 | 3.964e+07, 3.983e+07 | 4.285e+07, 4.141e+07 |
-| y_unity |  |  | 3.046e+07, 3.138e+07 | 6.478e+07, 6.814e+07 | 5.254e+07, 5.481e+07 | 2.789e+07, 2.866e+07 | 4.806e+07, 4.968e+07 | 4.996e+07, 5.254e+07 |
-| x_phase |  |  | -59.1, -71.49 | -101.3, -106.4 | -101.7, -107.2 | -33.98, -47.81 | -86.82, -94.53 | -98.05, -102.9 |
-| y_phase |  |  | -81.49, -81.21 | -109.8, -109.8 | -109.4, -109.2 | -64.73, -63.99 | -99, -98.38 | -106.5, -106.4 |
-| pm_deg | cmfb_phase_margin | at least 55 deg | 120.9, 98.51, 108.5, 98.79 | 78.67, 70.19, 73.64, 70.24 | 78.27, 70.62, 72.77, 70.84 | 146, 115.3, 132.2, 116 | 93.18, 81, 85.47, 81.62 | 81.95, 73.52, 77.05, 73.64 |
+| pm_deg | cmfb_phase_margin | at least 55 deg | 100, 82.17, 77.87, 79.91 | 82.02, 71.36, 63.1, 69.74 |  | 108.5, 88.54, 86.45, 86.76 | 88.15, 75.52, 66.98, 74.34 | 85.46, 72.68, 65.78, 70.47 |
 
 ### headroom (the filter's common modes and saturation margins)
 
 | Figure | Row | Limit | ss_hot | ff_cold | ss_high_supply | ff_low_supply | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| cm_err_mv | cm_error | -30 to 30 mV | -10.37, -9.703, -20.74, -19.2, -30.6 (miss), -25.25 | 5.065, 4.818, 3.656, 3.465, 2.521, 2.381 | 1.719, 1.624, 0.3287, 0.3097, -0.6801, -0.6383 | -8.42, -7.97, -22.22, -20.85, -34.86 (miss), -30.13 (miss) | -11.58, -10.89, -16.34, -15.34, -19.7, -18.42 | 9.901, 9.333, 7.628, 7.155, 5.902, 5.425 |
-| sat_margin_mv | saturation | at least 0 mV | -40.67 (miss) | 145.1 | 105.1 | -36.21 (miss) | 44.74 | 28.78 |
+| cm_err_mv | cm_error | -30 to 30 mV | 2.119, 1.664, -2.861, -2.175, -7.363, -5.415 | 6.697, 5.786, 7.817, 6.49, 7.996, 6.519 |  | 2.253, 1.805, -4.204, -3.365, -11.06, -8.678 | -0.9896, -0.8272, -4.018, -3.233, -5.6, -4.432 | 11.64, 9.466, 12.85, 10.08, 12.94, 9.9 |
+| sat_margin_mv | saturation | at least 0 mV | -3.956 (miss) | 203.9 |  | -14.81 (miss) | 60.2 | 112.4 |
 
 ### ac (the whole filter)
 
 | Figure | Row | Limit | ss_hot | ff_cold | ss_high_supply | ff_low_supply | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| dc_gain_db |  |  | -1.532, -1.532 | -0.7995, -0.7995 | -0.7409, -0.7409 | -2.09, -2.09 | -1.011, -1.011 | -0.9393, -0.9393 |
-| peak_db |  |  | -1.532 | -0.7516 | -0.6863 | -2.09 | -1.011 | -0.9322 |
-| f3db |  |  | 7.129e+06 | 1.424e+07 | 8.735e+06 | 1.067e+07 | 1.106e+07 | 9.056e+06 |
-| f3db_mhz | function_typ (tt only) | 9.3 to 10.7 MHz | 7.129 | 14.24 | 8.735 | 10.67 | 11.06 | 9.056 |
-| peaking_db |  |  | 0 | 0.04794 | 0.05458 | 0 | 0.000476 | 0.00714 |
+| dc_gain_db |  |  | -0.5282, -0.5282 | -0.2998, -0.2998 | -0.2827, -0.2827 | -0.6868, -0.6868 | -0.3848, -0.3848 | -0.3153, -0.3153 |
+| peak_db |  |  | -0.5281 | -0.1878 | -0.2446 | -0.6764 | -0.3338 | -0.281 |
+| f3db |  |  | 7.791e+06 | 1.354e+07 | 8.311e+06 | 1.153e+07 | 1.059e+07 | 9.642e+06 |
+| f3db_mhz | function_typ (tt only) | 9.3 to 10.7 MHz | 7.791 | 13.54 | 8.311 | 11.53 | 10.59 | 9.642 |
+| peaking_db |  |  | 0.000119 | 0.112 | 0.03807 | 0.01035 | 0.05098 | 0.03429 |
 
 ### startup (bias start-up)
 
 | Figure | Row | Limit | ss_hot | ff_cold | ss_high_supply | ff_low_supply | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| out_cm_final |  |  | 0.8308, 0.8308 | 0.8535, 0.8535 | 0.8503, 0.8503 | 0.8291, 0.8291 | 0.8347, 0.8347 | 0.8572, 0.8572 |
-| x_cm_final |  |  | 0.8293, 0.8293 | 0.8537, 0.8537 | 0.8503, 0.8503 | 0.8278, 0.8278 | 0.8337, 0.8337 | 0.8576, 0.8576 |
-| supply_final |  |  | 781.8, 781.8 | 816.2, 816.2 | 543.4, 543.4 | 1148, 1148 | 614.7, 614.7 | 978.4, 978.4 |
-| vbn_final |  |  | 0.4253, 0.4253 | 0.3703, 0.3703 | 0.4293, 0.4293 | 0.3838, 0.3838 | 0.4387, 0.4387 | 0.3608, 0.3608 |
-| t_out |  |  | 1.382e-06, 9.88e-06 | 1.07e-06, 9.352e-06 | 1.437e-06, 9.372e-06 | 1.101e-06, 9.869e-06 | 1.433e-06, 9.739e-06 | 1.14e-06, 9.525e-06 |
-| t_x |  |  | 1.394e-06, 9.89e-06 | 1.075e-06, 9.379e-06 | 1.443e-06, 9.402e-06 | 1.11e-06, 9.875e-06 | 1.44e-06, 9.757e-06 | 1.147e-06, 9.551e-06 |
-| t_bias |  |  | 9.725e-07, 9.79e-06 | 7.083e-07, 9.544e-06 | 1.027e-06, 9.608e-06 | 7.377e-07, 9.745e-06 | 1.053e-06, 9.693e-06 | 7.338e-07, 9.695e-06 |
-| settle_us | startup | at most 5 us | 1.294, 0 | 0.9746, 0 | 1.343, 0 | 1.01, 0 | 1.34, 0 | 1.047, 0 |
+| out_cm_final |  |  | 0.8478, 0.8478, 0.8478 | 0.8565, 0.8565, 0.8565 | 0.8552, 0.8552, 0.8552 | 0.8466, 0.8466, 0.8466 | 0.8468, 0.8468, 0.8468 | 0.8601, 0.8601, 0.8601 |
+| x_cm_final |  |  | 0.8471, 0.8471, 0.8471 | 0.8578, 0.8578, 0.8578 | 0.8564, 0.8564, 0.8564 | 0.8458, 0.8458, 0.8458 | 0.846, 0.846, 0.846 | 0.8628, 0.8628, 0.8628 |
+| supply_final |  |  | 740, 740, 740 | 660.9, 660.9, 660.9 | 435.8, 435.8, 435.8 | 1083, 1083, 1083 | 511.8, 511.8, 511.8 | 893.1, 893.1, 893.1 |
+| vbn_final |  |  | 0.3162, 0.3162, 0.3162 | 0.2946, 0.2946, 0.2946 | 0.3667, 0.3667, 0.3667 | 0.2543, 0.2543, 0.2543 | 0.3743, 0.3743, 0.3743 | 0.2369, 0.2369, 0.2369 |
+| settle_us | startup | at most 5 us | 2.651, 0, 2.628 | 2.282, 0, 2.286 | 3.324, 0, 3.336 | 2.119, 0, 2.085 | 3.074, 0, 3.069 | 2.287, 0, 2.252 |
+| supply_release |  |  | 36.28 | 113.9 | 75.43 | 54.98 | 47.06 | 81.12 |
 
 ### tm (negative-gm pair, test switch, comparator and counter in test mode)
 
 | Figure | Row | Limit | ss_hot | ff_cold | ss_high_supply | ff_low_supply | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| count |  |  | 140 | 257 | 160 | 0 | 207 | 166 |
-| f_osc_mhz |  |  | 7.007 | 12.81 | 7.982 | 296.3 | 10.32 | 8.274 |
-| implied_f3db_mhz |  |  | 7.629 | 14 | 8.718 | 0 | 11.28 | 9.045 |
-| ac_f3db_mhz |  |  | 7.137 | 14.25 | 8.741 | 10.69 | 11.07 | 9.063 |
-| f3db_over_fosc |  |  | 1.018 | 1.112 | 1.095 | 0.0361 | 1.072 | 1.095 |
-| x_amp_mvpp |  |  | 187.1 | 464.3 | 445.5 | 0.6 | 291.5 | 541.4 |
-| y_amp_mvpp |  |  | 167.4 | 415.4 | 397.4 | 0 | 261.7 | 483.6 |
-| match_err_pct | test_mode | -3 to 3 % | 6.891 (miss) | -1.716 | -0.257 | -100 (miss) | 1.901 | -0.196 |
+| count |  |  |  | 244 |  |  |  | 179 |
+| f_osc_mhz |  |  |  | 12.19 |  |  |  | 8.974 |
+| implied_f3db_mhz |  |  |  | 13.21 |  |  |  | 9.688 |
+| ac_f3db_mhz |  |  |  | 13.55 |  |  |  | 9.648 |
+| f3db_over_fosc |  |  |  | 1.112 |  |  |  | 1.075 |
+| x_amp_mvpp |  |  |  | 291.5 |  |  |  | 360.6 |
+| y_amp_mvpp |  |  |  | 234 |  |  |  | 280.8 |
+| match_err_pct | test_mode | -3 to 3 % |  | -2.543 |  |  |  | 0.415 |
