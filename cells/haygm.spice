@@ -4,11 +4,6 @@
 * input common-mode sense, the output common-mode reference
 XRS1 inp vref vss rppd w=0.5u l=192u b=0            ; 100 kOhm a side, 1% of gain against 1 kOhm sources
 XRS2 inn vref vss rppd w=0.5u l=192u b=0
-* common-mode target below the input common mode, most at the top codes
-* A sink from vref through the 50 kOhm of XRS1 and XRS2 in parallel lowers every output's common mode
-* with the code's current, which gives the PMOS loads at ss, 1.08 V, 105 C, code 31 part of the
-* tails' margin (design note Saturation at ss, 1.08 V, 105 C, code 31).
-XMV vref vbn vss vss sg13_lv_nmos w=0.5u l=7.5u ng=1  ; X 14 mV and Y 10 mV lower at ss, 105 C, code 31, about 1 mV at code 0
 
 * bias and trim
 XBIAS pbias nbias vdd vss haygm_bias

@@ -130,13 +130,13 @@ The first circuit measured several budgets far from the plan, and the plan's bud
    * - 21
      - The tails were 41 mV short of PSP's vdss at ss, 1.08 V, 105 C, code 31.
      - high
-     - Tails of L = 1 um at 1.25 uA per square and loads in weak inversion gave +0.74 mV there. The wider DAC law (case 20) raises the code-31 current by 9%, which left -3.96 mV at the CMFB loads of G2. A signed common-mode target now gives the loads part of the tails' margin: XMV sinks a 1/100 share of a bias unit from vref, so every output's common mode sits lower by an amount that grows with the code (X 14 mV and Y 10 mV at ss, 105 C, code 31). The least margin is then +5.4 mV at the loads and +28 mV at the tails (design note Saturation at ss, 1.08 V, 105 C, code 31).
-     - headroom bench at tt, ss and ff (`signoff sim signoff/haygm.toml headroom --corner ss,ff,tt`)
+     - Tails of L = 1 um at 1.25 uA per square and loads in weak inversion gave +0.74 mV there. The wider DAC law (case 20) raises the code-31 current by 9%, and the margin is -3.96 mV at the CMFB loads of G2, so the row stays open. A code-following common-mode target (a sink on vref) met it at +5.44 mV but moved test_mode at ff past -3%, and was taken out (design note Saturation at ss, 1.08 V, 105 C, code 31).
+     - headroom bench at ss, 105 C (sign-off run of commit c99e4b3)
    * - 22
      - The output common mode reached -24.5 mV with mismatch.
      - medium
-     - Higher loop gain from the lower output conductance, and the vbp branch at four units. The worst figure was +20.4 mV at ff; with the common-mode target of case 21 the range is -24.1 to +17.2 mV, inside the limit but above the 15 mV design target.
-     - headroom bench, 5 samples at each corner (`signoff sim signoff/haygm.toml headroom --corner ss,ff,tt`)
+     - Higher loop gain from the lower output conductance, and the vbp branch at four units. The worst figure is +20.4 mV at ff, inside the limit but above the 15 mV design target.
+     - headroom bench, 5 samples at each corner (sign-off run of commit c99e4b3)
    * - 23
      - The comparator offset had no check against the test-mode swing.
      - medium

@@ -12,7 +12,7 @@ inp/inn --[G1]--+--> X (C1) --[G2]--> Y (C2) --+--> outp/outn (next stage)
                      X --> comparator (test mode) --> cmp --> haygm_counter
 ```
 
-Four Krummenacher transconductors (G1 to G4) and two floating cap_cmim capacitors form a Tow-Thomas loop. G is the cell's dIod/dVid, and a cell drives a floating capacitor with Iod/2, so w0 = G/(2 sqrt(C1 C2)). Two CMFB loops hold X and Y at the input common mode (0.85 V), which two rppd resistors sense across the inputs, less the few mV that a small sink on that reference (XMV) takes off at the top codes, which gives the PMOS loads headroom at ss, 1.08 V, 105 C (design note Saturation at ss, 1.08 V, 105 C, code 31). A constant-gm bias referenced to an rppd resistor feeds a 5-bit DAC with the law I = Iref (6 + code)/22, which sets every tail and fixed load. In test mode (tm high) G4's inputs move to the reference, a cross-coupled pair cancels the losses at X, and the loop oscillates. A clocked comparator on X squares the oscillation for the SystemVerilog counter, which counts both edges over 1000 clock periods, 300 periods after tm rises. The trim procedure turns the count into a code.
+Four Krummenacher transconductors (G1 to G4) and two floating cap_cmim capacitors form a Tow-Thomas loop. G is the cell's dIod/dVid, and a cell drives a floating capacitor with Iod/2, so w0 = G/(2 sqrt(C1 C2)). Two CMFB loops hold X and Y at the input common mode (0.85 V), which two rppd resistors sense across the inputs. A constant-gm bias referenced to an rppd resistor feeds a 5-bit DAC with the law I = Iref (6 + code)/22, which sets every tail and fixed load. In test mode (tm high) G4's inputs move to the reference, a cross-coupled pair cancels the losses at X, and the loop oscillates. A clocked comparator on X squares the oscillation for the SystemVerilog counter, which counts both edges over 1000 clock periods, 300 periods after tm rises. The trim procedure turns the count into a code.
 
 | Cell | File | Ports |
 |---|---|---|

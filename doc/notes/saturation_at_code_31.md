@@ -18,7 +18,7 @@ The headroom bench of the run of d7c36e3 at ss, 105 C, code 31 gives, for G2 (th
 - A lower code-31 current (a larger a in the DAC law) gives back the 9% of attempt 3, but the ss corner then cannot reach 10 MHz at code 31 with its 3-sigma bias mismatch (design note Trim reach of the DAC law).
 - Wider CMFB loads at the same L lower XCP's vdss by a few mV only, and the fixed load beside it is at +1.3 mV; longer ones move the cmc pole that sets the CMFB phase margin (design note CMFB phase margin after the input-pair change).
 
-A first look at the offset target: the headroom bench at ss on a scratch copy whose input common mode was 0.84 V instead of 0.85 V, which lowers vref and every output common mode by the same 10 mV (`signoff sim signoff/haygm.toml headroom --corner ss`, figures against 0.85 V), gave a least saturation margin of +3.7 mV at 105 C (XCP and XCN of G2; fixed loads +8.6 mV, least tail +32.5 mV) and cm_error from -26.2 mV (sample 4) to +1.9 mV. So a target 10 mV low closes the row at ss with about 4 mV of cm_error margin left there; ff was not run. ## Attempt 4: a common-mode target that follows the code
+A first look at the offset target: the headroom bench at ss on a scratch copy whose input common mode was 0.84 V instead of 0.85 V, which lowers vref and every output common mode by the same 10 mV (`signoff sim signoff/haygm.toml headroom --corner ss`, figures against 0.85 V), gave a least saturation margin of +3.7 mV at 105 C (XCP and XCN of G2; fixed loads +8.6 mV, least tail +32.5 mV) and cm_error from -26.2 mV (sample 4) to +1.9 mV. So a target 10 mV low closes the row at ss with about 4 mV of cm_error margin left there; ff was not run. ## Attempt 4: a common-mode target that follows the code, tried and not kept
 
 The sense node of the CMFB is inside the drawn haygm_cmfb, so the offset is made on vref in the top level: XMV, an NMOS of 0.5/7.5 um on vbn (about a hundredth of a bias unit), sinks current from vref through the 50 kOhm of the two input sense resistors. Its current follows the code, so the target is lowest at code 31, where the loads need it, and moves by about 1 mV at code 0. A first try at 0.5/5 um lowered X by 19 mV and Y by 14 mV at ss, 105 C, code 31, which gave +9.1 mV of saturation margin but -27.2 mV of cm_error at ss sample 4. At 0.5/7.5 um the headroom bench (`signoff sim signoff/haygm.toml headroom --corner ss,ff,tt`) gives:
 
@@ -29,4 +29,4 @@ The sense node of the CMFB is inside the drawn haygm_cmfb, so the offset is made
 | X and Y common mode, ss, 105 C, code 31 | -7.4 and -5.4 mV | -21.2 and -15.4 mV |
 | cm_error, 5 samples at each corner | -16.9 to +20.4 mV | -24.1 to +17.2 mV |
 
-The saturation row is met and taken off the pending list. The cm_error row keeps 5.9 mV of margin against its 30 mV limit, and its 15 mV design target (cm_error_design) stays missed. The ac bench reads 10.457 MHz at tt and mid code against 10.470 before, and the law table was regenerated (`make law-table`). At the corner crossings the same bench gives +5.44 mV at ss_hot (ss, 1.08 V, 105 C, the ss sign-off point) and -4.88 mV at ff_low_supply (ff at 1.08 V and 105 C with bcs passives), against -3.96 and -14.8 mV before (`signoff sim crossings/haygm_crossings.toml headroom --corner ff_low_supply --at temp=105`); the ff crossing at the low supply stays in crossings_final.
+That met the saturation row, and the cm_error row kept 5.9 mV of margin against its 30 mV limit. The ac bench read 10.457 MHz at tt and mid code against 10.470 before. But the tm bench at ff (`signoff sim signoff/haygm.toml tm --corner ff,ss`) then counted 235 instead of 236, and match_err_pct fell from -2.73% to -3.03%, past the test_mode row's -3% (ss: +2.61%). The test_mode row had been met, so XMV was taken out again and the saturation row stays in signoff/pending with -3.96 mV. Re-centring k on the new ss and ff ratios (1.056 and 1.1118) would give -2.90% and +2.74%, too thin a margin against one count (0.43%) to build on; the test-mode swing control that test_mode_swing asks for has to come first, after which XMV (or the same target by another means) can go back in. At the corner crossings the same bench gives +5.44 mV at ss_hot (ss, 1.08 V, 105 C, the ss sign-off point) and -4.88 mV at ff_low_supply (ff at 1.08 V and 105 C with bcs passives), against -3.96 and -14.8 mV before (`signoff sim crossings/haygm_crossings.toml headroom --corner ff_low_supply --at temp=105`); with XMV in place; the ff crossing at the low supply would have stayed in crossings_final.
