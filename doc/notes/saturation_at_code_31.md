@@ -18,7 +18,9 @@ The headroom bench of the run of d7c36e3 at ss, 105 C, code 31 gives, for G2 (th
 - A lower code-31 current (a larger a in the DAC law) gives back the 9% of attempt 3, but the ss corner then cannot reach 10 MHz at code 31 with its 3-sigma bias mismatch (design note Trim reach of the DAC law).
 - Wider CMFB loads at the same L lower XCP's vdss by a few mV only, and the fixed load beside it is at +1.3 mV; longer ones move the cmc pole that sets the CMFB phase margin (design note CMFB phase margin after the input-pair change).
 
-A first look at the offset target: the headroom bench at ss on a scratch copy whose input common mode was 0.84 V instead of 0.85 V, which lowers vref and every output common mode by the same 10 mV (`signoff sim signoff/haygm.toml headroom --corner ss`, figures against 0.85 V), gave a least saturation margin of +3.7 mV at 105 C (XCP and XCN of G2; fixed loads +8.6 mV, least tail +32.5 mV) and cm_error from -26.2 mV (sample 4) to +1.9 mV. So a target 10 mV low closes the row at ss with about 4 mV of cm_error margin left there; ff was not run. ## Attempt 4: a common-mode target that follows the code, tried and not kept
+A first look at the offset target: the headroom bench at ss on a scratch copy whose input common mode was 0.84 V instead of 0.85 V, which lowers vref and every output common mode by the same 10 mV (`signoff sim signoff/haygm.toml headroom --corner ss`, figures against 0.85 V), gave a least saturation margin of +3.7 mV at 105 C (XCP and XCN of G2; fixed loads +8.6 mV, least tail +32.5 mV) and cm_error from -26.2 mV (sample 4) to +1.9 mV. So a target 10 mV low closes the row at ss with about 4 mV of cm_error margin left there; ff was not run.
+
+## Attempt 4: a common-mode target that follows the code, tried and not kept
 
 The sense node of the CMFB is inside the drawn haygm_cmfb, so the offset is made on vref in the top level: XMV, an NMOS of 0.5/7.5 um on vbn (about a hundredth of a bias unit), sinks current from vref through the 50 kOhm of the two input sense resistors. Its current follows the code, so the target is lowest at code 31, where the loads need it, and moves by about 1 mV at code 0. A first try at 0.5/5 um lowered X by 19 mV and Y by 14 mV at ss, 105 C, code 31, which gave +9.1 mV of saturation margin but -27.2 mV of cm_error at ss sample 4. At 0.5/7.5 um the headroom bench (`signoff sim signoff/haygm.toml headroom --corner ss,ff,tt`) gives:
 
