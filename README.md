@@ -30,14 +30,14 @@ The trim DAC has a vref port beyond the plan's list. Its vbp branch uses vref to
 
 ## Results
 
-Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run in a clean clone of commit c99e4b3 (the spec rows took 38 minutes on 8 cores). The commits after it change only documents and signoff/pending. haygm_ota and haygm_cmfb are simulated from their drawn layouts (the merged extraction below), while the bias, the DAC, the negative-gm pair, the test switch and the comparator are still schematics, which is why the status column reads 'on the schematic'. Every row that is missed or not measured stands in signoff/pending with its reason and figure. The model, logic and flow rows are not built yet.
+Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run in a clean clone of commit b28a11f (the spec rows took 39 minutes and the whole of CI 3307 s on 8 cores, 271.0 CPU-minutes). The commits after it change only documents and the reasons in signoff/pending. haygm_ota and haygm_cmfb are simulated from their drawn layouts (the merged extraction below), while the bias, the DAC, the negative-gm pair, the test switch and the comparator are still schematics, which is why the status column reads 'on the schematic'. Every row that is missed or not measured stands in signoff/pending with its reason and figure. The model, logic and flow rows are not built yet. Both planted faults of the filter (start-up device removed, triode pair in series) are caught in the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| f-3dB error from 10 MHz at -40, 27 and 105 C, code held from the 27 C trim, on transistors | at least -7, at most 7 | -7.311 | % | ss | -7.311 | 6.15 | missed on the schematic |
+| f-3dB error from 10 MHz at -40, 27 and 105 C, code held from the 27 C trim, on transistors | at least -7, at most 7 | 6.15 | % | ff | -6.042 | 6.15 | met on the schematic |
 | f-3dB error from 10 MHz at mid code and -40, 27 and 105 C, untrimmed spread (reported) | no limit | 2.299 | % | tt | -23.947 | 35.708 | measured on the schematic (stretch) |
 | passband peaking at the trimmed code, at -40, 27 and 105 C, on transistors | at most 0.5 | 0.1135 | dB | ff | 0 | 0.1135 | met on the schematic |
-| integrated differential output noise, 10 kHz to 10 MHz, at the trimmed code and -40, 27 and 105 C, estimate from .noise, extracted core in the filter | at most 300 | 184.02 | uV | ff | 137.88 | 184.02 | met on the schematic |
+| integrated differential output noise, 10 kHz to 10 MHz, at the trimmed code and -40, 27 and 105 C, estimate from .noise, extracted core in the filter | at most 300 | 184.02 | uV | ff | 137.34 | 184.02 | met on the schematic |
 | THD at 200 mVpp differential and 1 MHz, trimmed, mismatch included, on transistors | at most -40 |  | dBc |  |  |  | not measured |
 | THD at 400 mVpp differential and 1 MHz, trimmed, mismatch included | at most -40 |  | dBc |  |  |  | not measured (stretch) |
 | passband gain at 1 MHz after trim, whole circuit with its logic, on transistors | at least -1, at most 1 |  | dB |  |  |  | not measured |
@@ -55,7 +55,7 @@ Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run i
 | worst setup and hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst setup and hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
-The THD and gain rows read 'not measured' because ss mismatch samples 2 and 3 stop in the trim procedure: their test-mode counts are 40 and 103, where the swing at X is near the comparator's offset. On the thirteen samples that trimmed, the same run's thd bench logs give THD from -67.3 to -52.2 dBc at 200 mVpp and -55.1 to -47.4 dBc at 400 mVpp, and a gain of -0.22 to -0.54 dB at 1 MHz.
+The THD and gain rows read 'not measured' because ss mismatch samples 2 and 3 stop in the trim procedure: sample 2 counts 40, and sample 3 counts 103, which needs a code beyond 31. Their test-mode swing at X is near the comparator's offset. On the thirteen samples that trimmed, the same run's thd bench logs give THD from -67.3 to -52.5 dBc at 200 mVpp and -55.1 to -47.6 dBc at 400 mVpp, and a gain of -0.22 to -0.54 dB at 1 MHz.
 
 The drawn core's own configuration, `signoff run signoff/haygm_core.toml`, passes in the same CI run: zero DRC errors, LVS match, and a CMFB phase margin of 88.5 deg worst on the extracted core (core bench, 90.6 at tt, 92.8 at ss, 88.5 at ff).
 
