@@ -79,12 +79,18 @@ def source_commit():
     return f"{commit} with local changes" if changed else commit
 
 
+def budget(swings, rows, least_run):
+    """The worst corner's row, the limit of half the least peak at X, and whether the worst meets it."""
+    limit = swings[least_run] / 4
+    worst = max(rows, key=lambda row: row["total"])
+    return worst, limit, worst["total"] <= limit
+
+
 def document(swings, offsets, rows, least_run, failed=None, commit="unknown"):
     failed = failed or {}
     least = swings[least_run]
-    limit = least / 4
-    worst = max(rows, key=lambda row: row["total"])
-    verdict = "meets" if worst["total"] <= limit else "misses"
+    worst, limit, met = budget(swings, rows, least_run)
+    verdict = "meets" if met else "misses"
     corners = ", ".join(row["corner"] for row in rows)
     lines = [
         "# Comparator offset against the test-mode swing",
@@ -169,8 +175,8 @@ def main():
     for row in rows:
         print(f"{row['corner']}: offset mean {row['mean']:.3f} mV, sigma {row['sigma']:.3f} mV")
     print(f"least x_amp_mvpp {swings[least_run]:.1f} in {least_run}; wrote {arguments.output}")
-    worst = max(row["total"] for row in rows)
-    if failed or worst > swings[least_run] / 4:
+    _, _, met = budget(swings, rows, least_run)
+    if failed or not met:
         print("comparator_offset: the budget is not met (a miss or a run with no figure)", file=sys.stderr)
         sys.exit(1)
 

@@ -34,6 +34,14 @@ def _number(text, what, source):
     return value
 
 
+def _value_row(row, name, place, source):
+    """Read a 'name,<value>' row that must stand at the given place of the table."""
+    fields = [field.strip() for field in row.split(",")]
+    if len(fields) != 2 or fields[0] != name:
+        raise TrimError(f"{source}: {place} row must be '{name},<value>', got {row!r}")
+    return _number(fields[1], name, source)
+
+
 def load_law(path=DEFAULT_TABLE):
     """Read k, the 27 C target and f_rel per code from the law table."""
     path = Path(path)
@@ -45,16 +53,10 @@ def load_law(path=DEFAULT_TABLE):
     # read k and the target, then the code table header
     if len(rows) < 3:
         raise TrimError(f"{path}: expected a k row, a target_mhz row and a code table")
-    fields = [field.strip() for field in rows[0].split(",")]
-    if len(fields) != 2 or fields[0] != "k":
-        raise TrimError(f"{path}: first row must be 'k,<value>', got {rows[0]!r}")
-    k = _number(fields[1], "k", path)
-    fields = [field.strip() for field in rows[1].split(",")]
-    if len(fields) != 2 or fields[0] != "target_mhz":
-        raise TrimError(f"{path}: second row must be 'target_mhz,<value>', got {rows[1]!r}")
-    target_mhz = _number(fields[1], "target_mhz", path)
+    k = _value_row(rows[0], "k", "first", path)
+    target_mhz = _value_row(rows[1], "target_mhz", "second", path)
     if not 9.5 <= target_mhz <= 10.5:
-        raise TrimError(f"{path}: target_mhz must lie within 5% of 10 MHz, got {fields[1]!r}")
+        raise TrimError(f"{path}: target_mhz must lie within 5% of 10 MHz, got {target_mhz!r}")
     if [field.strip() for field in rows[2].split(",")] != ["code", "f_rel"]:
         raise TrimError(f"{path}: expected the header 'code,f_rel', got {rows[2]!r}")
 

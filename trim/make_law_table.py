@@ -24,7 +24,7 @@ SPEC_HZ = 10e6
 def drift_centre(f3db_mhz=HELD_CODE_F3DB_MHZ):
     """Mean over corners of the middle of each corner's drift band, relative to its 27 C value."""
     centres = []
-    for corner, (cold, room, hot) in f3db_mhz.items():
+    for cold, room, hot in f3db_mhz.values():
         band = [0.0, cold / room - 1, hot / room - 1]
         centres.append((min(band) + max(band)) / 2)
     return sum(centres) / len(centres)
