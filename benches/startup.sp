@@ -2,8 +2,9 @@ haygm start-up on slow and fast supply ramps and from zero bias current
 .include $ROOT/cells/haygm.spice
 .include $ROOT/benches/fixture.inc
 
-* supply ramp, then mid code; with hold = 1 the bias core is held at zero current until trel
-.param ramp=100n hold=0 trel=2u
+* supply ramp, then mid code; with hold = 1 the bias core is held at zero current until trel,
+* which the release case sets to its start time (the default only keeps the hold's PWL times rising)
+.param ramp=100n hold=0 trel=1u
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 Vt0 t0 0 0
 Vt1 t1 0 0
@@ -42,6 +43,7 @@ foreach ramp_us 0.1 10 0
     alterparam hold = 1
     alterparam ramp = 1e-7
     let start_s = 2e-6
+    alterparam trel = $&start_s
     let stop_s = start_s + 10e-6
   else
     let start_s = $ramp_us * 1e-6
