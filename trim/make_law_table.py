@@ -7,9 +7,10 @@ from pathlib import Path
 CODES = range(32)
 MID_CODE = 16
 SWEEP = Path(__file__).with_name("code_sweep_tt.txt")
-# The mean of f3db_over_fosc from the tm bench at ss (1.0544) and ff (1.1105), extracted core,
-# which centres the test-mode error between the two corners (tt reads 1.0845).
-K_MEASURED = 1.0825
+# The mean of f3db_over_fosc from the tm bench at ss (1.0535) and ff (1.1046), extracted core,
+# with the degenerated negative-gm tail; it centres the test-mode error between the two corners
+# (tt reads 1.0836). Runs: signoff sim signoff/haygm.toml tm --corner ss and --corner ff.
+K_MEASURED = 1.0790
 
 # f-3dB in MHz at -40, 27 and 105 C with the code held from the 27 C trim, from the trim bench of the
 # sign-off run of commit d7c36e3 on a clean clone (extracted core; codes 14, 26 and 8 at tt, ss and ff).
