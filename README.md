@@ -30,7 +30,7 @@ The trim DAC has a vref port beyond the plan's list. Its vbp branch uses vref to
 
 ## Results
 
-Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run in a clean clone of commit b28a11f (the spec rows took 39 minutes and the whole of CI 3307 s on 8 cores, 271.0 CPU-minutes). The commits after it change only documents and the reasons in signoff/pending. haygm_ota and haygm_cmfb are simulated from their drawn layouts (the merged extraction below), while the bias, the DAC, the negative-gm pair, the test switch and the comparator are still schematics, which is why the status column reads 'on the schematic'. Every row that is missed or not measured stands in signoff/pending with its reason and figure. The model, logic and flow rows are not built yet. Both planted faults of the filter (start-up device removed, triode pair in series) are caught in the same run.
+Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run in a clean clone of commit 6d4c907 (the spec rows took 1887 s and the whole of CI 2636 s on 8 cores, 253.2 CPU-minutes). The commit after it adds figures to a design note. haygm_ota and haygm_cmfb are simulated from their drawn layouts (the merged extraction below), while the bias, the DAC, the negative-gm pair, the test switch and the comparator are still schematics, which is why the status column reads 'on the schematic'. Every row that is missed or not measured stands in signoff/pending with its reason and figure. The model, logic and flow rows are not built yet. Both planted faults of the filter (start-up device removed, triode pair in series) are caught in the same run (724 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -38,16 +38,16 @@ Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run i
 | f-3dB error from 10 MHz at mid code and -40, 27 and 105 C, untrimmed spread (reported) | no limit | 2.299 | % | tt | -23.947 | 35.708 | measured on the schematic (stretch) |
 | passband peaking at the trimmed code, at -40, 27 and 105 C, on transistors | at most 0.5 | 0.1135 | dB | ff | 0 | 0.1135 | met on the schematic |
 | integrated differential output noise, 10 kHz to 10 MHz, at the trimmed code and -40, 27 and 105 C, estimate from .noise, extracted core in the filter | at most 300 | 184.02 | uV | ff | 137.34 | 184.02 | met on the schematic |
-| THD at 200 mVpp differential and 1 MHz, trimmed, mismatch included, on transistors | at most -40 |  | dBc |  |  |  | not measured |
-| THD at 400 mVpp differential and 1 MHz, trimmed, mismatch included | at most -40 |  | dBc |  |  |  | not measured (stretch) |
-| passband gain at 1 MHz after trim, whole circuit with its logic, on transistors | at least -1, at most 1 |  | dB |  |  |  | not measured |
+| THD at 200 mVpp differential and 1 MHz, trimmed, mismatch included, on transistors | at most -40 | -52.53 | dBc | ss sample 1 | -67.58 | -52.53 | met on the schematic |
+| THD at 400 mVpp differential and 1 MHz, trimmed, mismatch included | at most -40 | -47.57 | dBc | ss sample 1 | -55.49 | -47.57 | met on the schematic (stretch) |
+| passband gain at 1 MHz after trim, whole circuit with its logic, on transistors | at least -1, at most 1 | -0.6455 | dB | ss sample 3 | -0.6455 | -0.2176 | met on the schematic |
 | f-3dB at the typical corner and mid code, untrimmed, on transistors | at least 9.3, at most 10.7 | 10.47 | MHz | tt | 10.47 | 10.47 | met on the schematic |
 | supply power at mid code, normal mode, from a transient | at most 1.2 | 0.82322 | mW | tt | 0.82322 | 0.82322 | met on the schematic |
-| phase margin of each CMFB loop, on transistors | at least 55 | 63.389 | deg | ff | 63.389 | 88.864 | met on the schematic |
+| phase margin of each CMFB loop, on transistors | at least 55 | 65.332 | deg | ff | 65.332 | 88.79 | met on the schematic |
 | each output common mode minus 0.85 V, mismatch included | at least -30, at most 30 | 20.432 | mV | ff sample 3 | -16.907 | 20.432 | met on the schematic |
 | least VDS - VDSsat of the tails and PMOS loads at code 31, outputs at the peaks of 200 mVpp | at least 0 | -3.956 | mV | ss temp=105 | -3.956 | 203.94 | missed on the schematic |
-| bias and output common mode settled after the supply ramp, self-biased start-up | at most 5 | 3.6232 | us | ss | 0 | 3.6232 | met on the schematic |
-| f-3dB implied by the test-mode count against the ac f-3dB at the same code, on transistors | at least -3, at most 3 | -2.728 | % | ff | -2.728 | 2.481 | met on the schematic |
+| bias and output common mode settled after the supply ramp, self-biased start-up | at most 5 | 3.6352 | us | ss | 0 | 3.6352 | met on the schematic |
+| f-3dB implied by the test-mode count against the ac f-3dB at the same code, on transistors | at least -3, at most 3 | -2.22 | % | ff | -2.22 | 2.149 | met on the schematic |
 | Verilog-A model against transistors on f-3dB at mid code, parameters from block runs at the same corner | at least -2, at most 2 |  | % |  |  |  | not measured |
 | self-checking counter bench around the filter's behavioural model | at most 0 |  |  |  |  |  | not measured |
 | outputs after reset that are X or Z | at most 0 |  |  |  |  |  | not measured |
@@ -55,7 +55,7 @@ Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run i
 | worst setup and hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst setup and hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
-The THD and gain rows read 'not measured' because ss mismatch samples 2 and 3 stop in the trim procedure: sample 2 counts 40, and sample 3 counts 103, which needs a code beyond 31. Their test-mode swing at X is near the comparator's offset. On the thirteen samples that trimmed, the same run's thd bench logs give THD from -67.3 to -52.5 dBc at 200 mVpp and -55.1 to -47.6 dBc at 400 mVpp, and a gain of -0.22 to -0.54 dB at 1 MHz.
+With the degenerated negative-gm tail every ss mismatch sample now trims (the thd bench's counts at ss run from 146 to 156), so the THD and gain rows are measured on all fifteen samples; before, ss samples 2 and 3 stopped in the trim procedure with counts of 40 and 103.
 
 The drawn core's own configuration, `signoff run signoff/haygm_core.toml`, passes in the same CI run: zero DRC errors, LVS match, and a CMFB phase margin of 88.5 deg worst on the extracted core (core bench, 90.6 at tt, 92.8 at ss, 88.5 at ff).
 
