@@ -30,7 +30,7 @@ The trim DAC has a vref port beyond the plan's list. Its vbp branch uses vref to
 
 ## Results
 
-Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run in a clean clone of commit 6d4c907 (the spec rows took 1887 s and the whole of CI 2636 s on 8 cores, 253.2 CPU-minutes). The commit after it adds figures to a design note. haygm_ota and haygm_cmfb are simulated from their drawn layouts (the merged extraction below), while the bias, the DAC, the negative-gm pair, the test switch and the comparator are still schematics, which is why the status column reads 'on the schematic'. Every row that is missed or not measured stands in signoff/pending with its reason and figure. The model, logic and flow rows are not built yet. Both planted faults of the filter (start-up device removed, triode pair in series) are caught in the same run (724 s).
+Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run in a clean clone of commit 6d4c907 (the spec rows took 1887 s and the whole of CI 2636 s on 8 cores, 253.2 CPU-minutes). The commits after it add figures to a design note, fill this table and refresh the CPU figure in signoff/pending. haygm_ota and haygm_cmfb are simulated from their drawn layouts (the merged extraction below), while the bias, the DAC, the negative-gm pair, the test switch and the comparator are still schematics, which is why the status column reads 'on the schematic'. Every row that is missed or not measured stands in signoff/pending with its reason and figure. The model, logic and flow rows are not built yet. Both planted faults of the filter (start-up device removed, triode pair in series) are caught in the same run (724 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
