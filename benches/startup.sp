@@ -36,7 +36,8 @@ XDUT inp inn outp outn clk tm t0 t1 t2 t3 t4 cmp vdd 0 haygm
 XNEXT outp outn 0 haygm_next_stage
 
 .control
-* run a fast ramp and a slow ramp for 20 us after the ramp, then a release from zero current for 10 us
+* run a fast ramp and a slow ramp for 10 us after the ramp, then a release from zero current for 8 us
+* Each window is longer than the 5 us limit plus the 2 us over which the final values are averaged.
 * The fast ramp's final supply current is the operating point that every case must reach.
 foreach ramp_us 0.1 10 0
   if $ramp_us eq 0
@@ -44,15 +45,16 @@ foreach ramp_us 0.1 10 0
     alterparam ramp = 1e-7
     let start_s = 2e-6
     alterparam trel = $&start_s
-    let stop_s = start_s + 10e-6
+    let stop_s = start_s + 8e-6
   else
     let start_s = $ramp_us * 1e-6
     alterparam hold = 0
     alterparam ramp = $&start_s
-    let stop_s = start_s + 20e-6
+    let stop_s = start_s + 10e-6
   end
   reset
-  tran 1n $&stop_s
+* A 5 ns step limit moves settle_us by under 0.01 us at tt; the clock edges still set the steps.
+  tran 5n $&stop_s
 
 * average the last 2 us
   let out_cm = (v(outp) + v(outn)) / 2

@@ -34,3 +34,28 @@ These runs are the test-mode deck that the tm bench writes, run by hand with one
 On the first 1.5 us at ff, trtol (1 or 20), abstol and vntol, minbreak, and longer bridge and d_cosim delays left the step count unchanged, and method = trap saved 22%. Without the co-simulated counter the same window takes 42% less time and rejects a third as many steps. KLU would save at most the 3% that factoring takes.
 
 A count that is wrong by 2 to 100 edges while f_osc_mhz is right shows that the counter gains edges once the steps around the clock edges grow. Keep chgtol at 1e-13 C or below, and check any further change of the solver settings against the count at all three corners.
+
+## Second round: the trapezoidal rule, a 1 ns tmax and the other long runs
+
+The clean-clone CI run of 6d4c907 took 253.2 CPU-minutes against 150. By the run folders' times, the fifteen thd samples took about 140 of them (each a test-mode run to trim, about 6 minutes, and two tone runs of about 1.5 minutes), the six start-up runs (three in the start-up row, three in the start-up fault) about 74, and the three tm and three trim runs about 37.
+
+These runs are the CI run's own decks (tm at tt unless named), run by hand with ngspice on an otherwise idle machine, one setting changed at a time; the times are user plus system time of the ngspice process.
+
+| Change | CPU (s) | count | f_osc_mhz | x_amp_mvpp |
+|---|---|---|---|---|
+| none | 338 | 193 | 9.6702 | 209.02 |
+| count bits kept digital, read by eprint, only done bridged | 335 | 193 | 9.6702 | 209.03 |
+| tmax 1 ns | 330 | 193 | 9.6663 | 208.91 |
+| method = trap | 293 | 193 | 9.6716 | 209.09 |
+| method = trap, tmax 1 ns (kept) | 279 | 193 | 9.6705 | 209.09 |
+| same, ss | 277 | 144 (was 144) | 7.2195 (was 7.2194) | 119.54 (was 119.56) |
+| same, ff | 237 | 238 (was 238) | 11.889 (was 11.888) | 272.15 (was 272.09) |
+| same, counter's clock from a digital oscillator in place of the bridged clock | 275 | 193 | 9.6705 | 209.08 |
+| same, no counter at all (a lower bound, no count) | 222 | none | 9.6703 | 209.12 |
+| same, clock source a 100 MHz sine squared by the clock buffer | stopped with 'timestep too small' at 0.55 us | | | |
+| same with gear | stopped at 0.22 us | | | |
+| same with trap and tmax 0.5 ns | stopped at 2.53 us | | | |
+
+With the kept settings a run makes 67,000 accepted time points, about 50 a clock period, at 4.6 Newton iterations each, and loading the devices takes 87% of the time. The clock source's edges are breakpoints, and each sets the next steps to a tenth of its distance, so the step count follows the clock, not the oscillation. The co-simulated counter costs about 20% (the bound above), and neither the bridged count bits nor the bridged clock make that cost: it follows the counter's evaluation at each clock edge. A test-mode run therefore stays above the plan's 3 CPU-minutes, at about 4 to 4.7; the counts, and with them every trim code, are unchanged.
+
+The same chgtol and the trapezoidal rule in the thd bench's tone runs (tt sample 1, 200 mVpp): 94 s before, 89 s with trap alone, 57 s with both, THD -57.52 dBc and gain -0.3159 dB in every case. The start-up bench (tt) took 745 s with 20 us windows after each ramp and 10 us after the release; windows of 10 us and 8 us, each longer than the 5 us limit plus the 2 us of the final average, took 471 s with the same settle_us (2.437, 0 and 2.431 us), and a 5 ns tmax alone took 691 s (2.437, 0 and 2.429 us). Both are kept.
