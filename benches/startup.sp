@@ -27,17 +27,19 @@ Vcm cm 0 0.85
 Rsp cm inp 1k
 Rsn cm inn 1k
 
-* clock through a buffer, its supply ramped alike but kept apart from the filter's current
+* clock pin held low by its buffer, whose supply is ramped alike but kept apart from the filter's current
+* In normal mode the clock reaches only the comparator's gate, which tm holds shut. A running
+* 100 MHz clock moved settle_us by under 0.006 us at tt, ss and ff and made the run about 25 times
+* slower, because every clock edge is a breakpoint (design note Test-mode run time).
 Vddc vddc 0 pwl(0 0 {ramp} {vdd})
-Vclk clks 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+Vclk clks 0 0
 XCLK clks clk vddc 0 haygm_clock_buffer
 
 XDUT inp inn outp outn clk tm t0 t1 t2 t3 t4 cmp vdd 0 haygm
 XNEXT outp outn 0 haygm_next_stage
 
 .control
-* run a fast ramp and a slow ramp for 10 us after the ramp, then a release from zero current for 8 us
-* Each window is longer than the 5 us limit plus the 2 us over which the final values are averaged.
+* run a fast ramp and a slow ramp for 20 us after the ramp, then a release from zero current for 10 us
 * The fast ramp's final supply current is the operating point that every case must reach.
 foreach ramp_us 0.1 10 0
   if $ramp_us eq 0
@@ -45,15 +47,15 @@ foreach ramp_us 0.1 10 0
     alterparam ramp = 1e-7
     let start_s = 2e-6
     alterparam trel = $&start_s
-    let stop_s = start_s + 8e-6
+    let stop_s = start_s + 10e-6
   else
     let start_s = $ramp_us * 1e-6
     alterparam hold = 0
     alterparam ramp = $&start_s
-    let stop_s = start_s + 10e-6
+    let stop_s = start_s + 20e-6
   end
   reset
-* A 5 ns step limit moves settle_us by under 0.01 us at tt; the clock edges still set the steps.
+* A 5 ns step limit in place of 1 ns moves settle_us by under 0.003 us at ss and takes a fifth of the time.
   tran 5n $&stop_s
 
 * average the last 2 us
