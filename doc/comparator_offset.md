@@ -4,7 +4,7 @@ The clocked comparator squares the oscillation at X in test mode, so its offset 
 
 ## How it was run
 
-measure/comparator_offset.py wrote this file (`make comparator-offset`) from runs of the cells and benches of commit a017c06.
+measure/comparator_offset.py wrote this file (`make comparator-offset`) from runs of the cells and benches of commit 6edbcde.
 
 `make comparator-offset` ran the tm bench and the comparator bench with mismatch at ff, ss (signoff sim, on the merged extraction of the drawn core). The tm bench gave a swing in 33 runs and the comparator bench an offset in 39 runs; 8 runs gave no figure. The comparator bench ramps the input difference slowly up and down, and its offset (offset_mv) is the mean of the two inputs at which the decision flips. The total offset of a corner is |mean| + 3 sigma over its samples.
 
@@ -17,49 +17,49 @@ measure/comparator_offset.py wrote this file (`make comparator-offset`) from run
 
 | Figure | Value | Bench and run |
 |---|---|---|
-| least x_amp_mvpp | 4.7 mVpp | tm, ss_sample_2 |
-| half the least peak (x_amp_mvpp / 4) | 1.18 mV | tm, ss_sample_2 |
+| least x_amp_mvpp | 110.9 mVpp | tm, ss_sample_15 |
+| half the least peak (x_amp_mvpp / 4) | 27.73 mV | tm, ss_sample_15 |
 | worst total offset | 19.928 mV | comparator, ss |
 
-The worst total offset misses the limit of half the least peak at X (19.928 mV against 1.18 mV) over the runs that gave a figure.
+The worst total offset meets the limit of half the least peak at X (19.928 mV against 27.73 mV) over the runs that gave a figure.
 
 ## Swing of every test-mode run
 
 | Run | x_amp_mvpp |
 |---|---|
-| ff_sample_1 | 398.8 |
-| ff_sample_10 | 380.2 |
-| ff_sample_11 | 380.0 |
-| ff_sample_12 | 402.3 |
-| ff_sample_13 | 345.6 |
-| ff_sample_14 | 372.1 |
-| ff_sample_15 | 365.6 |
-| ff_sample_16 | 373.7 |
-| ff_sample_17 | 367.9 |
-| ff_sample_18 | 389.8 |
-| ff_sample_19 | 382.5 |
-| ff_sample_2 | 351.9 |
-| ff_sample_20 | 380.9 |
-| ff_sample_3 | 364.3 |
-| ff_sample_4 | 374.3 |
-| ff_sample_5 | 372.8 |
-| ff_sample_6 | 366.8 |
-| ff_sample_7 | 372.3 |
-| ff_sample_8 | 369.5 |
-| ff_sample_9 | 377.5 |
-| ss_sample_1 | 79.6 |
-| ss_sample_10 | 40.9 |
-| ss_sample_11 | 37.9 |
-| ss_sample_16 | 35.7 |
-| ss_sample_17 | 26.4 |
-| ss_sample_19 | 69.4 |
-| ss_sample_2 | 4.7 |
-| ss_sample_20 | 64.4 |
-| ss_sample_3 | 15.7 |
-| ss_sample_5 | 30.5 |
-| ss_sample_6 | 17.6 |
-| ss_sample_7 | 28.5 |
-| ss_sample_9 | 56.8 |
+| ff_sample_1 | 268.0 |
+| ff_sample_10 | 269.7 |
+| ff_sample_12 | 267.0 |
+| ff_sample_13 | 265.8 |
+| ff_sample_14 | 263.9 |
+| ff_sample_15 | 268.8 |
+| ff_sample_16 | 268.9 |
+| ff_sample_17 | 275.6 |
+| ff_sample_18 | 268.7 |
+| ff_sample_19 | 272.6 |
+| ff_sample_2 | 270.0 |
+| ff_sample_20 | 279.3 |
+| ff_sample_3 | 280.0 |
+| ff_sample_4 | 265.3 |
+| ff_sample_5 | 280.1 |
+| ff_sample_6 | 280.5 |
+| ff_sample_7 | 281.0 |
+| ff_sample_8 | 269.0 |
+| ff_sample_9 | 277.7 |
+| ss_sample_1 | 112.9 |
+| ss_sample_10 | 116.1 |
+| ss_sample_11 | 121.9 |
+| ss_sample_12 | 111.2 |
+| ss_sample_15 | 110.9 |
+| ss_sample_18 | 115.1 |
+| ss_sample_2 | 122.3 |
+| ss_sample_20 | 132.9 |
+| ss_sample_4 | 113.8 |
+| ss_sample_5 | 132.4 |
+| ss_sample_6 | 127.7 |
+| ss_sample_7 | 134.1 |
+| ss_sample_8 | 118.0 |
+| ss_sample_9 | 132.7 |
 
 ## Runs that gave no figure
 
@@ -68,10 +68,10 @@ These runs are failures, not skipped samples: the budget is not met while any of
 | Run | Reason |
 |---|---|
 | comparator ff_sample_16 | Error: measure  t_down  when(WHEN) : out of interval |
-| tm ss_sample_12 | tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/comparator_offset/tm/spec/tm/ss_sample_12/test_mode.log |
+| tm ff_sample_11 | tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/comparator_offset/tm/spec/tm/ff_sample_11/test_mode.log |
 | tm ss_sample_13 | tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/comparator_offset/tm/spec/tm/ss_sample_13/test_mode.log |
 | tm ss_sample_14 | tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/comparator_offset/tm/spec/tm/ss_sample_14/test_mode.log |
-| tm ss_sample_15 | tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/comparator_offset/tm/spec/tm/ss_sample_15/test_mode.log |
-| tm ss_sample_18 | tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/comparator_offset/tm/spec/tm/ss_sample_18/test_mode.log |
-| tm ss_sample_4 | tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/comparator_offset/tm/spec/tm/ss_sample_4/test_mode.log |
-| tm ss_sample_8 | tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/comparator_offset/tm/spec/tm/ss_sample_8/test_mode.log |
+| tm ss_sample_16 | tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/comparator_offset/tm/spec/tm/ss_sample_16/test_mode.log |
+| tm ss_sample_17 | tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/comparator_offset/tm/spec/tm/ss_sample_17/test_mode.log |
+| tm ss_sample_19 | tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/comparator_offset/tm/spec/tm/ss_sample_19/test_mode.log |
+| tm ss_sample_3 | tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/comparator_offset/tm/spec/tm/ss_sample_3/test_mode.log |

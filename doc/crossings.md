@@ -2,7 +2,7 @@
 
 The sign-off corners move process, supply, temperature and the passives together: tt at 1.2 V and 27 C, ss at 1.08 V and -40 C with the resistor, capacitor and HBT corners at wcs, and ff at 1.32 V and 105 C with them at bcs. Each crossing takes one of these settings of ss or ff to the other end of the specification's range and keeps the rest. The shortest bench of every block runs once at each crossing, with no mismatch samples, on the merged extraction of the drawn haygm_ota and haygm_cmfb and the schematics of the other cells; ota_dc runs on the schematic, because it reads devices by name.
 
-These figures come from the cells of commit a017c06.
+These figures come from the cells of commit 6edbcde.
 
 You can repeat the runs with `make crossings` (CROSSINGS_JOBS=N sets the simulations at a time, 3 in this run), which runs every bench with `signoff sim` at the corners of crossings/haygm_crossings.toml and writes this file. A figure that a row of the specification judges has the row's limit beside it, and a value outside that limit is marked (miss). A figure printed more than once lists its values in the order the bench printed them.
 
@@ -33,7 +33,6 @@ These runs printed no figure. The first line of each run's output that says why 
 | ss_hot | tm | tm ss_hot temp=105.0: the command of bench tm exited with 1: tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/crossings/ss_hot/tm/spec/tm/ss_hot_temp_105.0/test_mode.log; see build/crossings/ss_hot/tm/spec/tm/ss_hot_temp_105.0/command.log |
 | ss_high_supply | cmfb | cmfb ss_high_supply temp=-40.0: the command of bench cmfb exited with 1: cmfb bench failed: ngspice failed on cmfb.sp (exit 1); see /work/main/build/crossings/ss_high_supply/cmfb/spec/cmfb/ss_high_supply_temp_-40.0/cmfb.log; see build/crossings/ss_high_supply/cmfb/spec/cmfb/ss_high_supply_temp_-40.0/command.log |
 | ss_high_supply | headroom | headroom ss_high_supply temp=-40.0: the command of bench headroom exited with 1: headroom bench failed: ngspice failed on headroom.sp (exit 1); see /work/main/build/crossings/ss_high_supply/headroom/spec/headroom/ss_high_supply_temp_-40.0/headroom.log; see build/crossings/ss_high_supply/headroom/spec/headroom/ss_high_supply_temp_-40.0/command.log |
-| ss_high_supply | tm | tm ss_high_supply temp=-40.0: the command of bench tm exited with 1: tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/crossings/ss_high_supply/tm/spec/tm/ss_high_supply_temp_-40.0/test_mode.log; see build/crossings/ss_high_supply/tm/spec/tm/ss_high_supply_temp_-40.0/command.log |
 | ff_low_supply | tm | tm ff_low_supply temp=105.0: the command of bench tm exited with 1: tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/crossings/ff_low_supply/tm/spec/tm/ff_low_supply_temp_105.0/test_mode.log; see build/crossings/ff_low_supply/tm/spec/tm/ff_low_supply_temp_105.0/command.log |
 | ss_fast_passives | tm | tm ss_fast_passives temp=-40.0: the command of bench tm exited with 1: tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/crossings/ss_fast_passives/tm/spec/tm/ss_fast_passives_temp_-40.0/test_mode.log; see build/crossings/ss_fast_passives/tm/spec/tm/ss_fast_passives_temp_-40.0/command.log |
 
@@ -105,13 +104,13 @@ These runs printed no figure. The first line of each run's output that says why 
 
 | Figure | Row | Limit | ss_hot | ff_cold | ss_high_supply | ff_low_supply | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| pm_deg | cmfb_phase_margin | at least 55 deg | 100, 82.17, 77.87, 79.91 | 82.02, 71.36, 63.1, 69.74 |  | 108.5, 88.54, 86.45, 86.76 | 88.15, 75.52, 66.98, 74.34 | 85.46, 72.68, 65.78, 70.47 |
+| pm_deg | cmfb_phase_margin | at least 55 deg | 100.1, 82.14, 78.73, 79.73 | 81.72, 71.26, 65.71, 69.24 |  | 108.6, 88.5, 87.83, 86.35 | 88.08, 75.46, 68.82, 73.96 | 85.27, 72.6, 67.81, 70.09 |
 
 ### headroom (the filter's common modes and saturation margins)
 
 | Figure | Row | Limit | ss_hot | ff_cold | ss_high_supply | ff_low_supply | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| cm_err_mv | cm_error | -30 to 30 mV | 2.119, 1.664, -2.861, -2.175, -7.363, -5.415 | 6.697, 5.786, 7.817, 6.49, 7.996, 6.519 |  | 2.253, 1.805, -4.204, -3.365, -11.06, -8.678 | -0.9896, -0.8272, -4.018, -3.233, -5.6, -4.432 | 11.64, 9.466, 12.85, 10.08, 12.94, 9.9 |
+| cm_err_mv | cm_error | -30 to 30 mV | 2.12, 1.664, -2.861, -2.175, -7.363, -5.415 | 6.697, 5.786, 7.817, 6.49, 7.996, 6.519 |  | 2.253, 1.805, -4.204, -3.365, -11.06, -8.678 | -0.9897, -0.8272, -4.018, -3.233, -5.6, -4.432 | 11.64, 9.466, 12.85, 10.08, 12.94, 9.899 |
 | sat_margin_mv | saturation | at least 0 mV | -3.956 (miss) | 203.9 |  | -14.81 (miss) | 60.2 | 112.4 |
 
 ### ac (the whole filter)
@@ -122,7 +121,7 @@ These runs printed no figure. The first line of each run's output that says why 
 | peak_db |  |  | -0.5281 | -0.1878 | -0.2446 | -0.6764 | -0.3338 | -0.281 |
 | f3db |  |  | 7.791e+06 | 1.354e+07 | 8.311e+06 | 1.153e+07 | 1.059e+07 | 9.642e+06 |
 | f3db_mhz | function_typ (tt only) | 9.3 to 10.7 MHz | 7.791 | 13.54 | 8.311 | 11.53 | 10.59 | 9.642 |
-| peaking_db |  |  | 0.000119 | 0.112 | 0.03807 | 0.01035 | 0.05098 | 0.03429 |
+| peaking_db |  |  | 0.000119 | 0.112 | 0.03807 | 0.01035 | 0.05098 | 0.03427 |
 
 ### startup (bias start-up)
 
@@ -132,18 +131,18 @@ These runs printed no figure. The first line of each run's output that says why 
 | x_cm_final |  |  | 0.8471, 0.8471, 0.8471 | 0.8578, 0.8578, 0.8578 | 0.8564, 0.8564, 0.8564 | 0.8458, 0.8458, 0.8458 | 0.846, 0.846, 0.846 | 0.8628, 0.8628, 0.8628 |
 | supply_final |  |  | 740, 740, 740 | 660.9, 660.9, 660.9 | 435.8, 435.8, 435.8 | 1083, 1083, 1083 | 511.8, 511.8, 511.8 | 893.1, 893.1, 893.1 |
 | vbn_final |  |  | 0.3162, 0.3162, 0.3162 | 0.2946, 0.2946, 0.2946 | 0.3667, 0.3667, 0.3667 | 0.2543, 0.2543, 0.2543 | 0.3743, 0.3743, 0.3743 | 0.2369, 0.2369, 0.2369 |
-| settle_us | startup | at most 5 us | 2.651, 0, 2.628 | 2.282, 0, 2.286 | 3.324, 0, 3.336 | 2.119, 0, 2.085 | 3.074, 0, 3.069 | 2.287, 0, 2.252 |
-| supply_release |  |  | 36.28 | 113.9 | 75.43 | 54.98 | 47.06 | 81.12 |
+| settle_us | startup | at most 5 us | 2.652, 0, 2.63 | 2.288, 0, 2.291 | 3.333, 0, 3.346 | 2.123, 0, 2.088 | 3.083, 0, 3.076 | 2.292, 0, 2.254 |
+| supply_release |  |  | 36.3 | 113.9 | 75.42 | 54.99 | 47.06 | 81.13 |
 
 ### tm (negative-gm pair, test switch, comparator and counter in test mode)
 
 | Figure | Row | Limit | ss_hot | ff_cold | ss_high_supply | ff_low_supply | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| count |  |  |  | 244 |  |  |  | 179 |
-| f_osc_mhz |  |  |  | 12.19 |  |  |  | 8.974 |
-| implied_f3db_mhz |  |  |  | 13.21 |  |  |  | 9.688 |
-| ac_f3db_mhz |  |  |  | 13.55 |  |  |  | 9.648 |
-| f3db_over_fosc |  |  |  | 1.112 |  |  |  | 1.075 |
-| x_amp_mvpp |  |  |  | 291.5 |  |  |  | 360.6 |
-| y_amp_mvpp |  |  |  | 234 |  |  |  | 280.8 |
-| match_err_pct | test_mode | -3 to 3 % |  | -2.543 |  |  |  | 0.415 |
+| count |  |  |  | 244 | 156 |  |  | 180 |
+| f_osc_mhz |  |  |  | 12.21 | 7.791 |  |  | 9.018 |
+| implied_f3db_mhz |  |  |  | 13.16 | 8.416 |  |  | 9.711 |
+| ac_f3db_mhz |  |  |  | 13.55 | 8.317 |  |  | 9.648 |
+| f3db_over_fosc |  |  |  | 1.109 | 1.067 |  |  | 1.07 |
+| x_amp_mvpp |  |  |  | 258.9 | 264.3 |  |  | 259.8 |
+| y_amp_mvpp |  |  |  | 207.6 | 205.2 |  |  | 202.1 |
+| match_err_pct | test_mode | -3 to 3 % |  | -2.857 | 1.187 |  |  | 0.651 |

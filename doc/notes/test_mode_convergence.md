@@ -15,3 +15,26 @@ Tried, each on the saved deck of a failing run, run by hand with ngspice:
 | rshunt = 1e12, whole run | ss sample 15 and the nominal ss | stop at 8.2 and 5.4 us; the nominal ss finished before |
 
 rshunt was therefore not kept in the tm bench: it moves the stop to other runs, the nominal ss among them. The remedy is still open (pending row test_mode_convergence). chgtol = 1e-14 C, the default, is the next candidate; it costs about 60% more CPU time a run, which the CI budget does not have, so it needs the count checked at every corner and a cheaper part elsewhere.
+
+## Second round, with the degenerated tail and the trapezoidal test-mode deck
+
+`make comparator-offset` on commit 6edbcde (tm deck with method = trap, chgtol = 1e-13 C, tmax 1 ns) finished 14 of 20 ss and 19 of 20 ff test-mode runs; ss samples 3, 13, 14, 16, 17 and 19 and ff sample 11 stopped with 'timestep too small' between 1.40 and 10.2 us, and one ff comparator run (sample 16, gear with reltol 1e-4, no counter) stopped at node clkmid of its clock buffer. `make crossings` on the same commit saw the stop at ss_hot, ff_low_supply and ss_fast_passives; ss_high_supply, which stopped at its first time point before, now finishes. The nominal tt, ss and ff runs finish.
+
+Each stop ends with the step cut to 1.25e-21 s. In ss sample 14 (stop at 1.40166 us, 0.66 ns after a clock edge) every node was written for the last 12 ns: the comparator's latch sits near 0.5 V on both sides, regenerating slowly from a small input, and the buffer node latpb and the PSP instances' internal gate nodes swing back and forth by tens of mV from one step to the next, the ringing of the trapezoidal rule on a stiff node.
+
+Tried, each on the saved deck of ss sample 14 run to 2 us unless named:
+
+| Change | Result |
+|---|---|
+| gmin = 1e-11 | stops at 1.40166 us, as before |
+| itl4 = 100 | stops at 1.40166 us |
+| bridge delays 100 ps in, 1 ns through the counter, or 200 ps edges out | stops at 1.40166 us |
+| no counter at all | stops at 0.50 us |
+| chgtol = 1e-14 C | passes 2 us, at 2.1 times the CPU time |
+| method = gear | passes 2 us, at 1.45 times the CPU time |
+| rshunt = 1e12 | passes 2 us, at 1.3 times the CPU time |
+| xmu = 0.45, 0.3 (trapezoidal rule damped) | passes 2 us; xmu = 0.1 stops at 1.10 us |
+| xmu = 0.45, whole runs of the seven failing samples and the nominal corners | 3 of 7 samples finish; the nominal ff now stops at 4.8 us, and the swing falls from 209 to 191 mVpp at tt and from 119.5 to 111.7 at ss, so the damping reaches the oscillation itself |
+| rshunt = 1e12, whole runs of four failing samples and the nominal ss | ss samples 3 and 16 finish; ff sample 11 and ss sample 19 still stop, and the nominal ss now stops at 9.1 us |
+
+None of these is kept: each either moves the stop to other runs or costs the CPU time that the CI budget lacks. The stop does not depend on the counter or its bridges. gear and chgtol = 1e-14 C remain the candidates, each to be run whole on every failing sample with the count checked at every corner, once a cheaper part elsewhere pays for them.
