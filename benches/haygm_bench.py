@@ -147,11 +147,11 @@ def test_mode(env, code, temp, name="test_mode"):
     saves = " ".join(["v(xdut.xp)", "v(xdut.xn)", "v(outp)", "v(outn)", "v(done)"]
                      + [f"v(count{bit})" for bit in range(10)])
     # Loosen chgtol from its 1e-14 C default, which holds every clock edge to steps of a few ps.
-    # At 1e-12 C the count moves at tt and ss stops with 'timestep too small'. The trapezoidal
-    # rule and a 1 ns tmax save about 15% and leave the count at tt, ss and ff as it was
-    # (design note Test-mode run time).
-    lines += [".control", f"option temp={temp}", "option chgtol=1e-13", "option method=trap", f"save {saves}",
-              f"tran 0.5n {TM_STOP} 0 1n",
+    # At 1e-12 C the count moves at tt and ss stops with 'timestep too small', and so does a tmax above 0.5 ns.
+    # The trapezoidal rule saved 17% with a 1 ns tmax, but stopped the trim bench's run at ff and one thd
+    # sample at ff in CI, so the deck keeps gear (design note Test-mode run time).
+    lines += [".control", f"option temp={temp}", "option chgtol=1e-13", f"save {saves}",
+              f"tran 0.5n {TM_STOP} 0 0.5n",
               "let vx = v(xdut.xp) - v(xdut.xn)", "let vy = v(outp) - v(outn)",
               "meas tran x_pp pp vx from=11.4u to=13.4u", "meas tran y_pp pp vy from=11.4u to=13.4u",
               "meas tran t_first when vx=0 rise=1 from=5u", "meas tran t_last when vx=0 rise=41 from=5u",

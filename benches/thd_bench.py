@@ -15,9 +15,9 @@ PERIODS = 2
 def tone(env, code, amplitude_vpp, name):
     stop = SETTLE_S + PERIODS / TONE_HZ
     lines = fixture(env, code, drive=f"sine:{amplitude_vpp}:{TONE_HZ}") + counter(env)
-    # The test-mode run's chgtol and the trapezoidal rule take 40% off a tone run, and left THD and
-    # gain of tt sample 1 as they were to the printed digit (design note Test-mode run time).
-    lines += [".control", f"option temp={env['temp']}", "option chgtol=1e-13", "option method=trap",
+    # The test-mode run's chgtol takes a third off a tone run and left THD and gain of tt sample 1
+    # as they were to the printed digit (design note Test-mode run time).
+    lines += [".control", f"option temp={env['temp']}", "option chgtol=1e-13",
               "save v(outp) v(outn) v(drive)",
               f"tran 0.2n {stop} 0 0.5n",
               "let vout = v(outp) - v(outn)",

@@ -26,7 +26,7 @@ Four Krummenacher transconductors (G1 to G4) and two floating cap_cmim capacitor
 | haygm_comparator | cells/haygm_comparator.spice | inp inn clk tm out vdd vss |
 | haygm_counter | rtl/haygm_counter.sv | clk tm cmp, count[9:0] done |
 
-The trim DAC has a vref port beyond the plan's list. Its vbp branch uses vref to hold the NMOS unit that feeds the vbp diode at the tails' drain voltage (doc/notes/vbp_branch_mismatch.md).
+The trim DAC has a vref port beyond the plan's list. Its vbp branch uses vref to hold the NMOS unit that feeds the vbp diode at the tails' drain voltage (design note Fixed-load current above the tails).
 
 ## Results
 
@@ -69,9 +69,9 @@ These are the open design items behind the pending rows.
 - G moves by up to -3.5% at ss, -40 C and -2.8% at ff, 105 C against 27 C at a held code (g_temp bench), beyond the 2% budget.
 - The output conductance rises from 1.47% of G at tt to 3.44% at ss, 105 C, because the loads have only 0.23 V of VSD at 1.08 V (design note Output conductance).
 - About half of the capacitance across X is device and wiring capacitance (C1 is 0.94 pF), which does not track G.
-- The test-mode swing at X is 119.6 mVpp at ss, -40 C, 209 at tt and 272.1 mVpp at ff, 105 C (tm bench at each corner, signoff sim, degenerated negative-gm tail), so ff is above the planned 100 to 200 mVpp (design note Test-mode swing). make comparator-offset has not been rerun on this tail; its last run, on the earlier tail, found a least swing of 4.7 mVpp at ss against the comparator's 19.9 mV 3-sigma offset.
-- The tm deck stops with 'timestep too small' on 7 of 20 ss mismatch samples and at four corner crossings (design note Test-mode runs that stop with 'timestep too small').
-- A test-mode run takes about 10 CPU-minutes on the extracted core, against 3 in the plan, so the whole sign-off takes more than 150 CPU-minutes.
+- The test-mode swing at X is 119.6 mVpp at ss, -40 C, 209 at tt and 272.1 mVpp at ff, 105 C (tm bench at each corner, signoff sim, degenerated negative-gm tail), so ff is above the planned 100 to 200 mVpp (design note Test-mode swing). make comparator-offset on commit 6edbcde found a least swing of 110.9 mVpp at ss (half its peak 27.7 mV) against the comparator's 19.9 mV 3-sigma offset, over the runs that finished.
+- The tm deck with the trapezoidal rule (commit 6edbcde, since dropped for gear) stopped with 'timestep too small' on 6 of 20 ss and 1 of 20 ff mismatch samples and at three corner crossings, while the comparator latch regenerates from a small input (design note Test-mode runs that stop with 'timestep too small').
+- A test-mode run takes about 5.5 to 6 CPU-minutes on the extracted core, against 3 in the plan (design note Test-mode run time).
 
 ## Running it
 
@@ -85,7 +85,7 @@ Run the project's own tests (measurement code, trim procedure, counter):
 
     make test
 
-`make BENCH CORNER=ss` runs one bench (ac, power, cmfb, headroom, startup, tm, trim, thd, or the block benches ota_dc, ota_integrator, bias_dac, comparator, g_temp and code_sweep) at one corner, `make signoff` runs every row at every corner, and `make devices` repeats the device points of doc/notes/device_points.md. Each of these first builds the drawn core and its merged extraction (`make extract`). A test-mode run (13.4 us of transient with the clock, the comparator and the co-simulated counter) takes about 10 minutes of one core on the extracted core, and every thd sample trims itself with one, so the whole sign-off is the longest part of CI. .ci/run prints its wall time and the CPU time of everything it ran.
+`make BENCH CORNER=ss` runs one bench (ac, power, cmfb, headroom, startup, tm, trim, thd, or the block benches ota_dc, ota_integrator, bias_dac, comparator, g_temp and code_sweep) at one corner, `make signoff` runs every row at every corner, and `make devices` repeats the device points of the design note Device points before sizing. Each of these first builds the drawn core and its merged extraction (`make extract`). A test-mode run (13.4 us of transient with the clock, the comparator and the co-simulated counter) takes about 6 minutes of one core on the extracted core, and every thd sample trims itself with one, so the whole sign-off is the longest part of CI. .ci/run prints its wall time and the CPU time of everything it ran.
 
 ## Trim procedure
 
@@ -93,13 +93,13 @@ The tester sets code 16, raises tm, waits for done and reads the count. `python3
 
 ## Corner crossings
 
-`make crossings` runs the shortest bench of every block once at six crossings of the sign-off corners, where one setting of ss or ff moves to the other end of the specification's range (for example ss at 105 C, or ss transistors with bcs resistors and capacitors). It writes every figure, with the limit of the row that judges it, to the Corner crossings document in doc/. The crossing corners are declared in crossings/haygm_crossings.toml, outside signoff/, because CI runs every configuration there whole and `signoff sim --at` cannot move the resistor and capacitor corners. The run takes about two CPU-hours, most of it in the startup and tm benches, and about an hour with the default two simulations at a time; `make crossings CROSSINGS_JOBS=6` runs six at a time.
+`make crossings` runs the shortest bench of every block once at six crossings of the sign-off corners, where one setting of ss or ff moves to the other end of the specification's range (for example ss at 105 C, or ss transistors with bcs resistors and capacitors). It writes every figure, with the limit of the row that judges it, to the Corner crossings document in doc/. The crossing corners are declared in crossings/haygm_crossings.toml, outside signoff/, because CI runs every configuration there whole and `signoff sim --at` cannot move the resistor and capacitor corners. Most of its time is in the six tm runs (about 4 to 6 CPU-minutes each); with three simulations at a time it took about 10 minutes on commit 6edbcde, whose tm deck used the trapezoidal rule, and `make crossings CROSSINGS_JOBS=6` runs six at a time.
 
-The run on the present cells (document Corner crossings) finds two saturation misses, at ss_hot (-3.96 mV) and ff_low_supply (-14.8 mV), and runs without figures: the cmfb and headroom operating points at ss_high_supply, and the tm bench, which stops with 'timestep too small' at four crossings (design notes CMFB bench operating point at the cold crossings and Test-mode runs that stop with 'timestep too small'). These stand in signoff/pending.
+The run on the present cells (document Corner crossings) finds two saturation misses, at ss_hot (-3.96 mV) and ff_low_supply (-14.8 mV), and runs without figures: the cmfb and headroom operating points at ss_high_supply, and the tm bench, which stops with 'timestep too small' at three crossings (design notes CMFB bench operating point at the cold crossings and Test-mode runs that stop with 'timestep too small'). These stand in signoff/pending.
 
 ## Comparator offset
 
-`make comparator-offset` runs the tm bench and the comparator bench with 20 mismatch samples at ss and at ff (OFFSET_JOBS=N simulations at a time) and writes the document Comparator offset against the test-mode swing in doc/. Its run on the extracted core gives a comparator offset of 19.9 mV (|mean| + 3 sigma) at ss against a least swing of 4.7 mVpp at X, so the budget of half the least peak misses; seven ss tm runs stopped with 'timestep too small' and are listed there as failures. In that run make stopped after the tm step, because the recipe then ended at the first failing command; the comparator step and the document were run by hand with the same commands, and the recipe now runs every step and fails at the end.
+`make comparator-offset` runs the tm bench and the comparator bench with 20 mismatch samples at ss and at ff (OFFSET_JOBS=N simulations at a time) and writes the document Comparator offset against the test-mode swing in doc/. Its run on commit 6edbcde (extracted core, degenerated negative-gm tail) gives a comparator offset of 19.9 mV (|mean| + 3 sigma) at ss against half the least peak at X, 27.7 mV (110.9 mVpp), so the budget holds over the runs that gave a figure; six ss and one ff tm run and one ff comparator run stopped with 'timestep too small' and are listed there as failures, so the target fails and comparator_offset_budget stays in signoff/pending.
 
 ## Layout
 

@@ -22,7 +22,7 @@ A plain 0.5 um input device has an intrinsic gain of only 20 to 50 in this kit u
 
 The Krummenacher cell was first sized at the textbook ratio beta1/beta3 = 6.7 (M1 w=14u l=0.5u ng=4, M3 w=2.09u l=0.5u). The dc sweep in `benches/ota_dc.sp` at mid code gave G/gm1 = 0.34 and a G ripple of 14.6% over +/-200 mV at tt and 23.7% at ss, -40 C, with G rising towards the ends of the range. The PSP input devices at L = 0.5 um compress less than a square-law device, so the textbook ratio over-degenerates them. The ratio was lowered to 4.6 (M1 w=8u, M3 w=1.75u), which gave G = 376 uS, G/gm1 = 0.45 and a ripple of 1.7% at tt and 0.17% at ss, -40 C on the first circuit.
 
-M1 and the triode pair must have the same L and sit in strong inversion, or G stops tracking gm1 over temperature (doc/notes/g_over_temperature.md).
+M1 and the triode pair must have the same L and sit in strong inversion, or G stops tracking gm1 over temperature (design note G over temperature with a moderate-inversion input device).
 
 ## CMFB error pair
 

@@ -18,6 +18,8 @@ rshunt was therefore not kept in the tm bench: it moves the stop to other runs, 
 
 ## Second round, with the degenerated tail and the trapezoidal test-mode deck
 
+These runs used the trapezoidal rule and a 1 ns tmax, which the test-mode deck has since dropped (design note Test-mode run time); with gear and a 0.5 ns tmax the same samples have not been rerun.
+
 `make comparator-offset` on commit 6edbcde (tm deck with method = trap, chgtol = 1e-13 C, tmax 1 ns) finished 14 of 20 ss and 19 of 20 ff test-mode runs; ss samples 3, 13, 14, 16, 17 and 19 and ff sample 11 stopped with 'timestep too small' between 1.40 and 10.2 us, and one ff comparator run (sample 16, gear with reltol 1e-4, no counter) stopped at node clkmid of its clock buffer. `make crossings` on the same commit saw the stop at ss_hot, ff_low_supply and ss_fast_passives; ss_high_supply, which stopped at its first time point before, now finishes. The nominal tt, ss and ff runs finish.
 
 Each stop ends with the step cut to 1.25e-21 s. In ss sample 14 (stop at 1.40166 us, 0.66 ns after a clock edge) every node was written for the last 12 ns: the comparator's latch sits near 0.5 V on both sides, regenerating slowly from a small input, and the buffer node latpb and the PSP instances' internal gate nodes swing back and forth by tens of mV from one step to the next, the ringing of the trapezoidal rule on a stiff node.

@@ -47,7 +47,7 @@ These runs are the CI run's own decks (tm at tt unless named), run by hand with 
 | count bits kept digital, read by eprint, only done bridged | 335 | 193 | 9.6702 | 209.03 |
 | tmax 1 ns | 330 | 193 | 9.6663 | 208.91 |
 | method = trap | 293 | 193 | 9.6716 | 209.09 |
-| method = trap, tmax 1 ns (kept) | 279 | 193 | 9.6705 | 209.09 |
+| method = trap, tmax 1 ns (tried in CI, dropped) | 279 | 193 | 9.6705 | 209.09 |
 | same, ss | 277 | 144 (was 144) | 7.2195 (was 7.2194) | 119.54 (was 119.56) |
 | same, ff | 237 | 238 (was 238) | 11.889 (was 11.888) | 272.15 (was 272.09) |
 | same, counter's clock from a digital oscillator in place of the bridged clock | 275 | 193 | 9.6705 | 209.08 |
@@ -56,8 +56,10 @@ These runs are the CI run's own decks (tm at tt unless named), run by hand with 
 | same with gear | stopped at 0.22 us | | | |
 | same with trap and tmax 0.5 ns | stopped at 2.53 us | | | |
 
-With the kept settings a run makes 67,000 accepted time points, about 50 a clock period, at 4.6 Newton iterations each, and loading the devices takes 87% of the time. The clock source's edges are breakpoints, and each sets the next steps to a tenth of its distance, so the step count follows the clock, not the oscillation. The co-simulated counter costs about 20% (the bound above), and neither the bridged count bits nor the bridged clock make that cost: it follows the counter's evaluation at each clock edge. A test-mode run therefore stays above the plan's 3 CPU-minutes, at about 4 to 4.7; the counts, and with them every trim code, are unchanged.
+With trap and a 1 ns tmax a run makes 67,000 accepted time points, about 50 a clock period, at 4.6 Newton iterations each, and loading the devices takes 87% of the time. The clock source's edges are breakpoints, and each sets the next steps to a tenth of its distance, so the step count follows the clock, not the oscillation. The co-simulated counter costs about 20% (the bound above), and neither the bridged count bits nor the bridged clock make that cost: it follows the counter's evaluation at each clock edge. A test-mode run therefore stays above the plan's 3 CPU-minutes, at about 4 to 4.7 with trap and about 5.5 to 6 with gear.
 
-The same chgtol and the trapezoidal rule in the thd bench's tone runs (tt sample 1, 200 mVpp): 94 s before, 89 s with trap alone, 57 s with both, THD -57.52 dBc and gain -0.3159 dB in every case. The start-up bench (tt) took 745 s with 20 us windows after each ramp and 10 us after the release; windows of 10 us and 8 us, each longer than the 5 us limit plus the 2 us of the final average, took 471 s with the same settle_us (2.437, 0 and 2.431 us), and a 5 ns tmax alone took 691 s (2.437, 0 and 2.429 us).
+The CI run of 82c9511 on a clean clone used trap and the 1 ns tmax in every test-mode run. Two of them stopped with 'timestep too small': the trim bench's run at ff, 27 C (5.08 us) and the trim run of thd sample 5 at ff (3.89 us), both of which had finished with gear in the CI run of 6d4c907; the other nineteen gave the earlier counts. The test-mode deck is therefore back to gear and a 0.5 ns tmax, with chgtol = 1e-13 C (design note Test-mode runs that stop with 'timestep too small'). That run took 118.3 CPU-minutes in all, with its two stopped runs cut short.
+
+The same chgtol and the trapezoidal rule in the thd bench's tone runs (tt sample 1, 200 mVpp): 94 s before, 89 s with trap alone, 57 s with both, and 65 s with chgtol = 1e-13 C and gear (on a busier machine), THD -57.52 dBc and gain -0.3159 dB in every case. The tone runs keep gear, like the test-mode deck, with chgtol = 1e-13 C. The start-up bench (tt) took 745 s with 20 us windows after each ramp and 10 us after the release; windows of 10 us and 8 us, each longer than the 5 us limit plus the 2 us of the final average, took 471 s with the same settle_us (2.437, 0 and 2.431 us), and a 5 ns tmax alone took 691 s (2.437, 0 and 2.429 us).
 
 The clock was the start-up bench's cost. In normal mode the clock pin reaches only the comparator's clock gate, which tm holds shut, so the start-up bench now holds the pin low through its buffer and keeps the 20 us and 10 us windows. The same ss deck (short windows, 5 ns tmax) took 446 s with the 100 MHz clock and 17 s without it, and the full windows take 28 s with a 5 ns tmax and 131 s with 1 ns. settle_us with the held clock and a 5 ns tmax (`signoff sim signoff/haygm.toml startup --corner tt,ss,ff`) is 2.4325, 0 and 2.4269 us at tt, 3.6325, 0.2525 and 3.6305 us at ss and 2.0325, 0 and 2.0027 us at ff, against 2.4375, 0, 2.4312, 3.6352, 0.2532, 3.6317, 2.0347, 0 and 2.0037 us with the running clock in the CI run of 6d4c907. The start-up fault (XMS1 left out, on a copy) still fails the row: 10 us at tt and 16.2 us at ss.
