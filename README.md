@@ -30,7 +30,7 @@ The trim DAC has a vref port beyond the plan's list. Its vbp branch uses vref to
 
 ## Results
 
-Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run in a clean clone of commit 6d4c907 (the spec rows took 1887 s and the whole of CI 2636 s on 8 cores, 253.2 CPU-minutes). The commits after it add figures to a design note, fill this table and refresh the CPU figure in signoff/pending. haygm_ota and haygm_cmfb are simulated from their drawn layouts (the merged extraction below), while the bias, the DAC, the negative-gm pair, the test switch and the comparator are still schematics, which is why the status column reads 'on the schematic'. Every row that is missed or not measured stands in signoff/pending with its reason and figure. The model, logic and flow rows are not built yet. Both planted faults of the filter (start-up device removed, triode pair in series) are caught in the same run (724 s).
+Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run in a clean clone of commit 7b9e1fc (the spec rows took 1596 s and the whole of CI 1657 s on 8 cores, 176.3 CPU-minutes). The commit after it fills this table and refreshes the CPU figure in signoff/pending. haygm_ota and haygm_cmfb are simulated from their drawn layouts (the merged extraction below), while the bias, the DAC, the negative-gm pair, the test switch and the comparator are still schematics, which is why the status column reads 'on the schematic'. Every row that is missed or not measured stands in signoff/pending with its reason and figure. The model, logic and flow rows are not built yet. Both planted faults of the filter (start-up device removed, triode pair in series) are caught in the same run (28 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run i
 | phase margin of each CMFB loop, on transistors | at least 55 | 65.332 | deg | ff | 65.332 | 88.79 | met on the schematic |
 | each output common mode minus 0.85 V, mismatch included | at least -30, at most 30 | 20.432 | mV | ff sample 3 | -16.907 | 20.432 | met on the schematic |
 | least VDS - VDSsat of the tails and PMOS loads at code 31, outputs at the peaks of 200 mVpp | at least 0 | -3.956 | mV | ss temp=105 | -3.956 | 203.94 | missed on the schematic |
-| bias and output common mode settled after the supply ramp, self-biased start-up | at most 5 | 3.6352 | us | ss | 0 | 3.6352 | met on the schematic |
+| bias and output common mode settled after the supply ramp, self-biased start-up | at most 5 | 3.6325 | us | ss | 0 | 3.6325 | met on the schematic |
 | f-3dB implied by the test-mode count against the ac f-3dB at the same code, on transistors | at least -3, at most 3 | -2.22 | % | ff | -2.22 | 2.149 | met on the schematic |
 | Verilog-A model against transistors on f-3dB at mid code, parameters from block runs at the same corner | at least -2, at most 2 |  | % |  |  |  | not measured |
 | self-checking counter bench around the filter's behavioural model | at most 0 |  |  |  |  |  | not measured |
@@ -66,12 +66,12 @@ Block figures at tt from `make ota_dc` (schematic) on the haygm_ota of that comm
 These are the open design items behind the pending rows.
 
 - The ss corner (slow transistors with wcs resistors and MIM capacitors) is 27.5% slow at mid code, so it trims near code 31 and its 3-sigma bias mismatch is not covered with two codes to spare (design note Trim reach of the DAC law).
-- G moves by up to -3.5% at ss, -40 C and -2.8% at ff, 105 C against 27 C at a held code (g_temp bench), beyond the 2% budget.
+- G moves by up to -5.2% at ss, -40 C and -2.2% at ff, 105 C against 27 C at a held code (g_temp bench on commit 82c9511), beyond the 2% budget; the trim target takes up the rest (design note G over temperature with a moderate-inversion input device).
 - The output conductance rises from 1.47% of G at tt to 3.44% at ss, 105 C, because the loads have only 0.23 V of VSD at 1.08 V (design note Output conductance).
 - About half of the capacitance across X is device and wiring capacitance (C1 is 0.94 pF), which does not track G.
 - The test-mode swing at X is 119.6 mVpp at ss, -40 C, 209 at tt and 272.1 mVpp at ff, 105 C (tm bench at each corner, signoff sim, degenerated negative-gm tail), so ff is above the planned 100 to 200 mVpp (design note Test-mode swing). make comparator-offset on commit 6edbcde found a least swing of 110.9 mVpp at ss (half its peak 27.7 mV) against the comparator's 19.9 mV 3-sigma offset, over the runs that finished.
 - The tm deck with the trapezoidal rule (commit 6edbcde, since dropped for gear) stopped with 'timestep too small' on 6 of 20 ss and 1 of 20 ff mismatch samples and at three corner crossings, while the comparator latch regenerates from a small input (design note Test-mode runs that stop with 'timestep too small').
-- A test-mode run takes about 5.5 to 6 CPU-minutes on the extracted core, against 3 in the plan (design note Test-mode run time).
+- A test-mode run takes about 5.5 to 6 CPU-minutes on the extracted core, against 3 in the plan, and CI takes 176.3 CPU-minutes against 150, almost all of it in the 21 test-mode runs of the tm, trim and thd benches (design note Test-mode run time).
 
 ## Running it
 
