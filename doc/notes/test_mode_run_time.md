@@ -64,4 +64,4 @@ The same chgtol and the trapezoidal rule in the thd bench's tone runs (tt sample
 
 The clock was the start-up bench's cost. In normal mode the clock pin reaches only the comparator's clock gate, which tm holds shut, so the start-up bench now holds the pin low through its buffer and keeps the 20 us and 10 us windows. The same ss deck (short windows, 5 ns tmax) took 446 s with the 100 MHz clock and 17 s without it, and the full windows take 28 s with a 5 ns tmax and 131 s with 1 ns. settle_us with the held clock and a 5 ns tmax (`signoff sim signoff/haygm.toml startup --corner tt,ss,ff`) is 2.4325, 0 and 2.4269 us at tt, 3.6325, 0.2525 and 3.6305 us at ss and 2.0325, 0 and 2.0027 us at ff, against 2.4375, 0, 2.4312, 3.6352, 0.2532, 3.6317, 2.0347, 0 and 2.0037 us with the running clock in the CI run of 6d4c907. The start-up fault (XMS1 left out, on a copy) still fails the row: 10 us at tt and 16.2 us at ss.
 
-The clean-clone CI run of 7b9e1fc, with gear in every test-mode run, chgtol = 1e-13 C in the tone runs and the start-up bench's clock pin held low, took 1657 s on 8 cores and 176.3 CPU-minutes (spec rows 1596 s, planted faults 28 s), against 253.2 for 6d4c907; every row gave the figures of the earlier run except settle_us (3.6325 us worst, was 3.6352). The 21 test-mode runs are now nearly all of it, and the row ci_cpu_budget stays in signoff/pending.
+The clean-clone CI run of 7b9e1fc, with gear in every test-mode run, chgtol = 1e-13 C in the tone runs and the start-up bench's clock pin held low, took 1657 s on 8 cores and 176.3 CPU-minutes (spec rows 1596 s, planted faults 28 s), against 253.2 for 6d4c907; every row gave the same worst figure as the earlier run except startup (settle_us 3.6325 us, was 3.6352). The 21 test-mode runs are now nearly all of it, and the row ci_cpu_budget stays in signoff/pending.
