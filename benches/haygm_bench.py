@@ -139,6 +139,8 @@ def one(figures, name, deck):
 TM_AT = 100e-9
 TM_STOP = 13.4e-6
 TM_READ = 13.35e-6
+# charge tolerance of the clocked transients: the test-mode runs and the thd bench's tone runs
+CHGTOL_OPTION = "option chgtol=1e-13"
 
 
 def test_mode(env, code, temp, name="test_mode"):
@@ -150,7 +152,7 @@ def test_mode(env, code, temp, name="test_mode"):
     # At 1e-12 C the count moves at tt and ss stops with 'timestep too small', and so does a tmax above 0.5 ns.
     # The trapezoidal rule saved 17% with a 1 ns tmax, but stopped the trim bench's run at ff and one thd
     # sample at ff in CI, so the deck keeps gear (design note Test-mode run time).
-    lines += [".control", f"option temp={temp}", "option chgtol=1e-13", f"save {saves}",
+    lines += [".control", f"option temp={temp}", CHGTOL_OPTION, f"save {saves}",
               f"tran 0.5n {TM_STOP} 0 0.5n",
               "let vx = v(xdut.xp) - v(xdut.xn)", "let vy = v(outp) - v(outn)",
               "meas tran x_pp pp vx from=11.4u to=13.4u", "meas tran y_pp pp vy from=11.4u to=13.4u",

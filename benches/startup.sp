@@ -55,7 +55,7 @@ foreach ramp_us 0.1 10 0
     let stop_s = start_s + 20e-6
   end
   reset
-* A 5 ns step limit in place of 1 ns moves settle_us by under 0.003 us at ss and takes a fifth of the time.
+* A 5 ns step limit in place of 1 ns moves settle_us by 0.003 us or less at ss and takes a fifth of the time.
   tran 5n $&stop_s
 
 * average the last 2 us

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches.haygm_bench import bench_main, counter, environment, fixture, run, trim_at_27c  # noqa: E402
+from benches.haygm_bench import CHGTOL_OPTION, bench_main, counter, environment, fixture, run, trim_at_27c  # noqa: E402
 import measure  # noqa: E402
 
 TONE_HZ = 1e6
@@ -17,7 +17,7 @@ def tone(env, code, amplitude_vpp, name):
     lines = fixture(env, code, drive=f"sine:{amplitude_vpp}:{TONE_HZ}") + counter(env)
     # The test-mode run's chgtol takes a third off a tone run and left THD and gain of tt sample 1
     # as they were to the printed digit (design note Test-mode run time).
-    lines += [".control", f"option temp={env['temp']}", "option chgtol=1e-13",
+    lines += [".control", f"option temp={env['temp']}", CHGTOL_OPTION,
               "save v(outp) v(outn) v(drive)",
               f"tran 0.2n {stop} 0 0.5n",
               "let vout = v(outp) - v(outn)",
