@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches.haygm_bench import ROOT, BenchError, bench_main, environment, run  # noqa: E402
+from benches.haygm_bench import ROOT, BenchError, bench_main, environment, includes, run  # noqa: E402
 
 TOP = ROOT / "cells" / "haygm.spice"
 CMFB = ROOT / "cells" / "haygm_cmfb.spice"
@@ -128,8 +128,7 @@ def main():
     # wrap one filter with its source and next stage
     vdd = env["vdd"]
     dut = " ".join("0" if port == "vss" else port for port in ports)
-    lines = [f".include {env['header']}", f".include {env['netlist']}",
-             f".include {broken}", f".include {ROOT / 'benches' / 'fixture.inc'}", "",
+    lines = [*includes(env, broken, ROOT / "benches" / "fixture.inc"), "",
              "* 1 pS from every node to ground, far below every conductance of the loops (a sense",
              "* resistor is 3.3 uS): without it the operating point of four filters at once did not",
              "* converge at -40 C and 1.32 V with ss or ff devices (make crossings)",

@@ -1,6 +1,6 @@
 haygm f-3dB against trim code
-.include $ROOT/cells/haygm.spice
-.include $ROOT/benches/fixture.inc
+.include ../cells/haygm.spice
+.include fixture.inc
 
 * supply and trim code
 .param code=16

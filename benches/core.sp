@@ -1,5 +1,5 @@
 haygm core CMFB loop gain, one transconductor loaded as node Y
-.include $ROOT/benches/fixture.inc
+.include fixture.inc
 
 * supply
 Vdd vdd 0 {vdd}

@@ -12,11 +12,12 @@ Ain [cmp tm clk] [d_cmp d_tm d_clk] to_logic
 .model to_logic adc_bridge in_low=0.55 in_high=0.65 rise_delay=10p fall_delay=10p
 
 * run the counter in Icarus, with in = {cmp, tm, clk} and out = {done, count}
-* The Icarus shim maps the first node listed to the top bit of each vector.
+* The Icarus shim maps the first node listed to the top bit of each vector. ngspice lowercases
+* this model line, so the image is named relative to the folder the deck runs in.
 Acounter [d_cmp d_tm d_clk]
 + [d_done d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] counter
 .model counter d_cosim simulation="ivlng" delay=100p
-+ sim_args=["$ROOT/build/rtl/haygm_counter_cosim.vvp"]
++ sim_args=["build/rtl/haygm_counter_cosim.vvp"]
 
 * bring the outputs back as voltages
 Aout [d_done d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]

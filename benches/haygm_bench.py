@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -35,12 +36,23 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
 
 
-def fixture(env, code, tm_at=None, drive="quiet"):
+def include(path):
+    """An .include line whose path survives spaces and capitals in the clone's folder."""
+    text = str(path)
+    if '"' in text or "\n" in text:
+        raise BenchError(f"cannot name {text!r} in a deck")
+    return f'.include "{text}"'
+
+
+def includes(env, *paths):
+    return [include(path) for path in (env["header"], env["netlist"]) + paths]
+
+
+def fixture(env, code, tm_at=None, drive="quiet", clock=True):
     """Supply, trim pins, test mode, source, clock, next stage and the filter itself."""
     vdd = env["vdd"]
-    lines = [f".include {env['header']}", f".include {env['netlist']}",
-             f".include {ROOT / 'cells' / 'haygm.spice'}", f".include {ROOT / 'benches' / 'fixture.inc'}",
-             "", "* supply and trim code", f"Vdd vdd 0 {vdd}"]
+    lines = includes(env, ROOT / "cells" / "haygm.spice", ROOT / "benches" / "fixture.inc")
+    lines += ["", "* supply and trim code", f"Vdd vdd 0 {vdd}"]
     for bit, level in enumerate(code_bits(code)):
         lines.append(f"Vt{bit} t{bit} 0 {vdd * level}")
     lines.append("")
@@ -61,20 +73,32 @@ def fixture(env, code, tm_at=None, drive="quiet"):
                   "Esp sp cm drive 0 0.5", "Esn sn cm drive 0 -0.5", "Rsp sp inp 1k", "Rsn sn inn 1k"]
     else:
         raise BenchError(f"unknown drive {drive}")
-    lines += ["", "* clock through a buffer, on its own supply",
-              f"Vddc vddc 0 {vdd}",
-              f"Vclk clks 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)",
-              "XCLK clks clk vddc 0 haygm_clock_buffer", "",
+    lines += ["", "* clock through a buffer, on its own supply", f"Vddc vddc 0 {vdd}"]
+    if clock:
+        lines.append(f"Vclk clks 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)")
+    else:
+        # In normal mode the clock reaches only the comparator's gate, which tm holds shut, and
+        # each of its edges is a breakpoint, so runs that leave tm low may hold the pin low.
+        lines.append("Vclk clks 0 0")
+    lines += ["XCLK clks clk vddc 0 haygm_clock_buffer", "",
               "XDUT inp inn outp outn clk tm t0 t1 t2 t3 t4 cmp vdd 0 haygm",
               "XNEXT outp outn 0 haygm_next_stage", ""]
     return lines
 
 
+COSIM_IMAGE = "haygm_counter_cosim.vvp"
+
+
 def counter(env):
     """The SystemVerilog counter, co-simulated by Icarus through d_cosim."""
-    vvp = ROOT / "build" / "rtl" / "haygm_counter_cosim.vvp"
+    vvp = ROOT / "build" / "rtl" / COSIM_IMAGE
     if not vvp.exists():
         raise BenchError(f"{vvp} is missing; run 'make rtl' first")
+
+    # copy the image into the run folder
+    # ngspice lowercases the whole model line, quoted path included, so sim_args names the copy
+    # relative to the run folder, where ngspice runs.
+    shutil.copyfile(vvp, env["dir"] / COSIM_IMAGE)
     vdd = env["vdd"]
     digital = " ".join(f"dcount{bit}" for bit in reversed(range(10)))
     analog = " ".join(f"count{bit}" for bit in reversed(range(10)))
@@ -83,7 +107,7 @@ def counter(env):
             "Aadc [cmp tm clk] [dcmp dtm dclk] bridge_in",
             f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p",
             f"Acount [dcmp dtm dclk] [ddone {digital}] counter_model",
-            f".model counter_model d_cosim simulation=\"ivlng\" delay=100p sim_args=[\"{vvp}\"]",
+            f".model counter_model d_cosim simulation=\"ivlng\" delay=100p sim_args=[\"{COSIM_IMAGE}\"]",
             f"Adac [ddone {digital}] [done {analog}] bridge_out",
             f".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p", ""]
 
@@ -152,6 +176,7 @@ def test_mode(env, code, temp, name="test_mode"):
     # At 1e-12 C the count moves at tt and ss stops with 'timestep too small', and so does a tmax above 0.5 ns.
     # The trapezoidal rule saved 17% with a 1 ns tmax, but stopped the trim bench's run at ff and one thd
     # sample at ff in CI, so the deck keeps gear (design note Test-mode run time).
+    # reltol = 2e-3 stopped tm at ss and one thd sample at tt with 'timestep too small', so it stays at 1e-3.
     lines += [".control", f"option temp={temp}", CHGTOL_OPTION, f"save {saves}",
               f"tran 0.5n {TM_STOP} 0 0.5n",
               "let vx = v(xdut.xp) - v(xdut.xn)", "let vy = v(outp) - v(outn)",

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches.haygm_bench import ROOT, BenchError, bench_main, environment, one, run  # noqa: E402
+from benches.haygm_bench import ROOT, BenchError, bench_main, environment, includes, one, run  # noqa: E402
 
 CM_CODES = [0, 16, 31]
 MARGIN_CODE = 31
@@ -113,8 +113,7 @@ def probes(filter_cell, ota, devices):
 
 def deck(env, margins):
     vdd = env["vdd"]
-    lines = [f".include {env['header']}", f".include {env['netlist']}",
-             f".include {ROOT / 'cells' / 'haygm.spice'}", f".include {ROOT / 'benches' / 'fixture.inc'}", "",
+    lines = [*includes(env, ROOT / "cells" / "haygm.spice", ROOT / "benches" / "fixture.inc"), "",
              "* Tighten reltol because the operating point at ff, -40 C, code 31 with the input at its",
              "* low peak otherwise stops with 'timestep too small'.",
              ".option reltol=1e-4", "",

@@ -1,6 +1,6 @@
 haygm supply power at mid code
-.include $ROOT/cells/haygm.spice
-.include $ROOT/benches/fixture.inc
+.include ../cells/haygm.spice
+.include fixture.inc
 
 * supply and mid code
 Vdd vdd 0 {vdd}

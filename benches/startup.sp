@@ -1,6 +1,6 @@
 haygm start-up on slow and fast supply ramps and from zero bias current
-.include $ROOT/cells/haygm.spice
-.include $ROOT/benches/fixture.inc
+.include ../cells/haygm.spice
+.include fixture.inc
 
 * supply ramp, then mid code; with hold = 1 the bias core is held at zero current until trel,
 * which the release case sets to its start time (the default only keeps the hold's PWL times rising)

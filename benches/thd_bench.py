@@ -14,9 +14,10 @@ PERIODS = 2
 
 def tone(env, code, amplitude_vpp, name):
     stop = SETTLE_S + PERIODS / TONE_HZ
-    lines = fixture(env, code, drive=f"sine:{amplitude_vpp}:{TONE_HZ}") + counter(env)
+    lines = fixture(env, code, drive=f"sine:{amplitude_vpp}:{TONE_HZ}", clock=False) + counter(env)
     # The test-mode run's chgtol takes a third off a tone run and left THD and gain of tt sample 1
-    # as they were to the printed digit (design note Test-mode run time).
+    # as they were to the printed digit, and so did the held clock pin at tt, ss and ff
+    # (design note Test-mode run time).
     lines += [".control", f"option temp={env['temp']}", CHGTOL_OPTION,
               "save v(outp) v(outn) v(drive)",
               f"tran 0.2n {stop} 0 0.5n",

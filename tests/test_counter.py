@@ -51,7 +51,9 @@ def test_counter_counts_both_edges(testbench, half_period_ns, expected):
 
 
 def test_counter_synthesises(tmp_path):
-    script = f"read_slang {RTL / 'haygm_counter.sv'}; synth -top haygm_counter; check -assert; stat"
+    # copy the source in, because read_slang takes a path with a space as two files
+    shutil.copyfile(RTL / "haygm_counter.sv", tmp_path / "haygm_counter.sv")
+    script = "read_slang haygm_counter.sv; synth -top haygm_counter; check -assert; stat"
     result = run([tool("yosys"), "-p", script], tmp_path)
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr
     assert not re.search(r"\$_DLATCH|\$dlatch", result.stdout), "synthesis inferred a latch"
@@ -65,8 +67,7 @@ def test_cosim_deck_counts_200(tmp_path):
     tool("iverilog")
     result = run([RTL / "build.sh", tmp_path / "build" / "rtl"], tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
-    deck = (ROOT / "benches" / "counter_cosim.sp").read_text().replace("$ROOT", str(tmp_path))
-    (tmp_path / "counter_cosim.sp").write_text(deck)
+    shutil.copyfile(ROOT / "benches" / "counter_cosim.sp", tmp_path / "counter_cosim.sp")
     result = run([ngspice, "-b", "counter_cosim.sp"], tmp_path)
     figures = dict(re.findall(r"^(count|done) = (\S+)", result.stdout, re.MULTILINE))
     print(f"co-simulation figures: {figures}")

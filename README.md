@@ -85,7 +85,9 @@ Run the project's own tests (measurement code, trim procedure, counter):
 
     make test
 
-`make BENCH CORNER=ss` runs one bench (ac, power, cmfb, headroom, startup, tm, trim, thd, or the block benches ota_dc, ota_integrator, bias_dac, comparator, g_temp and code_sweep) at one corner, `make signoff` runs every row at every corner, and `make devices` repeats the device points of the design note Device points before sizing. Each of these first builds the drawn core and its merged extraction (`make extract`). A test-mode run (13.4 us of transient with the clock, the comparator and the co-simulated counter) takes about 6 minutes of one core on the extracted core, and every thd sample trims itself with one, so the whole sign-off is the longest part of CI. .ci/run prints its wall time and the CPU time of everything it ran.
+`make BENCH CORNER=ss` runs one bench (ac, power, cmfb, headroom, startup, tm, trim, thd, or the block benches ota_dc, ota_integrator, bias_dac, comparator, g_temp and code_sweep) at one corner, `make signoff` runs every row at every corner, and `make devices` repeats the device points of the design note Device points before sizing. Each of these first builds the drawn core and its merged extraction (`make extract`). A test-mode run (13.4 us of transient with the clock, the comparator and the co-simulated counter) takes about 6 minutes of one core on the extracted core, and every thd sample trims itself with one, so the whole sign-off is the longest part of CI. The thd bench's tone runs hold the clock pin low through its buffer, because in normal mode the clock reaches only the comparator's gate, which tm holds shut. That took each tone run from about 52 s to 15 s with THD and gain unchanged to the printed digit at tt, ss and ff (design note Test-mode run time). .ci/run prints its wall time and the CPU time of everything it ran.
+
+The clone can sit in any folder, capitals and spaces included. The plain decks name their includes relative to benches/, and the command benches quote every path they write and copy the compiled counter into each run folder, because ngspice lowercases the d_cosim model line (design note Benches in a folder with capitals or a space).
 
 ## Trim procedure
 

@@ -65,3 +65,26 @@ The same chgtol and the trapezoidal rule in the thd bench's tone runs (tt sample
 The clock was the start-up bench's cost. In normal mode the clock pin reaches only the comparator's clock gate, which tm holds shut, so the start-up bench now holds the pin low through its buffer and keeps the 20 us and 10 us windows. The same ss deck (short windows, 5 ns tmax) took 446 s with the 100 MHz clock and 17 s without it, and the full windows take 28 s with a 5 ns tmax and 131 s with 1 ns. settle_us with the held clock and a 5 ns tmax (`signoff sim signoff/haygm.toml startup --corner tt,ss,ff`) is 2.4325, 0 and 2.4269 us at tt, 3.6325, 0.2525 and 3.6305 us at ss and 2.0325, 0 and 2.0027 us at ff, against 2.4375, 0, 2.4312, 3.6352, 0.2532, 3.6317, 2.0347, 0 and 2.0037 us with the running clock in the CI run of 6d4c907. The start-up fault (XMS1 left out, on a copy) still fails the row: 10 us at tt and 16.2 us at ss.
 
 The clean-clone CI run of 7b9e1fc, with gear in every test-mode run, chgtol = 1e-13 C in the tone runs and the start-up bench's clock pin held low, took 1657 s on 8 cores and 176.3 CPU-minutes (spec rows 1596 s, planted faults 28 s), against 253.2 for 6d4c907; every row gave the same worst figure as the earlier run except startup (settle_us 3.6325 us, was 3.6352). The 21 test-mode runs are now nearly all of it, and the row ci_cpu_budget stays in signoff/pending.
+
+## Third round: the tone runs' clock and reltol
+
+A clean-clone run of .ci/run on ddc8118 took 2061 s and 235.2 CPU-minutes on 8 cores of another machine of this kind, and 6573 s (109.6 of CI's 120 minutes) and 209.5 CPU-minutes held to two cores (`taskset -c 0,1`). One test-mode run of that commit (thd tt sample 1, by hand with `rusage all`) took 500 s, 89% of it in device evaluation, over 101,865 time points and 383,789 Newton iterations. KLU gave 482 s and reltol = 2e-3 436 s with the same count, and trtol = 20 changed nothing.
+
+The tone runs of the thd bench now hold the clock pin low through its buffer, like the start-up bench. In normal mode the clock reaches only the comparator's gate, which tm holds shut, and the counter stays idle. The tone decks of the baseline run (`signoff sim signoff/haygm.toml thd`, tt with 5 samples, ss and ff sample 1) were rerun by hand with only the clock source changed. Each run then took about 15 s of CPU against about 52 s on the same loaded machine, and every figure is unchanged to the printed digit.
+
+| Sample | thd_dbc, clock, held | gain_db, clock, held | thd400_dbc, clock, held | gain400_db, clock, held |
+|---|---|---|---|---|
+| tt 1 | -57.52, -57.52 | -0.3159, -0.3159 | -51.34, -51.34 | -0.3198, -0.3198 |
+| ss 1 | -52.53, -52.53 | -0.3524, -0.3524 | -47.57, -47.57 | -0.3584, -0.3584 |
+| ff 1 | -61.95, -61.95 | -0.3364, -0.3364 | -53.12, -53.12 | -0.3462, -0.3462 |
+
+The thd bench at tt with the held clock and the reltol trial below (`signoff sim`, 5 samples) gave the baseline's counts, codes, THD and gain at both amplitudes on the four samples whose test-mode run finished, with tone runs of 16 to 17 s.
+
+reltol = 2e-3 in the test-mode deck was tried on the tm bench at tt, ss and ff and the thd bench at tt with 5 samples (`signoff sim`, 8 runs at once). The runs that finished gave the baseline counts (tm 193 and 238 at tt and ff, thd 199, 187, 198 and 195), but tm at ss stopped with 'timestep too small' at 2.35 us and thd tt sample 3 at 10.6 us. Both finish at the default reltol of 1e-3, so the deck keeps it, although the runs that finished took about 255 s against about 345 s at 1e-3 on the same loaded machine.
+
+| Run | Baseline count | Count with reltol = 2e-3 |
+|---|---|---|
+| tm tt | 193 | 193 |
+| tm ss | 144 | stopped at 2.35 us |
+| tm ff | 238 | 238 |
+| thd tt samples 1 to 5 | 199, 187, 190, 198, 195 | 199, 187, stopped at 10.6 us, 198, 195 |
