@@ -30,7 +30,7 @@ The trim DAC has a vref port beyond the plan's list. Its vbp branch uses vref to
 
 ## Results
 
-Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run in a clean clone of commit 7b9e1fc (the spec rows took 1596 s and the whole of CI 1657 s on 8 cores, 176.3 CPU-minutes). The commit after it fills this table and refreshes the CPU figure in signoff/pending. haygm_ota and haygm_cmfb are simulated from their drawn layouts (the merged extraction below), while the bias, the DAC, the negative-gm pair, the test switch and the comparator are still schematics, which is why the status column reads 'on the schematic'. Every row that is missed or not measured stands in signoff/pending with its reason and figure. The model, logic and flow rows are not built yet. Both planted faults of the filter (start-up device removed, triode pair in series) are caught in the same run (28 s).
+Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run in a clean clone of commit a1da2e9 under the folder '/tmp/CI Run/HayGM', with an empty HOME and held to two cores (`taskset -c 0,1 bash .ci/run`). The spec rows took 4095 s and the whole of CI 4204 s, 132.4 CPU-minutes. Every row gives the same figures as the 8-core run of 7b9e1fc (1657 s, 176.3 CPU-minutes). The commit after it fills in these figures. haygm_ota and haygm_cmfb are simulated from their drawn layouts (the merged extraction below), while the bias, the DAC, the negative-gm pair, the test switch and the comparator are still schematics, which is why the status column reads 'on the schematic'. Every row that is missed or not measured stands in signoff/pending with its reason and figure. The model, logic and flow rows are not built yet. Both planted faults of the filter (start-up device removed, triode pair in series) are caught in the same run (72 s on two cores).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -71,7 +71,7 @@ These are the open design items behind the pending rows.
 - About half of the capacitance across X is device and wiring capacitance (C1 is 0.94 pF), which does not track G.
 - The test-mode swing at X is 119.6 mVpp at ss, -40 C, 209 at tt and 272.1 mVpp at ff, 105 C (tm bench at each corner, signoff sim, degenerated negative-gm tail), so ff is above the planned 100 to 200 mVpp (design note Test-mode swing). make comparator-offset on commit 6edbcde found a least swing of 110.9 mVpp at ss (half its peak 27.7 mV) against the comparator's 19.9 mV 3-sigma offset, over the runs that finished.
 - The tm deck with the trapezoidal rule (commit 6edbcde, since dropped for gear) stopped with 'timestep too small' on 6 of 20 ss and 1 of 20 ff mismatch samples and at three corner crossings, while the comparator latch regenerates from a small input (design note Test-mode runs that stop with 'timestep too small').
-- A test-mode run takes about 5.5 to 6 CPU-minutes on the extracted core, against 3 in the plan, and CI takes 176.3 CPU-minutes against 150, almost all of it in the 21 test-mode runs of the tm, trim and thd benches (design note Test-mode run time).
+- A test-mode run takes about 5.5 to 6 CPU-minutes on the extracted core, against 3 in the plan, and the 21 test-mode runs of the tm, trim and thd benches are almost all of CI's 132.4 CPU-minutes (two-core run of a1da2e9, design note Test-mode run time). The model, logic and flow benches will add to it.
 
 ## Running it
 

@@ -4,4 +4,4 @@ A clone under a folder whose name had a capital letter failed every test-mode ru
 
 The command benches now copy the counter's image into their run folder, where ngspice runs, and name it there without a folder, so the lowercased line still finds it. Every .include that they write is quoted. The plain decks name their includes relative to benches/, which the sign-off command resolves from the deck's own folder. tests/test_deck_paths.py writes the bench's deck lines from a folder named 'Clone Folder/HayGM', fails on a path that would be cut or lowercased, and runs the co-simulated counter from there. The counter's synthesis test reads a copy of the source by its bare name, because read_slang also takes a path with a space as two files.
 
-From a clone at '/tmp/Any Folder/HayGM', `make rtl extract` and `make test` pass, and `signoff sim` ran the ac, tm and thd benches with the same figures as the clone at /work/main.
+From a clone at '/tmp/Any Folder/HayGM', `make rtl extract` and `make test` pass, and `signoff sim` at tt ran the block benches (ota_dc, ota_integrator, bias_dac, comparator, g_temp, code_sweep), ac, power and startup with the figures of the README. The tm and thd runs there, made with the reltol trial of the design note Test-mode run time, gave the baseline counts where they finished. The whole of .ci/run then passed on a clean clone under '/tmp/CI Run/HayGM' (commit a1da2e9), with the same figures in every row as the run of 7b9e1fc.

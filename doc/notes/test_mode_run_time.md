@@ -88,3 +88,5 @@ reltol = 2e-3 in the test-mode deck was tried on the tm bench at tt, ss and ff a
 | tm ss | 144 | stopped at 2.35 us |
 | tm ff | 238 | 238 |
 | thd tt samples 1 to 5 | 199, 187, 190, 198, 195 | 199, 187, stopped at 10.6 us, 198, 195 |
+
+A clean clone of a1da2e9 under '/tmp/CI Run/HayGM', with an empty HOME and the read-only shared folder beside it, ran `taskset -c 0,1 bash .ci/run` in 4204 s of wall time and 132.4 CPU-minutes (spec rows 4095 s, planted faults 72 s, 140 tests passed). signoff/haygm.toml ended SIGNOFF OPEN with the same figures in every row as the 8-core run of 7b9e1fc, and signoff/haygm_core.toml SIGNOFF PASS. That is under the 150 CPU-minutes of the plan, so ci_cpu_budget left the pending list. The figure is from the two-core run. The 8-core figure of a1da2e9 was not measured here, and it can be higher, since ddc8118 took 235.2 CPU-minutes on 8 cores of another machine of this kind against 209.5 on two.
