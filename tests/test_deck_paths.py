@@ -25,7 +25,8 @@ def tool(name):
 
 def include_path(line):
     # ngspice reads a quoted path whole and an unquoted one up to the first space
-    rest = line.split(None, 1)[1] if len(line.split(None, 1)) > 1 else ""
+    words = line.split(None, 1)
+    rest = words[1] if len(words) > 1 else ""
     if rest.startswith('"'):
         return rest[1:rest.index('"', 1)]
     return rest.split()[0] if rest.split() else ""
@@ -104,7 +105,7 @@ def test_plain_decks_name_paths_relative_to_their_folder():
                 assert (deck.parent / text).is_file(), f"{deck.name}: {line} names no file"
 
 
-def test_counter_cosim_runs_from_the_folder(clone, tmp_path):
+def test_counter_cosim_runs_from_the_folder(clone):
     # build the real counter into the clone and run the bench's own counter lines
     ngspice = tool("ngspice")
     tool("iverilog")
