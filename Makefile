@@ -9,16 +9,37 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 DRAWN := haygm_ota haygm_cmfb
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typical test rtl signoff devices law-table layout extract layout-png layout-rules crossings comparator-offset clean $(BENCHES) $(SCHEMATIC_BENCHES)
+.PHONY: all setup tools python-packages typical test rtl signoff devices law-table layout extract layout-png layout-rules crossings comparator-offset flow clean $(BENCHES) $(SCHEMATIC_BENCHES)
 
 all: rtl test
 
+# check the tools and install the Python packages that the project imports
+TOOLS := ngspice iverilog vvp yosys magic openvaf signoff
+PYTHON_PACKAGES := numpy pytest klayout
+setup: tools python-packages
+
+tools:
+	@for tool in $(TOOLS); do \
+	  command -v $$tool >/dev/null || { echo "setup: the tool '$$tool' is not on PATH; install it first (README, Running it)"; exit 1; }; \
+	done
+	@test -n "$(PDK_ROOT)" -a -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "setup: the IHP SG13G2 PDK is not under PDK_ROOT ('$(PDK_ROOT)'); set PDK_ROOT"; exit 1; }
+	@echo "setup: tools found: $(TOOLS)"
+
+python-packages:
+	@$(PYTHON) -c "import sys" 2>/dev/null || { echo "setup: '$(PYTHON)' does not run; set PYTHON to a Python 3.11 or newer"; exit 1; }
+	@for package in $(PYTHON_PACKAGES); do \
+	  $(PYTHON) -c "import $$package" 2>/dev/null && continue; \
+	  echo "setup: installing $$package for $(PYTHON)"; \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check $$package || { echo "setup: could not install $$package"; exit 1; }; \
+	done
+	@echo "setup: Python packages found: $(PYTHON_PACKAGES)"
+
 # run the filter at the typical corner
-typical: rtl extract
+typical: setup rtl extract
 	signoff sim $(CONFIG) ac --corner tt
 
 # run the project's own tests
-test: rtl
+test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
 # compile the counter for co-simulation
@@ -35,6 +56,10 @@ $(BENCHES): rtl extract
 # extracted haygm_ota renumbers its devices
 $(SCHEMATIC_BENCHES): rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --schematic
+
+# take the counter through the stock OpenROAD flow and judge it at the slow and fast corners
+flow:
+	signoff sim $(CONFIG) flow
 
 # every row at every corner
 signoff: rtl extract
