@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 DRAWN := haygm_ota haygm_cmfb
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup tools python-packages typical test rtl signoff devices law-table layout extract layout-png layout-rules crossings comparator-offset flow clean $(BENCHES) $(SCHEMATIC_BENCHES)
+.PHONY: all setup tools python-packages typical test rtl signoff devices law-table layout extract layout-png layout-rules crossings comparator-offset flow logic clean $(BENCHES) $(SCHEMATIC_BENCHES)
 
 all: rtl test
 
@@ -56,6 +56,10 @@ $(BENCHES): rtl extract
 # extracted haygm_ota renumbers its devices
 $(SCHEMATIC_BENCHES): rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --schematic
+
+# run the counter's self-checking bench and reset test in Icarus
+logic:
+	signoff sim $(CONFIG) logic
 
 # take the counter through the stock OpenROAD flow and judge it at the slow and fast corners
 flow:

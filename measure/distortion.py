@@ -65,3 +65,36 @@ def gain_db(t, v_in, v_out, f0, periods, samples_per_period=256):
     if amplitude_in <= 0 or amplitude_out <= 0:
         raise ValueError("gain needs a fundamental on both input and output")
     return float(20.0 * np.log10(amplitude_out / amplitude_in))
+
+
+Intermodulation = namedtuple("Intermodulation", "im3_dbc tone_low tone_high product_low product_high")
+
+
+def _order(frequency, base, name):
+    frequency = scalar(frequency, name, positive=True)
+    order = frequency / base
+    if abs(order - round(order)) > 1e-6 * order:
+        raise ValueError(f"{name} {frequency:g} Hz is not a whole multiple of the base {base:g} Hz")
+    return int(round(order))
+
+
+def intermodulation(t, v, f_low, f_high, base, periods, samples_per_period=256):
+    """Third-order intermodulation of two equal tones: the larger product at 2 f_low - f_high or
+    2 f_high - f_low against the mean tone, from an unwindowed FFT of whole periods of the base."""
+    base = scalar(base, "base", positive=True)
+    low = _order(f_low, base, "f_low")
+    high = _order(f_high, base, "f_high")
+    if high <= low:
+        raise ValueError(f"f_high must lie above f_low, got {f_high:g} and {f_low:g} Hz")
+    if 2 * low - high < 1:
+        raise ValueError("the lower product 2 f_low - f_high must lie above zero")
+    orders = [low, high, 2 * low - high, 2 * high - low]
+    amplitudes = harmonics(t, v, base, periods, max(orders), samples_per_period)
+    if amplitudes.size < max(orders):
+        raise ValueError(f"{samples_per_period} samples a base period cannot resolve {max(orders) * base:g} Hz")
+    tone_low, tone_high, product_low, product_high = (float(amplitudes[order - 1]) for order in orders)
+    if tone_low <= 0 or tone_high <= 0:
+        raise ValueError("no tone found at f_low or f_high")
+    product = max(product_low, product_high)
+    im3 = 20.0 * np.log10(product / ((tone_low + tone_high) / 2)) if product > 0 else -np.inf
+    return Intermodulation(float(im3), tone_low, tone_high, product_low, product_high)
