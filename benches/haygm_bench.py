@@ -184,7 +184,8 @@ def test_mode(env, code, temp, name="test_mode"):
               "meas tran t_first when vx=0 rise=1 from=5u", "meas tran t_last when vx=0 rise=41 from=5u",
               "let f_osc_mhz = 40 / (t_last - t_first) / 1e6", "echo \"f_osc_mhz = $&f_osc_mhz\"",
               "let x_amp_mvpp = x_pp * 1e3", "let y_amp_mvpp = y_pp * 1e3",
-              "echo \"x_amp_mvpp = $&x_amp_mvpp\"", "echo \"y_amp_mvpp = $&y_amp_mvpp\""]
+              "echo \"x_amp_mvpp = $&x_amp_mvpp\"", "echo \"y_amp_mvpp = $&y_amp_mvpp\"",
+              f"wrdata {name}_x.txt vx v(done)"]
     for bit in range(10):
         lines += [f"meas tran bit{bit} find v(count{bit}) at={TM_READ}", f"echo \"bit{bit} = $&bit{bit}\""]
     lines += [f"meas tran done_v find v(done) at={TM_READ}", "echo \"done_v = $&done_v\"", ".endc"]

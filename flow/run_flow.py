@@ -209,8 +209,8 @@ def run(folder):
     return figures
 
 
-def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "flow_run").resolve()
+def main(folder=None):
+    folder = Path(folder or (sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "flow_run")).resolve()
     try:
         figures = run(folder)
     except (FlowError, OSError, ValueError) as error:

@@ -75,19 +75,55 @@ These are the open design items behind the pending rows.
 
 ## Running it
 
-You need the IHP SG13G2 PDK under $PDK_ROOT, ngspice 45 with OSDI and d_cosim, Icarus Verilog, Yosys, Magic, Python 3 with numpy, pytest and klayout, and the project's sign-off command `signoff`, which judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure is on the list in signoff/pending.
+You need the IHP SG13G2 PDK under $PDK_ROOT, ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Verilog, Yosys, Magic, KLayout's Python module, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME (for the flow bench alone), Python 3.11 with numpy and pytest, and the project's sign-off command `signoff`, which judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure is on the list in signoff/pending.
+
+`make typical` and `make test` first run `make setup`, which stops with a message naming any tool that is not on PATH or a PDK that is not under $PDK_ROOT, and installs numpy, pytest and klayout with pip for $(PYTHON) where they are missing.
 
 Run the filter at the typical corner (the ac bench, f-3dB at mid code):
 
     make typical
 
-Run the project's own tests (measurement code, trim procedure, counter):
+Run the project's own tests (measurement code, trim procedure, counter, model, datasheet table):
 
     make test
 
-`make BENCH CORNER=ss` runs one bench (ac, power, cmfb, headroom, startup, tm, trim, thd, or the block benches ota_dc, ota_integrator, bias_dac, comparator, g_temp and code_sweep) at one corner, `make signoff` runs every row at every corner, and `make devices` repeats the device points of the design note Device points before sizing. Each of these first builds the drawn core and its merged extraction (`make extract`). A test-mode run (13.4 us of transient with the clock, the comparator and the co-simulated counter) takes about 6 minutes of one core on the extracted core, and every thd sample trims itself with one, so the whole sign-off is the longest part of CI. The thd bench's tone runs hold the clock pin low through its buffer, because in normal mode the clock reaches only the comparator's gate, which tm holds shut. That took each tone run from about 52 s to 15 s with THD and gain unchanged to the printed digit at tt, ss and ff (design note Test-mode run time). .ci/run prints its wall time and the CPU time of everything it ran.
+`make BENCH CORNER=ss` runs one bench (ac, power, cmfb, headroom, startup, tm, trim, thd, model, or the block benches ota_dc, ota_integrator, bias_dac, comparator, g_temp and code_sweep) at one corner, `make logic` and `make flow` run the counter's benches, `make signoff` runs every row at every corner, and `make devices` repeats the device points of the design note Device points before sizing. Each of these first builds the drawn core and its merged extraction (`make extract`). A test-mode run (13.4 us of transient with the clock, the comparator and the co-simulated counter) takes about 6 minutes of one core on the extracted core, and every thd sample trims itself with one, so the whole sign-off is the longest part of CI. The thd bench's tone runs hold the clock pin low through its buffer, because in normal mode the clock reaches only the comparator's gate, which tm holds shut. That took each tone run from about 52 s to 15 s with THD and gain unchanged to the printed digit at tt, ss and ff (design note Test-mode run time). .ci/run prints its wall time and the CPU time of everything it ran.
 
 The clone can sit in any folder, capitals and spaces included. The plain decks name their includes relative to benches/, and the command benches quote every path they write and copy the compiled counter into each run folder, because ngspice lowercases the d_cosim model line (design note Benches in a folder with capitals or a space).
+
+## Model
+
+model/haygm.va is the behavioural model of the filter (module haygm_model), compiled by OpenVAF and loaded with `pre_osdi`. It holds the four transconductors with the circuit's G convention (Iod = G (v - tau dv/dt) - G3 v^3, with output conductance), the MIM and device capacitance of X and Y, the losses, a first-order CMFB of loop gain A_cm on each node, the input common-mode sense, the test switch and the negative-gm pair (I = Ilim tanh(gneg v / Ilim)) with its start-up kick, so its test mode oscillates. The model bench (benches/model_bench.py, `make model CORNER=ss`) fills every parameter from block runs on transistors at the corner, through the netlist under test (extracted core), and compares the model's ac f-3dB at mid code with the transistors' in the same fixture. The design note Verilog-A model lists the block runs and the figures.
+
+| Corner | f-3dB, model and transistors (MHz) | f3db_err_pct | Q, model and transistors | f_osc, model and tm bench (MHz) |
+|---|---|---|---|---|
+| tt | 10.474, 10.479 | -0.048 | 0.761, 0.766 | 9.673, 9.670 |
+| ss | 7.614, 7.605 | +0.116 | 0.735, 0.739 | 7.233, 7.219 |
+| ff | 13.123, 13.132 | -0.065 | 0.781, 0.786 | 11.903, 11.888 |
+
+These come from `signoff sim signoff/haygm.toml model --corner CORNER` and the tm bench at the same corner, on the commit that added the model. The bench also measures G at every trim code and prints the least step between adjacent codes, which the project's own row dac_law_monotonic holds above zero (+1.40% at ff). The planted fault tests/faults/dac_bits_exchanged.patch exchanges the weights of bits 3 and 4 of the DAC. The model follows it and still agrees with the transistors, and the step from code 15 to 16 reads -34.0% at tt, which the row fails.
+
+`make model-spectra` and `make model-grid` carry on the model what is too long for CI: harmonics and two-tone intermodulation at 200 and 400 mVpp, and the trim over the whole grid of corners, supplies and temperatures with mismatch draws of the block parameters. Their results are in the documents Model spectra and Trim over the grid on the model in doc/.
+
+## Counter logic and flow
+
+The logic bench (benches/logic_bench.py, `make logic`) runs the model's test mode, takes the times at which V(X) changes sign after tm rises as the squared oscillation, and stretches them in time to make 15 cases: counts from 60 to 600 across and beyond the 100 to 400 that the trim accepts, an edge half a clock period inside and outside each end of the gate, tm dropped in mid-count, and a count forced near the top so that it must saturate at 1023. The self-checking testbench benches/logic/tb_logic.sv compares the counter with a cycle-exact reference in every clock period and checks done, the hold after done and the reset by tm (logic.errors). benches/logic/tb_logic_reset.sv starts from unknown flops with cmp unknown or toggling and counts every output bit that is X or Z after reset and during and after a count (logic.unknown_outputs). The planted fault tests/faults/counter_edge_detect_first_flop.patch feeds the edge detector from the first synchroniser flop. Run on the edges of a 9.7 MHz sine, every one of the 15 cases fails with it, and the sign-off's fault run must see logic_bench fail.
+
+The flow bench (benches/flow_bench.py, `make flow`) takes haygm_counter through OpenROAD-flow-scripts on the ihp-sg13g2 platform with its slow and fast corners (flow/config.mk and flow/haygm_counter.sdc), in a temporary folder under /tmp because the flow's makefiles break on a path with a space. OpenSTA then loads the routed netlist and its parasitics with one corner at a time and a 5% early and late derate (flow/signoff_timing.tcl). tm and cmp enter two-flop synchronisers, so they carry a 2 ns maximum delay to the first stage and no hold check. The parasitics are the flow's single set at both corners, not scaled for the corner.
+
+| Figure | Value |
+|---|---|
+| route_violations | 0 |
+| setup and hold slack, slow corner (ns) | 1.720, 0.357 |
+| setup and hold slack, fast corner (ns) | 1.887, 0.118 |
+| cells (registers) | 182 (27) |
+| die | 150 x 150 um |
+
+These come from `signoff sim signoff/haygm.toml flow` on the commit that added the flow, in 61 CPU-seconds.
+
+## Datasheet
+
+doc/datasheet.md is the user's guide to the IP: pins, operating conditions, the trim procedure for a production tester, and the table of every row with its worst figure, margin and source. `python3 doc/make_datasheet.py build/signoff/haygm --source "..."` draws its plots into doc/plots/ and writes its results table from a sign-off run's folder.
 
 ## Trim procedure
 
@@ -168,12 +204,14 @@ These come from `signoff sim signoff/haygm.toml headroom --corner CORNER`, with 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block |
-| benches/ | ngspice decks and the command benches (tm, trim, thd) |
+| benches/ | ngspice decks, the command benches (tm, trim, thd, cmfb, headroom, model, logic, flow) and the counter's testbenches |
 | rtl/ | the counter and its co-simulation wrapper |
 | trim/ | the trim procedure and its law table |
+| model/ | the Verilog-A model and its Python runs, with the spectra and grid-trim scripts |
+| flow/ | the counter's OpenROAD flow settings, constraints and driver |
 | measure/ | f-3dB, peaking, THD and noise measurements |
 | tests/ | pytest tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table, the design notes and the corner crossings |
+| doc/ | the datasheet and its generator, the design review table, the design notes and the recorded sweeps |
 | layout/ | the layout scripts of the drawn core, their snapshots, the EXTBlock step and the layout rule script |
 | crossings/ | the crossing corners, their runner and the generator of the crossings document |

@@ -1,0 +1,83 @@
+# haygm datasheet
+
+haygm is a fully differential second-order Gm-C low-pass filter, Butterworth with its corner at 10 MHz, for the channel-select stage of a receiver baseband on IHP SG13G2 (sg13_lv devices). Four Krummenacher transconductors and two MIM capacitors form a Tow-Thomas loop, two continuous-time CMFB loops hold the internal and output common modes at the input common mode, and a constant-gm bias with a 5-bit current DAC sets the corner. A production tester trims the corner in one test mode of about 13 us: the filter oscillates near its corner, an on-chip comparator squares the oscillation, and the SystemVerilog counter haygm_counter counts it. No analog measurement is needed.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| inp, inn | input | 0.85 V common mode, 200 mVpp differential nominal | signal input; the common mode sets the output common mode |
+| outp, outn | output | 0.85 V common mode | filtered output, to drive the next biquad's transconductor |
+| clk | input | CMOS, 100 MHz | comparator clock in test mode; may be held low in normal operation |
+| tm | input | CMOS | test mode, asserted high |
+| t0 to t4 | input | CMOS | trim code, t0 the least significant bit; code 16 is mid-scale |
+| cmp | output | CMOS | comparator output in test mode, low in normal operation |
+| vdd, vss | supply | 1.08 to 1.32 V | one supply for the analog blocks and the comparator |
+
+The counter is a separate logic block, placed in the digital part of the chip.
+
+| Port of haygm_counter | Direction | Function |
+|---|---|---|
+| clk | input | the same 100 MHz clock |
+| tm | input | test mode; low resets the counter |
+| cmp | input | haygm's cmp, synchronised inside by two flip-flops |
+| count[9:0] | output | number of cmp edges, both directions, in the gate of 1000 clock periods |
+| done | output | asserted when the gate has closed and count holds |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply vdd | 1.08 to 1.32 V |
+| Temperature | -40 to 105 C |
+| Input common mode | 0.85 V, set by the stage ahead |
+| Source impedance | 1 kOhm a side, as in every bench |
+| Load | the input of one more haygm transconductor and 50 fF a side |
+| Clock | 100 MHz, 100 ps edges through a buffer, needed only in test mode |
+| Process | tt, ss (with slow resistors and MIM capacitors) and ff (with fast resistors and MIM capacitors) |
+
+The output common mode follows the input common mode through two 100 kOhm sense resistors across inp and inn, so the filter draws no reference from the supply. A cascaded biquad shares this reference.
+
+## Trim procedure
+
+The tester trims every part once at 27 C at its own supply, and the code is held at every temperature.
+
+1. Power the part with vdd and the 100 MHz clock running and the input common mode at 0.85 V, with no signal.
+2. Set code 16 on t0 to t4 (t4 high, the others low).
+3. Raise tm. The loop oscillates near its corner, and the counter waits 300 clock periods (3 us) before it counts.
+4. Wait for done, which rises 1300 clock periods (13 us) after tm, plus two periods of synchroniser delay, and read count[9:0].
+5. Pass the count to the trim procedure: `python3 trim/haygm_trim.py --count N`. It prints the code and the five pins. It converts the count to an implied f-3dB (k x count x 50 kHz, with k from trim/law_table.csv), predicts the f-3dB of every code from the table, and picks the code nearest the 27 C target of 10.172 MHz, which centres the drift from -40 to 105 C on 10 MHz.
+6. Write the code to t0 to t4 and drop tm. The counter resets, and the filter returns to normal operation.
+
+The procedure refuses a part, with a message and exit status 1, when the count lies outside 100 to 400 (the oscillation is broken) or when the nearest code is 0 or 31 and still misses the target by more than half a code step. One count near 200 corresponds to 0.5% of the corner.
+
+## Results
+
+Every figure below comes from the run named under the table. Figures marked "transistors, extracted core" come from transistor-level simulation in which haygm_ota and haygm_cmfb are simulated from their extracted layouts and the bias, DAC, negative-gm pair, test switch and comparator are schematics with estimated wire loads. The model row compares the Verilog-A model with those transistors. The margin is the distance from the worst figure to the nearest limit, so a negative margin is a miss. Every miss is listed in signoff/pending with its reason.
+
+<!-- results table: written by doc/make_datasheet.py; do not edit by hand -->
+<!-- end of results table -->
+
+### Plots
+
+Each plot names the run that made it at its foot.
+
+![Trimmed response at every corner and temperature](plots/response.png)
+
+![THD against amplitude after trim](plots/thd.png)
+
+![Output noise density](plots/noise.png)
+
+![Test-mode oscillation at X with the count](plots/test_mode.png)
+
+![Trim law](plots/trim_law.png)
+
+The drawn core, haygm_ota and haygm_cmfb, is placed by the scripts in layout/:
+
+![haygm_ota layout](../layout/haygm_ota.png)
+
+![haygm_cmfb layout](../layout/haygm_cmfb.png)
+
+## Known limits
+
+The rows that are missed or not yet built are listed in signoff/pending with their figures and reasons, and the design notes in doc/notes/ give the causes and what was tried.
