@@ -2,14 +2,14 @@
 
 CORNER ?= tt
 CONFIG := signoff/haygm.toml
-BENCHES := ac power cmfb headroom startup tm trim thd ota_integrator bias_dac comparator g_temp code_sweep core
+BENCHES := ac power cmfb headroom startup tm trim thd model ota_integrator bias_dac comparator g_temp code_sweep core
 SCHEMATIC_BENCHES := ota_dc
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 DRAWN := haygm_ota haygm_cmfb
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup tools python-packages typical test rtl signoff devices law-table layout extract layout-png layout-rules crossings comparator-offset flow logic clean $(BENCHES) $(SCHEMATIC_BENCHES)
+.PHONY: all setup tools python-packages typical test rtl signoff devices law-table layout extract layout-png layout-rules crossings comparator-offset model-spectra model-grid flow logic clean $(BENCHES) $(SCHEMATIC_BENCHES)
 
 all: rtl test
 
@@ -130,6 +130,20 @@ comparator-offset: rtl extract
 	signoff sim $(CONFIG) comparator --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) --out $(OFFSET_RUNS)/comparator || status=1; \
 	$(PYTHON) measure/comparator_offset.py $(OFFSET_RUNS) $(OFFSET_DOC) || status=1; \
 	exit $$status
+
+# the model's spectra at tt, ss and ff, and its trim over the whole grid with mismatch draws
+# Each script writes its document with the failed runs listed, and then exits non-zero if any run failed.
+# model-spectra takes the codes of the last model-grid run from MODEL_RUNS, or mid code without one.
+MODEL_JOBS ?= 4
+MODEL_SEED ?= 1
+MODEL_RUNS ?= build/model_records
+model-spectra: extract
+	$(PYTHON) model/spectra.py --jobs $(MODEL_JOBS) --runs "$(MODEL_RUNS)/spectra" --grid "$(MODEL_RUNS)/grid" \
+	  --doc doc/model_spectra.md --csv doc/model_thd_sweep.csv
+
+model-grid: extract
+	$(PYTHON) model/grid_trim.py --jobs $(MODEL_JOBS) --seed $(MODEL_SEED) --runs "$(MODEL_RUNS)/grid" \
+	  --doc doc/model_grid_trim.md
 
 clean:
 	rm -rf build

@@ -337,6 +337,11 @@ def main():
         if not math.isfinite(number):
             raise BenchError(f"model parameter {name} came out as {number}")
 
+    # keep the parameters with the run, before the comparison that may stop it
+    record = {"corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"], "code": env["code"],
+              "params": params, "g_codes": ota["g_codes"], "next_ff": nodes["next_ff"]}
+    (folder / "model_params.json").write_text(json.dumps(record, indent=1) + "\n")
+
     # compare the model with the transistors in the same fixture
     model_folder = folder / "model"
     load = ["XNEXT outp outn 0 haygm_next_stage"]
@@ -390,11 +395,6 @@ def main():
     print(f"model_fosc_mhz = {oscillation['f_osc_mhz']:.4f}")
     print(f"model_x_mvpp = {oscillation['x_mvpp']:.1f}")
     print(f"f3db_err_pct = {(model['f3db_mhz'] / transistors['f3db_mhz'] - 1) * 100:.3f}")
-
-    # keep the parameters with the run
-    record = {"corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"], "code": env["code"],
-              "params": params, "g_codes": ota["g_codes"], "next_ff": nodes["next_ff"]}
-    (folder / "model_params.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
 if __name__ == "__main__":

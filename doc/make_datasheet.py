@@ -80,22 +80,31 @@ def noise(plt, run, out, source):
 
 def distortion(plt, run, out, source):
     rows = list(csv.DictReader(need(run / "spec" / "values.csv").open()))
+    sweep = [line for line in need(ROOT / "doc" / "model_thd_sweep.csv").read_text().splitlines()
+             if not line.startswith("#")]
+    model = list(csv.DictReader(sweep))
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
+        points = [(float(entry["amplitude_mvpp"]), float(entry["thd_dbc"])) for entry in model
+                  if entry["corner"] == corner and entry["thd_dbc"]]
+        if not points:
+            raise SystemExit(f"make_datasheet: the model's THD sweep has no {corner} points")
+        axes.plot(*zip(*points), color=COLOURS[corner], linewidth=0.8, linestyle="--",
+                  label=f"{corner}, model")
         for sample in range(1, 6):
             where = f"{corner} sample {sample}"
-            points = {row["row"]: float(row["value"]) for row in rows
-                      if row["where"] == where and row["row"] in ("thd", "thd_400mvpp")}
-            if len(points) != 2:
+            found = {entry["row"]: float(entry["value"]) for entry in rows
+                     if entry["where"] == where and entry["row"] in ("thd", "thd_400mvpp")}
+            if len(found) != 2:
                 raise SystemExit(f"make_datasheet: values.csv lacks the THD rows of {where}")
-            axes.plot([200, 400], [points["thd"], points["thd_400mvpp"]], marker="o", markersize=3,
-                      color=COLOURS[corner], linewidth=0.8, label=corner if sample == 1 else None)
-    axes.axhline(-40, color="0.3", linewidth=0.8, linestyle="--")
+            axes.plot([200, 400], [found["thd"], found["thd_400mvpp"]], marker="o", markersize=3,
+                      color=COLOURS[corner], linewidth=0, label=f"{corner}, transistors" if sample == 1 else None)
+    axes.axhline(-40, color="0.3", linewidth=0.8, linestyle=":")
     axes.set_xlabel("amplitude (mVpp differential), 1 MHz")
     axes.set_ylabel("THD (dBc)")
-    axes.set_title("THD after trim, five mismatch samples a corner", fontsize=9)
-    axes.legend(fontsize=6)
-    finish(figure, axes, out / "thd.png", source)
+    axes.set_title("THD after trim: transistors, 5 mismatch samples a corner, and the model", fontsize=8)
+    axes.legend(fontsize=5, ncol=2)
+    finish(figure, axes, out / "thd.png", source + "; model: make model-spectra (doc/model_thd_sweep.csv)")
 
 
 def test_mode(plt, run, out, source):

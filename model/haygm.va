@@ -20,6 +20,12 @@ module haygm_model(inp, inn, outp, outn, tm, vdd, vss, xp, xn);
     parameter real gout_cm = 16.392e-6 from [0:inf);  // common-mode output conductance, a side
     parameter real cin = 123.87e-15 from [0:inf);     // G1 input capacitance across inp/inn
 
+    // cell factors, each scaling the whole current of one cell (1 for matched cells)
+    parameter real m1 = 1.0 from (0:inf);
+    parameter real m2 = 1.0 from (0:inf);
+    parameter real m3 = 1.0 from (0:inf);
+    parameter real m4 = 1.0 from (0:inf);
+
     // nodes
     parameter real c1 = 945.53e-15 from (0:inf);      // MIM across X
     parameter real cgx = 2.6719e-12 from [0:inf);     // devices and wiring at X, a side
@@ -50,17 +56,17 @@ module haygm_model(inp, inn, outp, outn, tm, vdd, vss, xp, xn);
         v4 = -(1 - on) * V(xp, xn);
 
         // Iod = g (v - tau dv/dt) - g3 v^3, the delay term below as a charge
-        i1 = g * v1 - g3 * v1 * v1 * v1;
-        i2 = g * v2 - g3 * v2 * v2 * v2;
-        i3 = g * v3 - g3 * v3 * v3 * v3;
-        i4 = g * v4 - g3 * v4 * v4 * v4;
+        i1 = m1 * (g * v1 - g3 * v1 * v1 * v1);
+        i2 = m2 * (g * v2 - g3 * v2 * v2 * v2);
+        i3 = m3 * (g * v3 - g3 * v3 * v3 * v3);
+        i4 = m4 * (g * v4 - g3 * v4 * v4 * v4);
         ineg = on * ilim * tanh(gneg * V(xp, xn) / ilim);
 
         // each cell drives its node with Iod / 2 a side
-        I(xp, vss) <+ -0.5 * (i1 + i3 + i4 + ineg) + 0.5 * g * tau * ddt(v1 + v3 + v4);
-        I(xn, vss) <+ 0.5 * (i1 + i3 + i4 + ineg) - 0.5 * g * tau * ddt(v1 + v3 + v4);
-        I(outp, vss) <+ -0.5 * i2 + 0.5 * g * tau * ddt(v2);
-        I(outn, vss) <+ 0.5 * i2 - 0.5 * g * tau * ddt(v2);
+        I(xp, vss) <+ -0.5 * (i1 + i3 + i4 + ineg) + 0.5 * g * tau * ddt(m1 * v1 + m3 * v3 + m4 * v4);
+        I(xn, vss) <+ 0.5 * (i1 + i3 + i4 + ineg) - 0.5 * g * tau * ddt(m1 * v1 + m3 * v3 + m4 * v4);
+        I(outp, vss) <+ -0.5 * i2 + 0.5 * g * tau * ddt(m2 * v2);
+        I(outn, vss) <+ 0.5 * i2 - 0.5 * g * tau * ddt(m2 * v2);
 
         // input common-mode sense and G1 input
         I(inp, vref) <+ V(inp, vref) / rin;

@@ -21,6 +21,8 @@ MODULE = "haygm_model"
 OSDI = "haygm_model.osdi"
 CARD = "haygm"
 PORTS = ["inp", "inn", "outp", "outn", "tm", "vdd", "vss", "xp", "xn"]
+# No block run gives the cell factors, so a complete card may leave them at their default of 1.
+CELL_FACTORS = ("m1", "m2", "m3", "m4")
 VDD = 1.2
 CM = 0.85
 
@@ -77,6 +79,21 @@ def compile_model(folder, source=SOURCE):
     return target
 
 
+def prepare(folder, osdi=None):
+    """Compile the model into folder, or copy an OSDI file compiled before."""
+    folder = Path(folder)
+    if osdi is None:
+        return compile_model(folder)
+    osdi = Path(osdi)
+    if not osdi.is_file():
+        raise ModelError(f"compiled model {osdi} does not exist")
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / OSDI
+    if target.resolve() != osdi.resolve():
+        shutil.copyfile(osdi, target)
+    return target
+
+
 def value(name, given, bounds):
     if isinstance(given, bool) or not isinstance(given, (int, float, np.integer, np.floating)):
         raise ModelError(f"model parameter {name} = {given!r} is not a number")
@@ -98,7 +115,7 @@ def model_card(params=None, complete=False, name=CARD):
     unknown = sorted(set(params) - set(known))
     if unknown:
         raise ModelError("unknown model parameters: " + ", ".join(unknown))
-    missing = sorted(set(known) - set(params))
+    missing = sorted(set(known) - set(params) - set(CELL_FACTORS))
     if complete and missing:
         raise ModelError("model parameters not given: " + ", ".join(missing))
     merged = {key: value(key, params[key], limits[key]) if key in params else known[key] for key in known}
@@ -112,8 +129,29 @@ def instance(name="N1", nodes=("inp", "inn", "outp", "outn", "tm", "vdd", "0", "
     return f"{name} " + " ".join(nodes) + f" {card}"
 
 
+def tone_sources(tones):
+    """Sine sources in series from drive to ground, one per (Vpp differential, Hz) pair."""
+    tones = list(tones)
+    if not tones:
+        raise ModelError("a tone drive needs at least one tone")
+    lines = []
+    for index, tone in enumerate(tones):
+        if len(tone) != 2:
+            raise ModelError(f"tone {tone!r} is not a pair of Vpp and Hz")
+        vpp, hz = (float(number) for number in tone)
+        if not (math.isfinite(vpp) and math.isfinite(hz) and vpp > 0 and hz > 0):
+            raise ModelError(f"tone {tone!r} needs a positive, finite amplitude and frequency")
+        lower = "0" if index == len(tones) - 1 else f"tone{index + 1}"
+        upper = "drive" if index == 0 else f"tone{index}"
+        lines.append(f"Vtone{index} {upper} {lower} sin(0 {vpp / 2:.9g} {hz:.9g})")
+    return lines
+
+
 def fixture(params=None, complete=False, vdd=VDD, drive="quiet", tm_at=None, load=None):
-    """Supply, test mode, 1 kOhm source a side at 0.85 V common mode, the model and its load."""
+    """Supply, test mode, 1 kOhm source a side at 0.85 V common mode, the model and its load.
+
+    drive is "quiet", "ac" or a list of (Vpp differential, Hz) tones.
+    """
     lines = ["* model", model_card(params, complete), "", "* supply and test mode", f"Vdd vdd 0 {vdd}"]
     if tm_at is None:
         lines.append("Vtm tm 0 0")
@@ -125,6 +163,9 @@ def fixture(params=None, complete=False, vdd=VDD, drive="quiet", tm_at=None, loa
     elif drive == "ac":
         lines += ["Esp sp cm drive 0 0.5", "Esn sn cm drive 0 -0.5", "Vdrive drive 0 dc 0 ac 1",
                   "Rsp sp inp 1k", "Rsn sn inn 1k"]
+    elif isinstance(drive, (list, tuple)):
+        lines += ["Esp sp cm drive 0 0.5", "Esn sn cm drive 0 -0.5"] + tone_sources(drive)
+        lines += ["Rsp sp inp 1k", "Rsn sn inn 1k"]
     else:
         raise ModelError(f"unknown drive {drive}")
     lines += ["", "* filter and next stage", instance()]
@@ -152,10 +193,11 @@ def second_order(freq, response):
     return float(10 ** log_f0), float(magnitude / abs(response[0]))
 
 
-def ac_response(folder, params=None, complete=False, includes=(), load=None, vdd=VDD, name="model_ac"):
+def ac_response(folder, params=None, complete=False, includes=(), load=None, vdd=VDD, name="model_ac",
+                osdi=None):
     """Differential gain of the model from 10 kHz to 100 MHz, with f-3dB, DC gain, peaking, f0 and Q."""
     folder = Path(folder)
-    compile_model(folder)
+    prepare(folder, osdi)
     lines = list(includes) + fixture(params, complete, vdd, drive="ac", load=load)
     lines += [".control", f"pre_osdi {OSDI}", "ac dec 40 10k 100meg", "let vod = v(outp) - v(outn)",
               f"wrdata {name}_gain.txt vod", ".endc"]
@@ -170,16 +212,47 @@ def ac_response(folder, params=None, complete=False, includes=(), load=None, vdd
             "freq": freq, "response": vod}
 
 
-def test_mode(folder, params=None, complete=False, vdd=VDD, name="model_tm"):
+def test_mode(folder, params=None, complete=False, vdd=VDD, name="model_tm", load=None, osdi=None):
     """Raise tm at TM_AT and return the time points and V(xp) - V(xn)."""
     folder = Path(folder)
-    compile_model(folder)
-    lines = fixture(params, complete, vdd, tm_at=TM_AT)
+    prepare(folder, osdi)
+    lines = fixture(params, complete, vdd, tm_at=TM_AT, load=load)
     lines += [".control", f"pre_osdi {OSDI}", f"tran {TM_STEP} {TM_STOP} 0 {TM_STEP}",
               "let vx = v(xp) - v(xn)", f"wrdata {name}_x.txt vx", ".endc"]
     run({"dir": folder}, name, lines)
     time, data = measure.read_wrdata(folder / f"{name}_x.txt", ["vx"])
     return time, data["vx"]
+
+
+def tone_response(folder, tones, stop, step, params=None, complete=False, vdd=VDD, load=None,
+                  name="model_tone", osdi=None, options=()):
+    """Drive the tones from zero and return the time points, V(outp) - V(outn) and the drive."""
+    folder = Path(folder)
+    prepare(folder, osdi)
+    lines = list(options) + fixture(params, complete, vdd, drive=list(tones), load=load)
+    lines += [".control", f"pre_osdi {OSDI}", "save v(outp) v(outn) v(drive)", f"tran {step} {stop} 0 {step}",
+              "let vout = v(outp) - v(outn)", f"wrdata {name}_out.txt vout v(drive)", ".endc"]
+    run({"dir": folder}, name, lines)
+    time, data = measure.read_wrdata(folder / f"{name}_out.txt", ["vout", "vin"])
+    return time, data["vout"], data["vin"]
+
+
+def window_count(time, signal, tm_rise, delay=3e-6, span=10e-6):
+    """Sign changes of signal from delay to delay + span after tm rises, as the counter's window."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise ModelError("time and signal must be two vectors of the same length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise ModelError("the test-mode run holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise ModelError("the test-mode run's time points do not rise")
+    start, end = tm_rise + delay, tm_rise + delay + span
+    if time[0] > start or time[-1] < end:
+        raise ModelError(f"the run covers {time[0] * 1e6:.3f} to {time[-1] * 1e6:.3f} us, "
+                         f"not the count window {start * 1e6:.3f} to {end * 1e6:.3f} us")
+    edges = sign_changes(time, signal, time[0] - 1.0)
+    return int(np.count_nonzero((edges > start) & (edges <= end)))
 
 
 def sign_changes(time, signal, after):
