@@ -30,7 +30,7 @@ The trim DAC has a vref port beyond the plan's list. Its vbp branch uses vref to
 
 ## Results
 
-Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run in a clean clone of commit a1da2e9 under the folder '/tmp/CI Run/HayGM', with an empty HOME and held to two cores (`taskset -c 0,1 bash .ci/run`). The spec rows took 4095 s and the whole of CI 4204 s, 132.4 CPU-minutes. Every row gives the same figures as the 8-core run of 7b9e1fc (1657 s, 176.3 CPU-minutes). The commit after it fills in these figures. haygm_ota and haygm_cmfb are simulated from their drawn layouts (the merged extraction below), while the bias, the DAC, the negative-gm pair, the test switch and the comparator are still schematics, which is why the status column reads 'on the schematic'. Every row that is missed or not measured stands in signoff/pending with its reason and figure. The model, logic and flow rows are not built yet. Both planted faults of the filter (start-up device removed, triode pair in series) are caught in the same run (72 s on two cores).
+Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run in a clean clone of commit 4bd9ad4 under the folder '/tmp/CI Final/HayGM', with an empty HOME and a read-only copy of the shared folder beside it, on 8 cores. The spec rows took 1426 s and the whole of CI 1508 s, 144.4 CPU-minutes, while `make model-grid` ran beside it on two more cores. The two-core run of a1da2e9 took 4204 s and 132.4 CPU-minutes with the same transistor figures. haygm_ota and haygm_cmfb are simulated from their drawn layouts (the merged extraction below), while the bias, the DAC, the negative-gm pair, the test switch and the comparator are still schematics, which is why the status column reads 'on the schematic'. The model row compares the Verilog-A model with those transistors, the logic rows are Icarus runs of the counter and the flow rows come from OpenROAD. Every row that is missed stands in signoff/pending with its reason and figure. All four planted faults (start-up device removed, triode pair in series, two DAC bits exchanged, the counter's edge detector on the first synchroniser flop) are caught in the same run (48 s). The datasheet, doc/datasheet.md, holds the same figures with their margins.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -48,16 +48,19 @@ Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run i
 | least VDS - VDSsat of the tails and PMOS loads at code 31, outputs at the peaks of 200 mVpp | at least 0 | -3.956 | mV | ss temp=105 | -3.956 | 203.94 | missed on the schematic |
 | bias and output common mode settled after the supply ramp, self-biased start-up | at most 5 | 3.6325 | us | ss | 0 | 3.6325 | met on the schematic |
 | f-3dB implied by the test-mode count against the ac f-3dB at the same code, on transistors | at least -3, at most 3 | -2.22 | % | ff | -2.22 | 2.149 | met on the schematic |
-| Verilog-A model against transistors on f-3dB at mid code, parameters from block runs at the same corner | at least -2, at most 2 |  | % |  |  |  | not measured |
-| self-checking counter bench around the filter's behavioural model | at most 0 |  |  |  |  |  | not measured |
-| outputs after reset that are X or Z | at most 0 |  |  |  |  |  | not measured |
-| DRC violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| worst setup and hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup and hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Verilog-A model against transistors on f-3dB at mid code, parameters from block runs at the same corner | at least -2, at most 2 | 0.116 | % | ss | -0.065 | 0.116 | met on the schematic |
+| self-checking counter bench around the filter's behavioural model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs after reset that are X or Z | at most 0 | 0 |  | tt | 0 | 0 | met |
+| DRC violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup and hold slack at the slow corner, 5% derate | at least 0 | 0.3566 | ns | tt | 0.3566 | 0.3566 | met |
+| worst setup and hold slack at the fast corner, 5% derate | at least 0 | 0.1183 | ns | tt | 0.1183 | 0.1183 | met |
+| least step of G between adjacent trim codes 0 to 31, from the model bench's block runs on transistors | at least 0 | 1.404 | % | ff | 1.404 | 1.66 | met on the schematic |
+
+The last row, dac_law_monotonic, is the project's own, in signoff/haygm.toml. It holds the trim DAC's law monotonic, which the trim procedure's prediction of every code needs.
 
 With the degenerated negative-gm tail every ss mismatch sample now trims (the thd bench's counts at ss run from 146 to 156), so the THD and gain rows are measured on all fifteen samples; before, ss samples 2 and 3 stopped in the trim procedure with counts of 40 and 103.
 
-The drawn core's own configuration, `signoff run signoff/haygm_core.toml`, passes in the same CI run: zero DRC errors, LVS match, and a CMFB phase margin of 88.5 deg worst on the extracted core (core bench, 90.6 at tt, 92.8 at ss, 88.5 at ff).
+The drawn core's own configuration, `signoff run signoff/haygm_core.toml`, passes in the same CI run: zero DRC errors, LVS match, and a CMFB phase margin of 88.5 deg worst on the extracted core (core bench, 88.5 at tt, 92.8 at ss, 90.6 at ff).
 
 Block figures at tt from `make ota_dc` (schematic) on the haygm_ota of that commit: G = 364 uS, G/gm1 = 0.505 with beta1/beta3 = 4.6, G ripple 1.27% over +/-100 mV and 4.91% over +/-200 mV, differential output conductance 5.34 uS (1.47% of G) per output, output capacitance 742 fF and input capacitance 182 fF. The bias_dac bench gives 9.98 uA mean and 2.27% sigma of the mid-code current over 20 samples at tt (`signoff sim signoff/haygm.toml bias_dac --corner tt --samples 20`).
 
@@ -71,7 +74,9 @@ These are the open design items behind the pending rows.
 - About half of the capacitance across X is device and wiring capacitance (C1 is 0.94 pF), which does not track G.
 - The test-mode swing at X is 119.6 mVpp at ss, -40 C, 209 at tt and 272.1 mVpp at ff, 105 C (tm bench at each corner, signoff sim, degenerated negative-gm tail), so ff is above the planned 100 to 200 mVpp (design note Test-mode swing). make comparator-offset on commit 6edbcde found a least swing of 110.9 mVpp at ss (half its peak 27.7 mV) against the comparator's 19.9 mV 3-sigma offset, over the runs that finished.
 - The tm deck with the trapezoidal rule (commit 6edbcde, since dropped for gear) stopped with 'timestep too small' on 6 of 20 ss and 1 of 20 ff mismatch samples and at three corner crossings, while the comparator latch regenerates from a small input (design note Test-mode runs that stop with 'timestep too small').
-- A test-mode run takes about 5.5 to 6 CPU-minutes on the extracted core, against 3 in the plan, and the 21 test-mode runs of the tm, trim and thd benches are almost all of CI's 132.4 CPU-minutes (two-core run of a1da2e9, design note Test-mode run time). The model, logic and flow benches will add to it.
+- A test-mode run takes about 5.5 to 6 CPU-minutes on the extracted core, against 3 in the plan, and the 21 test-mode runs of the tm, trim and thd benches are almost all of CI's 132.4 CPU-minutes (two-core run of a1da2e9, design note Test-mode run time). The model, logic and flow benches add about 3 CPU-minutes.
+- At 1.08 V and 27 C, where the tester trims the low-supply parts, the test mode swings only 11.4 mVpp at X on transistors at tt, below the comparator's 3-sigma offset, and the model's test mode does not sustain an oscillation there at any process corner (document Trim of the model over the grid).
+- The trim over the whole grid on the model, with mismatch draws, reaches +9.49% at ff, 1.32 V, 27 C and -8.96% at ss, 1.08 V, 105 C, beyond +/-7%, because k spreads from 1.048 to 1.107 over the process and supply corners with Q (document Trim of the model over the grid).
 
 ## Running it
 
@@ -103,7 +108,7 @@ model/haygm.va is the behavioural model of the filter (module haygm_model), comp
 
 These come from `signoff sim signoff/haygm.toml model --corner CORNER` and the tm bench at the same corner, on the commit that added the model. The bench also measures G at every trim code and prints the least step between adjacent codes, which the project's own row dac_law_monotonic holds above zero (+1.40% at ff). The planted fault tests/faults/dac_bits_exchanged.patch exchanges the weights of bits 3 and 4 of the DAC. The model follows it and still agrees with the transistors, and the step from code 15 to 16 reads -34.0% at tt, which the row fails.
 
-`make model-spectra` and `make model-grid` carry on the model what is too long for CI: harmonics and two-tone intermodulation at 200 and 400 mVpp, and the trim over the whole grid of corners, supplies and temperatures with mismatch draws of the block parameters. Their results are in the documents Model spectra and Trim over the grid on the model in doc/.
+`make model-spectra` and `make model-grid` carry on the model what is too long for CI: harmonics and two-tone intermodulation at 200 and 400 mVpp, and the trim over the whole grid of corners, supplies and temperatures with mismatch draws of the block parameters. Their results are in the documents Spectra of the model and Trim of the model over the grid in doc/, failures included. The grid's worst trimmed error is +9.49% at ff, 1.32 V, 27 C with mismatch, beyond the +/-7% of the specification, and at 1.08 V and 27 C the model's test mode does not oscillate; both stand in signoff/pending. The model's THD comes from the cells' cubic term alone, so it reads 7.6 to 26.5 dB below the transistors' at 200 mVpp and serves for the shape of THD against amplitude, not for its level.
 
 ## Counter logic and flow
 

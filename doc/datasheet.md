@@ -45,7 +45,7 @@ The tester trims every part once at 27 C at its own supply, and the code is held
 1. Power the part with vdd and the 100 MHz clock running and the input common mode at 0.85 V, with no signal.
 2. Set code 16 on t0 to t4 (t4 high, the others low).
 3. Raise tm. The loop oscillates near its corner, and the counter waits 300 clock periods (3 us) before it counts.
-4. Wait for done, which rises 1300 clock periods (13 us) after tm, plus two periods of synchroniser delay, and read count[9:0].
+4. Wait for done, which rises about 1303 clock periods (13.03 us) after tm, the gate of 1300 periods and the synchroniser's delay, and read count[9:0].
 5. Pass the count to the trim procedure: `python3 trim/haygm_trim.py --count N`. It prints the code and the five pins. It converts the count to an implied f-3dB (k x count x 50 kHz, with k from trim/law_table.csv), predicts the f-3dB of every code from the table, and picks the code nearest the 27 C target of 10.172 MHz, which centres the drift from -40 to 105 C on 10 MHz.
 6. Write the code to t0 to t4 and drop tm. The counter resets, and the filter returns to normal operation.
 
@@ -56,6 +56,33 @@ The procedure refuses a part, with a message and exit status 1, when the count l
 Every figure below comes from the run named under the table. Figures marked "transistors, extracted core" come from transistor-level simulation in which haygm_ota and haygm_cmfb are simulated from their extracted layouts and the bias, DAC, negative-gm pair, test switch and comparator are schematics with estimated wire loads. The model row compares the Verilog-A model with those transistors. The margin is the distance from the worst figure to the nearest limit, so a negative margin is a miss. Every miss is listed in signoff/pending with its reason.
 
 <!-- results table: written by doc/make_datasheet.py; do not edit by hand -->
+
+Source run: signoff run signoff/haygm.toml, run by .ci/run on a clean clone of commit 4bd9ad4 with 8 cores (1508 s, 144.4 CPU-minutes for the whole of CI).
+
+| Row | Limit | Worst | Where | Margin | Source |
+|---|---|---|---|---|---|
+| f3db_trimmed | at least -7, at most 7 % | 6.15 % | ff | 0.85 % | transistors, extracted core |
+| f3db_untrimmed | reported (stretch) | 35.71 % | ff |  | transistors, extracted core |
+| peaking | at most 0.5 dB | 0.1135 dB | ff | 0.3865 dB | transistors, extracted core |
+| noise | at most 300 uV | 184 uV | ff | 116 uV | transistors, extracted core |
+| thd | at most -40 dBc | -52.53 dBc | ss sample 1 | 12.53 dBc | transistors, extracted core |
+| thd_400mvpp | at most -40 dBc (stretch) | -47.57 dBc | ss sample 1 | 7.57 dBc | transistors, extracted core |
+| function_corners | at least -1, at most 1 dB | -0.6455 dB | ss sample 3 | 0.3545 dB | transistors, extracted core |
+| function_typ | at least 9.3, at most 10.7 MHz | 10.47 MHz | tt | 0.2297 MHz | transistors, extracted core |
+| power | at most 1.2 mW | 0.8232 mW | tt | 0.3768 mW | transistors, extracted core |
+| cmfb_phase_margin | at least 55 deg | 65.33 deg | ff | 10.33 deg | transistors, extracted core |
+| cm_error | at least -30, at most 30 mV | 20.43 mV | ff sample 3 | 9.568 mV | transistors, extracted core |
+| saturation | at least 0 mV | -3.956 mV | ss temp=105 | -3.956 mV | transistors, extracted core |
+| startup | at most 5 us | 3.632 us | ss | 1.368 us | transistors, extracted core |
+| test_mode | at least -3, at most 3 % | -2.22 % | ff | 0.78 % | transistors, extracted core |
+| model_agreement | at least -2, at most 2 % | 0.116 % | ss | 1.884 % | model against transistors |
+| logic_bench | at most 0 | 0  | tt | 0 | RTL, Icarus |
+| logic_reset | at most 0 | 0  | tt | 0 | RTL, Icarus |
+| flow_violations | at most 0 | 0  | tt | 0 | OpenROAD flow |
+| slack_slow | at least 0 ns | 0.3566 ns | tt | 0.3566 ns | OpenROAD flow, OpenSTA |
+| slack_fast | at least 0 ns | 0.1183 ns | tt | 0.1183 ns | OpenROAD flow, OpenSTA |
+| dac_law_monotonic | at least 0 % | 1.404 % | ff | 1.404 % | transistor block runs of the model bench |
+
 <!-- end of results table -->
 
 ### Plots

@@ -6,16 +6,16 @@ A part is trimmed from its count even when its test mode fails the model's own o
 
 ## How it was run
 
-`make model-grid` on commit 66c00ea with local changes ran every step below, 30.1 CPU-minutes and 7.6 minutes of wall time with -j 4, and left its runs in build/model_records/grid.
+`make model-grid` on commit 4bd9ad4 ran every step below, 35.8 CPU-minutes and 21.4 minutes of wall time with -j 2, and left its runs in build/model_records/grid.
 
 Every model parameter at a grid point comes from the model bench's block runs at that process, supply and temperature, on the merged extraction of the drawn core. The block runs are made at code 16 for the count, and again at each code that a part picked, so no parameter is scaled from another code. Y is loaded with the next stage's capacitance that the same block run read.
 
 | Step | Command | Wall (s) | Exit |
 |---|---|---|---|
-| 1 | `signoff sim signoff/haygm.toml model --corner tt,ss,ff --out build/model_records/grid/blocks_code16 -j 4 --at vdd=1.08,1.2,1.32 --at temp=-40,27,105` | 65 | 1 |
-| 2 | `signoff sim signoff/haygm.toml model --corner tt --out build/model_records/grid/mismatch -j 4 --samples 20 --seed 1` | 43 | 0 |
-| 3 | `signoff sim signoff/haygm.toml ota_dc --corner tt --samples 20 --schematic --out build/model_records/grid/ota_dc -j 1` | 6 | 0 |
-| 4 | `HAYGM_MODEL_CODE=C signoff sim signoff/haygm.toml model --corner P --out build/model_records/grid/blocks/P_V_codeC -j 1 --at vdd=V --at temp=-40,27,105`, 39 calls, 4 at a time, for the codes below | 1169 in all | 18 of 39 non-zero |
+| 1 | `signoff sim signoff/haygm.toml model --corner tt,ss,ff --out build/model_records/grid/blocks_code16 -j 2 --at vdd=1.08,1.2,1.32 --at temp=-40,27,105` | 157 | 1 |
+| 2 | `signoff sim signoff/haygm.toml model --corner tt --out build/model_records/grid/mismatch -j 2 --samples 20 --seed 1` | 123 | 0 |
+| 3 | `signoff sim signoff/haygm.toml ota_dc --corner tt --samples 20 --schematic --out build/model_records/grid/ota_dc -j 1` | 10 | 0 |
+| 4 | `HAYGM_MODEL_CODE=C signoff sim signoff/haygm.toml model --corner P --out build/model_records/grid/blocks/P_V_codeC -j 1 --at vdd=V --at temp=-40,27,105`, 39 calls, 2 at a time, for the codes below | 1588 in all | 18 of 39 non-zero |
 
 | Process | Supply | Codes of the block runs |
 |---|---|---|

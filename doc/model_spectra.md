@@ -4,7 +4,7 @@ The model's distortion comes from the cubic term g3 of its four transconductors,
 
 ## How it was run
 
-`make model-spectra` ran 1.0 CPU-minutes and 15 s of wall time with -j 4 on commit 66c00ea with local changes. The model bench's block runs gave every parameter at each corner's own supply and temperature (tt 1.2 V and 27 C, ss 1.08 V and -40 C, ff 1.32 V and 105 C, on the merged extraction of the drawn core), at the code in the table below, which HAYGM_MODEL_CODE passed to the bench. Y is loaded with the next stage's capacitance from the same block run, and the input comes through 1 kOhm a side at 0.85 V common mode, as in the thd bench.
+`make model-spectra` ran 1.2 CPU-minutes and 34 s of wall time with -j 2 on commit 4bd9ad4. The model bench's block runs gave every parameter at each corner's own supply and temperature (tt 1.2 V and 27 C, ss 1.08 V and -40 C, ff 1.32 V and 105 C, on the merged extraction of the drawn core), at the code in the table below, which HAYGM_MODEL_CODE passed to the bench. Y is loaded with the next stage's capacitance from the same block run, and the input comes through 1 kOhm a side at 0.85 V common mode, as in the thd bench.
 
 | Corner | Supply (V) | Temperature (C) | Code | Source of the code | g (uS) | g3 (A/V^3) |
 |---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ A 1 MHz tone of the given differential amplitude at the source, 5 periods. Level
 | ff | 8 | 400 | below -200 | -57.3 | below -200 | -98.0 | below -200 | -138.8 | below -200 | -178.0 | below -200 | -57.3 |
 | tt, g3 = 0 | 15 | 600 | below -200 | -197.2 | below -200 | -191.7 | below -200 | -197.2 | below -200 | below -200 | below -200 | -189.5 |
 
-Made by `make model-spectra` (model/spectra.py) on commit 66c00ea with local changes.
+Made by `make model-spectra` (model/spectra.py) on commit 4bd9ad4.
 
 ## Two-tone intermodulation
 
@@ -50,7 +50,7 @@ Two equal tones at 1.9 and 2.1 MHz, whose sum has the given peak-to-peak amplitu
 | ff | 8 | 400 | 193.3 | -61.9 |
 | tt, g3 = 0 | 15 | 400 | 193.5 | -195.7 |
 
-Made by `make model-spectra` (model/spectra.py) on commit 66c00ea with local changes.
+Made by `make model-spectra` (model/spectra.py) on commit 4bd9ad4.
 
 ## Against the transistors
 
@@ -65,7 +65,7 @@ The transistors' figures are the thd bench's (trimmed, mismatch sample 1 of each
 | ff | 200 | -61.95 | -69.53 | -7.6 |
 | ff | 400 |  | -57.31 |  |
 
-Made by `make model-spectra` (model/spectra.py) on commit 66c00ea with local changes.
+Made by `make model-spectra` (model/spectra.py) on commit 4bd9ad4.
 
 At 200 mVpp the model's THD lies 7.6 to 26.5 dB below the transistors', so a plot of the sweep below shows the cells' cubic term (g3 in the first table), not the filter's THD. Use the transistors' thd bench for any limit.
 
@@ -88,7 +88,7 @@ doc/model_thd_sweep.csv holds THD and gain at 1 MHz from 50 to 600 mVpp in steps
 | 550 | -52.10 | -61.32 | -51.57 |
 | 600 | -50.51 | -59.78 | -49.98 |
 
-Made by `make model-spectra` (model/spectra.py) on commit 66c00ea with local changes.
+Made by `make model-spectra` (model/spectra.py) on commit 4bd9ad4.
 
 ## Failures
 
