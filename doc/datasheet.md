@@ -107,4 +107,9 @@ The drawn core, haygm_ota and haygm_cmfb, is placed by the scripts in layout/:
 
 ## Known limits
 
-The rows that are missed or not yet built are listed in signoff/pending with their figures and reasons, and the design notes in doc/notes/ give the causes and what was tried.
+Every miss is listed in signoff/pending with its figure and reason, and the design notes in doc/notes/ give the causes and what was tried. These matter to a user of the IP:
+
+- At ss, 1.08 V, 105 C and code 31 the CMFB loads of G2 leave saturation by 3.96 mV at the output peaks of 200 mVpp (row saturation, the only missed row).
+- At 1.08 V and 27 C, where the tester trims the low-supply parts, the test-mode swing at X is 11.4 mVpp on transistors at tt, which is below the comparator's 3-sigma offset, so a low-supply part may give no count (document Trim of the model over the grid).
+- The trim over the whole grid of corners, supplies and temperatures, run on the model with mismatch draws, reaches +9.49% at ff, 1.32 V, 27 C and -8.96% at ss, 1.08 V, 105 C. The rows judged on transistors at the nominal corners stay within +/-7% (document Trim of the model over the grid).
+- The model's THD comes from the transconductors' cubic term alone and reads 7.6 to 26.5 dB better than the transistors at 200 mVpp. Use the transistor figures for THD (document Spectra of the model).
