@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 DRAWN := haygm_ota haygm_cmfb
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup tools python-packages typical test rtl signoff devices law-table layout extract layout-png layout-rules crossings comparator-offset model-spectra model-grid flow logic clean $(BENCHES) $(SCHEMATIC_BENCHES)
+.PHONY: all setup tools python-packages typical test rtl signoff devices law-table layout extract layout-png layout-rules crossings comparator-offset model-spectra model-grid q-budget flow logic clean $(BENCHES) $(SCHEMATIC_BENCHES)
 
 all: rtl test
 
@@ -144,6 +144,10 @@ model-spectra: extract
 model-grid: extract
 	$(PYTHON) model/grid_trim.py --jobs $(MODEL_JOBS) --seed $(MODEL_SEED) --runs "$(MODEL_RUNS)/grid" \
 	  --doc doc/model_grid_trim.md
+
+# the model's Q built up term by term at each corner and temperature, from the last model-grid run
+q-budget:
+	$(PYTHON) model/q_budget.py --grid "$(MODEL_RUNS)/grid/blocks_code16"
 
 clean:
 	rm -rf build

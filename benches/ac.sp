@@ -29,7 +29,9 @@ XNEXT outp outn 0 haygm_next_stage
 .control
 * sweep and measure the differential output
 ac dec 40 10k 100meg
-let gain_db = db(v(outp) - v(outn))
+let vod = v(outp) - v(outn)
+wrdata ac_vod.txt vod
+let gain_db = db(vod)
 meas ac dc_gain_db find gain_db at=10k
 meas ac peak_db max gain_db
 let rel_db = gain_db - dc_gain_db

@@ -222,7 +222,8 @@ def ac_response(env, code, temps, name="ac", noise=False):
         vod = data["vod"]
         if not (hasattr(vod, "dtype") and vod.dtype.kind == "c"):
             raise BenchError(f"{name}: the ac output was not written as a complex vector")
-        entry = {"temp": temp, "f3db_mhz": measure.f3db(freq, vod) / 1e6,
+        f0, q = measure.f0_and_q(freq, vod)
+        entry = {"temp": temp, "f3db_mhz": measure.f3db(freq, vod) / 1e6, "f0_mhz": f0 / 1e6, "q": q,
                  "peaking_db": measure.peaking_db(freq, vod), "dc_gain_db": measure.dc_gain_db(freq, vod)}
         if noise:
             nfreq, data = measure.read_wrdata(env["dir"] / f"{name}_noise_{index}.txt", ["density"])

@@ -300,11 +300,8 @@ def negative_gm(env):
 
 
 def transistor_response(env):
-    """f-3dB at the bench's code, and f0 and Q from the same ac file."""
-    result = ac_response(env, env["code"], [env["temp"]])[0]
-    freq, data = measure.read_wrdata(env["dir"] / "ac_gain_0.txt", ["vod"])
-    f0, q = haygm_model.second_order(freq, data["vod"])
-    return {**result, "f0_mhz": f0 / 1e6, "q": q}
+    """f-3dB, f0 and Q at the bench's code."""
+    return ac_response(env, env["code"], [env["temp"]])[0]
 
 
 def main():

@@ -27,6 +27,9 @@ def main():
         print(f"noise_uvrms = {after['noise_uvrms']:.2f}")
         label = f"m{-after['temp']}" if after["temp"] < 0 else str(after["temp"])
         print(f"f3db_mhz_{label}c = {after['f3db_mhz']:.4f}")
+        print(f"f0_mhz_{label}c = {after['f0_mhz']:.4f}")
+        print(f"q_{label}c = {after['q']:.4f}")
+        print(f"q_mid_code_{label}c = {before['q']:.4f}")
 
 
 if __name__ == "__main__":

@@ -51,6 +51,37 @@ def f3db(freq, response):
     return float(10.0 ** log_f)
 
 
+def f0_and_q(freq, response):
+    """f0 where the phase has turned 90 degrees from DC, and Q = |H(f0)| / |H(0)|.
+
+    For a second-order low-pass the phase turns exactly 90 degrees at f0, where the gain is Q times
+    the DC gain, so both come from one complex response with no fit.
+    """
+    freq = increasing(vector(freq, "frequency"), "frequency")
+    if freq[0] <= 0:
+        raise ValueError(f"frequency must be positive, got {freq[0]}")
+    response = vector(response, "response", allow_complex=True)
+    same_length(freq, response, "frequency", "response")
+    if not np.iscomplexobj(response):
+        raise ValueError("f0 and Q need the complex response, not its gain in dB")
+    if np.any(response == 0):
+        raise ValueError("the response has a zero point")
+    # count the turn from the DC phase, 0 or 180 degrees, not from the lowest point's small lag
+    phase = np.unwrap(np.angle(response))
+    turned = np.pi * np.round(phase[0] / np.pi) - phase
+    beyond = np.nonzero(turned >= np.pi / 2)[0]
+    if not beyond.size or beyond[0] == 0:
+        raise ValueError(f"the phase never turns 90 degrees up to {freq[-1]:.4g} Hz")
+
+    # interpolate in log frequency between the bracketing points
+    upper = int(beyond[0])
+    lower = upper - 1
+    fraction = (np.pi / 2 - turned[lower]) / (turned[upper] - turned[lower])
+    log_f0 = np.log10(freq[lower]) + fraction * (np.log10(freq[upper]) - np.log10(freq[lower]))
+    magnitude = np.interp(log_f0, np.log10(freq), np.abs(response))
+    return float(10.0 ** log_f0), float(magnitude / np.abs(response[0]))
+
+
 def peaking_db(freq, response):
     """Highest passband gain above the low-frequency gain, 0 for a monotonic response."""
     freq, gain = response_db(freq, response)

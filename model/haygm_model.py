@@ -177,20 +177,11 @@ def fixture(params=None, complete=False, vdd=VDD, drive="quiet", tm_at=None, loa
 
 
 def second_order(freq, response):
-    """f0 where the phase has turned 90 degrees from the lowest frequency, and Q = |H(f0)| / |H(0)|."""
-    freq = np.asarray(freq, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    phase = np.unwrap(np.angle(response))
-    turned = phase[0] - phase
-    beyond = np.nonzero(turned >= math.pi / 2)[0]
-    if not beyond.size or beyond[0] == 0:
-        raise ModelError("the response never turns 90 degrees")
-    upper = beyond[0]
-    lower = upper - 1
-    fraction = (math.pi / 2 - turned[lower]) / (turned[upper] - turned[lower])
-    log_f0 = np.log10(freq[lower]) + fraction * (np.log10(freq[upper]) - np.log10(freq[lower]))
-    magnitude = np.interp(log_f0, np.log10(freq), np.abs(response))
-    return float(10 ** log_f0), float(magnitude / abs(response[0]))
+    """f0 and Q of the model's response (measure.f0_and_q), with a model error where it has none."""
+    try:
+        return measure.f0_and_q(freq, response)
+    except ValueError as error:
+        raise ModelError(str(error)) from None
 
 
 def ac_response(folder, params=None, complete=False, includes=(), load=None, vdd=VDD, name="model_ac",

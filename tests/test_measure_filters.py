@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import dc_gain_db, f3db, noise_uvrms, peaking_db  # noqa: E402
+from measure import dc_gain_db, f0_and_q, f3db, noise_uvrms, peaking_db, worst  # noqa: E402
 
 
 def second_order(freq, f0, q, gain=1.0):
@@ -97,3 +97,50 @@ def test_noise_band_outside_spectrum_fails():
 def test_bad_inputs_fail(function, freq, values, message):
     with pytest.raises(ValueError, match=message):
         function(freq, values)
+
+
+@pytest.mark.parametrize("q, gain", [(0.707, 0.96), (0.78, -0.96)])
+def test_f0_and_q_of_known_responses(q, gain):
+    freq = log_grid()
+    f0, found = f0_and_q(freq, second_order(freq, 10e6, q, gain=gain))
+    print(f"Q {q}: f0 {f0:.6g} Hz, Q {found:.5f}")
+    assert f0 == pytest.approx(10e6, rel=1e-3)
+    assert found == pytest.approx(q, rel=2e-3)
+
+
+def test_f0_and_q_read_a_lagging_pole_as_a_lower_f0_and_a_higher_q():
+    # an extra real pole at 100 MHz turns the phase 90 degrees early, where the gain is still higher
+    freq = log_grid()
+    plain = f0_and_q(freq, second_order(freq, 10e6, 0.707))
+    lagged = f0_and_q(freq, second_order(freq, 10e6, 0.707) / (1 + 1j * freq / 100e6))
+    print(f"plain {plain}, lagged {lagged}")
+    assert lagged[0] < plain[0] * 0.97
+    assert lagged[1] > plain[1] * 1.03
+
+
+@pytest.mark.parametrize("order", [(0.76, 0.70), (0.70, 0.76)])
+def test_worst_q_error_in_both_orders(order):
+    freq = log_grid()
+    errors = [f0_and_q(freq, second_order(freq, 10e6, q))[1] / 0.707 - 1 for q in order]
+    key, value = worst(errors, "abs")
+    assert order[key] == 0.76
+    assert value == pytest.approx(0.76 / 0.707 - 1, rel=2e-2)
+
+
+@pytest.mark.parametrize("garbled", ["gain in dB", "never turns", "short", "zero", "nan"])
+def test_f0_and_q_refuse_garbled_input(garbled):
+    freq = log_grid(stop=1e8)
+    response = second_order(freq, 10e6, 0.707)
+    if garbled == "gain in dB":
+        response = 20 * np.log10(np.abs(response))
+    elif garbled == "never turns":
+        freq = log_grid(stop=3e6)
+        response = second_order(freq, 10e6, 0.707)
+    elif garbled == "short":
+        response = response[:-3]
+    elif garbled == "zero":
+        response[10] = 0
+    else:
+        response[5] = np.nan
+    with pytest.raises(ValueError):
+        f0_and_q(freq, response)

@@ -103,12 +103,12 @@ model/haygm.va is the behavioural model of the filter (module haygm_model), comp
 | Corner | f-3dB, model and transistors (MHz) | f3db_err_pct | Q, model and transistors | f_osc, model and tm bench (MHz) |
 |---|---|---|---|---|
 | tt | 10.474, 10.479 | -0.048 | 0.761, 0.766 | 9.673, 9.670 |
-| ss | 7.614, 7.605 | +0.116 | 0.735, 0.739 | 7.233, 7.219 |
-| ff | 13.123, 13.132 | -0.065 | 0.781, 0.786 | 11.903, 11.888 |
+| ss | 7.614, 7.605 | +0.116 | 0.735, 0.740 | 7.233, 7.219 |
+| ff | 13.123, 13.132 | -0.065 | 0.782, 0.787 | 11.903, 11.888 |
 
-These come from `signoff sim signoff/haygm.toml model --corner CORNER` and the tm bench at the same corner, on the commit that added the model. The bench also measures G at every trim code and prints the least step between adjacent codes, which the project's own row dac_law_monotonic holds above zero (+1.40% at ff). The planted fault tests/faults/dac_bits_exchanged.patch exchanges the weights of bits 3 and 4 of the DAC. The model follows it and still agrees with the transistors, and the step from code 15 to 16 reads -34.0% at tt, which the row fails.
+These come from `signoff sim signoff/haygm.toml model --corner CORNER` and the tm bench at the same corner. Q is |H(f0)|/|H(0)| at f0, where the phase has turned 90 degrees from DC (measure.f0_and_q). The ac bench and the trim bench print it too, the trim bench at each temperature for the trimmed code and for mid code. The bench also measures G at every trim code and prints the least step between adjacent codes, which the project's own row dac_law_monotonic holds above zero (+1.40% at ff). The planted fault tests/faults/dac_bits_exchanged.patch exchanges the weights of bits 3 and 4 of the DAC. The model follows it and still agrees with the transistors, and the step from code 15 to 16 reads -34.0% at tt, which the row fails.
 
-`make model-spectra` and `make model-grid` carry on the model what is too long for CI: harmonics and two-tone intermodulation at 200 and 400 mVpp, and the trim over the whole grid of corners, supplies and temperatures with mismatch draws of the block parameters. Their results are in the documents Spectra of the model and Trim of the model over the grid in doc/, failures included. The grid's worst trimmed error is +9.49% at ff, 1.32 V, 27 C with mismatch, beyond the +/-7% of the specification, and at 1.08 V and 27 C the model's test mode does not oscillate; both stand in signoff/pending. The model's THD comes from the cells' cubic term alone, so it reads 7.6 to 26.5 dB below the transistors' at 200 mVpp and serves for the shape of THD against amplitude, not for its level.
+`make q-budget` builds the model's Q up from the MIM capacitors alone, term by term, at each corner and temperature (design note Q budget from the model's terms): the device and wiring capacitance at X raises Q by 37 to 42%, by more at ff, whose MIM capacitors are smaller, and the losses lower it by 4 to 11%. `make model-spectra` and `make model-grid` carry on the model what is too long for CI: harmonics and two-tone intermodulation at 200 and 400 mVpp, and the trim over the whole grid of corners, supplies and temperatures with mismatch draws of the block parameters. Their results are in the documents Spectra of the model and Trim of the model over the grid in doc/, failures included. The grid's worst trimmed error is +9.49% at ff, 1.32 V, 27 C with mismatch, beyond the +/-7% of the specification, and at 1.08 V and 27 C the model's test mode does not oscillate; both stand in signoff/pending. The model's THD comes from the cells' cubic term alone, so it reads 7.6 to 26.5 dB below the transistors' at 200 mVpp and serves for the shape of THD against amplitude, not for its level.
 
 ## Counter logic and flow
 

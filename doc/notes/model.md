@@ -24,13 +24,13 @@ The node runs read everything on X and Y at once: the cells, the CMFB, the test 
 
 ## Results
 
-These are `signoff sim signoff/haygm.toml model --corner CORNER`, and the test-mode figures of the transistors are the tm bench at the same corner.
+These are `signoff sim signoff/haygm.toml model --corner CORNER`, and the test-mode figures of the transistors are the tm bench at the same corner. Q is read where the phase has turned 90 degrees from its DC value (measure.f0_and_q). Counting the turn from the phase at 10 kHz, as the first bench did, read each Q about 0.0006 lower.
 
 | Corner | f-3dB model, transistors (MHz) | f3db_err_pct | Q model, transistors | f_osc model, tm bench (MHz) | X swing model, tm bench (mVpp) |
 |---|---|---|---|---|---|
-| tt | 10.4740, 10.4790 | -0.048 | 0.7606, 0.7655 | 9.6731, 9.6702 | 212.6, 209.0 |
-| ss | 7.6142, 7.6053 | +0.116 | 0.7345, 0.7389 | 7.2333, 7.2194 | 117.6, 119.6 |
-| ff | 13.1231, 13.1316 | -0.065 | 0.7810, 0.7863 | 11.9032, 11.8883 | 284.0, 272.1 |
+| tt | 10.4740, 10.4790 | -0.048 | 0.7612, 0.7661 | 9.6731, 9.6702 | 212.6, 209.0 |
+| ss | 7.6142, 7.6053 | +0.116 | 0.7354, 0.7398 | 7.2333, 7.2194 | 117.6, 119.6 |
+| ff | 13.1231, 13.1316 | -0.065 | 0.7815, 0.7868 | 11.9032, 11.8883 | 284.0, 272.1 |
 
 The least step of G between adjacent codes is +1.516% at tt (code 30 to 31), +1.660% at ss and +1.404% at ff. With tests/faults/dac_bits_exchanged.patch applied to a copy of the tree, the bench at tt gives -34.011% from code 15 to 16 and still meets model_agreement (-0.087%).
 
