@@ -20,6 +20,6 @@ The MIM capacitors alone give sqrt(C1/C2) = 0.572 at every corner, because both 
 
 At 27 C the model's Q is 0.7327 at ss, 0.7613 at tt and 0.7851 at ff, a spread of 7.0% about tt, where the transistors' ac response reads 0.740 at ss, -40 C, 0.766 at tt and 0.787 at ff, 105 C (model bench). Centring Q at 0.707 within +/-1.5% at every corner therefore needs the device capacitance's share at X brought near that at Y, so that the MIM corner no longer moves it, and then C1/C2 chosen with the losses counted.
 
-The trim bench now prints Q for the transistors at each temperature. At 27 C and the trimmed code it reads 0.7336 at ss (code 27), 0.7665 at tt (code 15) and 0.7880 at ff (code 8) in the clean-clone CI run of 669e1b9, within 0.004 of the model's figures at mid code.
+The trim bench now prints Q for the transistors at each temperature. At 27 C and the trimmed code it reads 0.7336 at ss (code 27), 0.7665 at tt (code 15) and 0.7880 at ff (code 8) in the clean-clone CI run of 669e1b9, within 0.006 of the model's figures at mid code in the table above.
 
 This budget is the model's. It does not yet give the cost of each remedy in power, noise, THD or saturation margin, nor a mismatch budget of Q, and no design change has been tried.
