@@ -109,7 +109,7 @@ The drawn core, haygm_ota and haygm_cmfb, is placed by the scripts in layout/:
 
 Every miss is listed in signoff/pending with its figure and reason, and the design notes in doc/notes/ give the causes and what was tried. These matter to a user of the IP:
 
-- Q is not centred on Butterworth: the trim bench reads 0.734 at ss, 0.767 at tt and 0.788 at ff at 27 C and the trimmed code, 4 to 11% above 0.707, so the response is slightly underdamped. The peaking stays at 0.11 dB or less (design note Q budget from the model's terms).
+- Q is not centred on Butterworth: the trim bench reads 0.734 at ss, 0.767 at tt and 0.788 at ff at 27 C and the trimmed code, 4 to 11% above 0.707, so the response is slightly underdamped. The peaking stays at 0.114 dB or less (design note Q budget from the model's terms).
 - At ss, 1.08 V, 105 C and code 31 the CMFB loads of G2 leave saturation by 3.96 mV at the output peaks of 200 mVpp (row saturation, the only missed row).
 - At 1.08 V and 27 C, where the tester trims the low-supply parts, the test-mode swing at X is 11.4 mVpp on transistors at tt, which is below the comparator's 3-sigma offset, so a low-supply part may give no count (document Trim of the model over the grid).
 - The trim over the whole grid of corners, supplies and temperatures, run on the model with mismatch draws, reaches +9.49% at ff, 1.32 V, 27 C and -8.96% at ss, 1.08 V, 105 C. The rows judged on transistors at the nominal corners stay within +/-7% (document Trim of the model over the grid).
