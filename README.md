@@ -30,7 +30,7 @@ The trim DAC has a vref port beyond the plan's list. Its vbp branch uses vref to
 
 ## Results
 
-Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run in a clean clone of commit 4bd9ad4 under the folder '/tmp/CI Final/HayGM', with an empty HOME and a read-only copy of the shared folder beside it, on 8 cores. The spec rows took 1426 s and the whole of CI 1508 s, 144.4 CPU-minutes, while `make model-grid` ran beside it on two more cores. The two-core run of a1da2e9 took 4204 s and 132.4 CPU-minutes with the same transistor figures. A later clean-clone run of 669e1b9, which adds the Q figures and nothing else, gave every row the same figure in 1239 s and 138.8 CPU-minutes on 8 cores with nothing beside it. haygm_ota and haygm_cmfb are simulated from their drawn layouts (the merged extraction below), while the bias, the DAC, the negative-gm pair, the test switch and the comparator are still schematics, which is why the status column reads 'on the schematic'. The model row compares the Verilog-A model with those transistors, the logic rows are Icarus runs of the counter and the flow rows come from OpenROAD. Every row that is missed stands in signoff/pending with its reason and figure. All four planted faults (start-up device removed, triode pair in series, two DAC bits exchanged, the counter's edge detector on the first synchroniser flop) are caught in the same run (48 s). The datasheet, doc/datasheet.md, holds the same figures with their margins.
+Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run in a clean clone of commit 4bd9ad4 under the folder '/tmp/CI Final/HayGM', with an empty HOME and a read-only copy of the shared folder beside it, on 8 cores. The spec rows took 1426 s and the whole of CI 1508 s, 144.4 CPU-minutes, while `make model-grid` ran beside it on two more cores. The two-core run of a1da2e9 took 4204 s and 132.4 CPU-minutes with the same transistor figures. A later clean-clone run of 669e1b9, which adds the Q figures and nothing else, gave every row the same figure in 1239 s and 138.8 CPU-minutes on 8 cores with nothing beside it, and a clean clone of 862b723 held to two cores (`taskset -c 0,1 bash .ci/run`) gave them again in 3924 s and 126.8 CPU-minutes. haygm_ota and haygm_cmfb are simulated from their drawn layouts (the merged extraction below), while the bias, the DAC, the negative-gm pair, the test switch and the comparator are still schematics, which is why the status column reads 'on the schematic'. The model row compares the Verilog-A model with those transistors, the logic rows are Icarus runs of the counter and the flow rows come from OpenROAD. Every row that is missed stands in signoff/pending with its reason and figure. All four planted faults (start-up device removed, triode pair in series, two DAC bits exchanged, the counter's edge detector on the first synchroniser flop) are caught in the same run (48 s). The datasheet, doc/datasheet.md, holds the same figures with their margins.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
