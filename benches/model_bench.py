@@ -341,11 +341,12 @@ def main():
 
     # compare the model with the transistors in the same fixture
     model_folder = folder / "model"
+    osdi = haygm_model.compile_model(model_folder)
     load = ["XNEXT outp outn 0 haygm_next_stage"]
     model = haygm_model.ac_response(model_folder, params, complete=True,
-                                    includes=includes(env, FIXTURE), load=load, vdd=env["vdd"])
+                                    includes=includes(env, FIXTURE), load=load, vdd=env["vdd"], osdi=osdi)
     transistors = transistor_response(env)
-    time, vx = haygm_model.test_mode(model_folder, params, complete=True, vdd=env["vdd"])
+    time, vx = haygm_model.test_mode(model_folder, params, complete=True, vdd=env["vdd"], osdi=osdi)
     oscillation = haygm_model.oscillation(time, vx, haygm_model.TM_RISE)
 
     # print the block figures

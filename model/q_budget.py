@@ -29,11 +29,11 @@ def ladder(record):
             ("losses", with_losses, records.load_lines(record)), ("cell delay", full, records.load_lines(record))]
 
 
-def budget(record, folder):
+def budget(record, folder, osdi):
     steps = []
     for name, params, load in ladder(record):
         result = haygm_model.ac_response(folder, params, complete=True, load=load, vdd=record["vdd"],
-                                         name="q_" + name.split()[0])
+                                         name="q_" + name.split()[0], osdi=osdi)
         steps.append((name, result["q"], result["f0_mhz"]))
     return steps
 
@@ -46,6 +46,7 @@ def main(argv=None):
 
     rows = []
     with tempfile.TemporaryDirectory() as scratch:
+        osdi = haygm_model.compile_model(Path(scratch))
         for corner, vdd in OWN_SUPPLY.items():
             for temp in TEMPS:
                 path = Path(arguments.grid) / "spec" / "model" / f"{corner}_temp_{float(temp)}_vdd_{vdd}" / \
@@ -54,7 +55,7 @@ def main(argv=None):
                     sys.exit(f"q_budget: {path} is missing; run make model-grid first")
                 record = records.read_record(path, corner, vdd, temp, 16)
                 print(f"q_budget: {corner}, {vdd} V, {temp} C", flush=True)
-                rows.append((corner, vdd, temp, budget(record, Path(scratch))))
+                rows.append((corner, vdd, temp, budget(record, Path(scratch), osdi)))
 
     # print one table row a corner and temperature
     print("| Corner | Supply (V) | Temperature (C) | Q, MIM alone | Device capacitance (%) | Losses (%) "
