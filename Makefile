@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 DRAWN := haygm_ota haygm_cmfb
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup tools python-packages typical test rtl signoff devices law-table layout extract layout-png layout-rules crossings comparator-offset model-spectra model-grid q-budget flow logic clean $(BENCHES) $(SCHEMATIC_BENCHES)
+.PHONY: all setup tools python-packages typical test rtl signoff devices law-table layout extract layout-png layout-rules crossings comparator-offset trim-mismatch model-spectra model-grid q-budget flow logic clean $(BENCHES) $(SCHEMATIC_BENCHES)
 
 all: rtl test
 
@@ -129,6 +129,21 @@ comparator-offset: rtl extract
 	signoff sim $(CONFIG) tm --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) --out $(OFFSET_RUNS)/tm || status=1; \
 	signoff sim $(CONFIG) comparator --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) --out $(OFFSET_RUNS)/comparator || status=1; \
 	$(PYTHON) measure/comparator_offset.py $(OFFSET_RUNS) $(OFFSET_DOC) || status=1; \
+	exit $$status
+
+# the trim bench's whole flow on mismatch samples at ss and ff, with seeds of its own (not the sign-off run's),
+# written to doc/trim_mismatch.md with stopped runs and misses listed; the target fails if any run stopped or missed
+TRIM_MISMATCH_CORNERS ?= ss,ff
+TRIM_MISMATCH_SAMPLES ?= 10
+TRIM_MISMATCH_SEED ?= 7
+TRIM_MISMATCH_JOBS ?= 6
+TRIM_MISMATCH_RUNS ?= build/trim_mismatch
+trim-mismatch: rtl extract
+	status=0; \
+	signoff sim $(CONFIG) trim --corner $(TRIM_MISMATCH_CORNERS) --samples $(TRIM_MISMATCH_SAMPLES) \
+	  --seed $(TRIM_MISMATCH_SEED) -j $(TRIM_MISMATCH_JOBS) --out $(TRIM_MISMATCH_RUNS) || status=1; \
+	$(PYTHON) trim/mismatch_trim.py $(TRIM_MISMATCH_RUNS) doc/trim_mismatch.md \
+	  --command "make trim-mismatch (--samples $(TRIM_MISMATCH_SAMPLES) --seed $(TRIM_MISMATCH_SEED))" || status=1; \
 	exit $$status
 
 # the model's spectra at tt, ss and ff, and its trim over the whole grid with mismatch draws

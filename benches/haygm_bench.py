@@ -135,13 +135,13 @@ def run(env, name, lines):
 
 
 def trim_at_27c(env):
-    """Run test mode at code 16 and 27 C, print the count and return the code the trim procedure picks."""
+    """Run test mode at code 16 and 27 C, print the count; return the code the trim procedure picks and the run."""
     from trim import haygm_trim
     oscillation = test_mode(env, 16, 27)
     code = haygm_trim.pick_code(oscillation["count"], haygm_trim.load_law()).code
     print(f"count = {oscillation['count']}")
     print(f"code = {code}")
-    return code
+    return code, oscillation
 
 
 def bench_main(main, bench):
@@ -177,7 +177,9 @@ def test_mode(env, code, temp, name="test_mode"):
     # The trapezoidal rule saved 17% with a 1 ns tmax, but stopped the trim bench's run at ff and one thd
     # sample at ff in CI, so the deck keeps gear (design note Test-mode run time).
     # reltol = 2e-3 stopped tm at ss and one thd sample at tt with 'timestep too small', so it stays at 1e-3.
-    lines += [".control", f"option temp={temp}", CHGTOL_OPTION, f"save {saves}",
+    # Loosen vntol from 1 uV to 10 uV, because the tm run at ss stopped with 'timestep too small' at 5.14 us,
+    # where the latch regenerates from 0.5 mV at X; the counts at tt, ss and ff are unchanged.
+    lines += [".control", f"option temp={temp}", CHGTOL_OPTION, "option vntol=1e-5", f"save {saves}",
               f"tran 0.5n {TM_STOP} 0 0.5n",
               "let vx = v(xdut.xp) - v(xdut.xn)", "let vy = v(outp) - v(outn)",
               "meas tran x_pp pp vx from=11.4u to=13.4u", "meas tran y_pp pp vy from=11.4u to=13.4u",

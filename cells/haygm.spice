@@ -22,10 +22,16 @@ XCMX xp xn vref cmcx vbn vdd vss haygm_cmfb
 XCMY outp outn vref cmcy vbn vdd vss haygm_cmfb
 
 * integrating capacitors, each split in two with opposite plates to balance the plate parasitics
-XC1A xp xn cap_cmim w=17.70u l=17.70u                 ; C1 0.94 pF, flat with about 1.3 pF of device capacitance across X
-XC1B xn xp cap_cmim w=17.70u l=17.70u
-XC2A outp outn cap_cmim w=30.99u l=30.99u             ; C2 2.88 pF, f-3dB 10.5 MHz at tt and mid code on the extracted core
-XC2B outn outp cap_cmim w=30.99u l=30.99u
+XC1A xp xn cap_cmim w=14.10u l=14.10u                 ; C1 0.60 pF, Q 0.707 at tt with the 1.3 pF of device capacitance across X
+XC1B xn xp cap_cmim w=14.10u l=14.10u
+XC2A outp outn cap_cmim w=17.64u l=17.64u             ; C2 0.94 pF, the MIM part of Y
+XC2B outn outp cap_cmim w=17.64u l=17.64u
+
+* gate-oxide part of Y
+* Most of C2 is thin gate oxide, whose corner runs against the MIM's (-3.6% at ss, +3.8% at ff), so the
+* MIM share left at X and the loss at ss no longer spread Q over the corners (design note Q centred on Butterworth).
+XMCYP vss outp vss vss sg13_lv_nmos w=162u l=2u ng=18   ; 4 pF a side in strong inversion at 0.85 V; L = 2 um keeps the channel's series loss under 0.1% of G
+XMCYN vss outn vss vss sg13_lv_nmos w=162u l=2u ng=18
 
 * estimated wire and plate loads
 CWXP xp vss 30f
