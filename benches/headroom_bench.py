@@ -1,5 +1,7 @@
 """Output common modes and saturation margins"""
 
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -8,6 +10,8 @@ from benches.haygm_bench import ROOT, BenchError, bench_main, environment, inclu
 
 CM_CODES = [0, 16, 31]
 MARGIN_CODE = 31
+# the saturation margin's code, for the corner crossings whose trim never reaches code 31
+MARGIN_CODE_VARIABLE = "HAYGM_MARGIN_CODE"
 PEAKS = {"high": 0.1, "low": -0.1}
 TOP_NETS = ["inp", "inn", "outp", "outn", "clk", "tm", "t0", "t1", "t2", "t3", "t4", "cmp", "vdd", "0"]
 RAILS = {"vdd", "vss"}
@@ -117,7 +121,7 @@ def deck(env, margins):
              "* Tighten reltol because the operating point at ff, -40 C, code 31 with the input at its",
              "* low peak otherwise stops with 'timestep too small'.",
              ".option reltol=1e-4", "",
-             "* supply and trim code", f".param code={MARGIN_CODE} vid=0", f"Vdd vdd 0 {vdd}"]
+             "* supply and trim code", f".param code={env['margin_code']} vid=0", f"Vdd vdd 0 {vdd}"]
     for bit in range(5):
         lines.append(f"Vt{bit} t{bit} 0 {{vdd*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}")
     lines += ["Vtm tm 0 0", "Vclk clk 0 0", "",
@@ -135,7 +139,7 @@ def deck(env, margins):
                   f"echo \"x_err_{code} = $&x_err\"", f"echo \"y_err_{code} = $&y_err\""]
 
     # Read the margins at both output peaks
-    lines.append(f"alterparam code = {MARGIN_CODE}")
+    lines.append(f"alterparam code = {env['margin_code']}")
     for peak, vid in PEAKS.items():
         lines += [f"alterparam vid = {vid}", "reset", "op"]
         for label, _, expression in margins:
@@ -144,8 +148,19 @@ def deck(env, margins):
     return lines
 
 
+def margin_code():
+    """HAYGM_MARGIN_CODE if set, else code 31."""
+    text = os.environ.get(MARGIN_CODE_VARIABLE)
+    if text is None:
+        return MARGIN_CODE
+    if not re.fullmatch(r"[0-9]{1,2}", text) or not 0 <= int(text) <= 31:
+        raise BenchError(f"{MARGIN_CODE_VARIABLE} must be a whole number from 0 to 31, got {text!r}")
+    return int(text)
+
+
 def main():
     env = environment()
+    env["margin_code"] = margin_code()
 
     # Find the watched fingers in the netlist under test
     # The filter's own fingers are read rather than a replica's, so every mismatch
@@ -182,6 +197,7 @@ def main():
         for device, value in least.items():
             print(f"margin of {device} = {value:.3f}")
         every += least.values()
+    print(f"margin_code = {env['margin_code']}")
     print(f"sat_margin_mv = {min(every):.3f}")
 
 

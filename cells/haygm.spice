@@ -18,8 +18,17 @@ XG4 g4n g4p xp xn vbn vbp cmcx vdd vss haygm_ota
 
 * common-mode feedback, one loop a node
 * Both loops take their tails from vbn, so the CMFB share of the load current follows the code.
-XCMX xp xn vref cmcx vbn vdd vss haygm_cmfb
-XCMY outp outn vref cmcy vbn vdd vss haygm_cmfb
+XCMX xp xn vrefc cmcx vbn vdd vss haygm_cmfb
+XCMY outp outn vrefc cmcy vbn vdd vss haygm_cmfb
+
+* CMFB target below the sensed input common mode
+* The target falls with the code, so the loads gain headroom at code 31. A mirror returns
+* to vref the current drawn through XRV, so vref itself stays the input common mode.
+XRV vref vrefc vss rppd w=0.5u l=96u b=0                 ; 50 kOhm
+XMVN vrefc vbn vss vss sg13_lv_nmos w=0.5u l=7.5u ng=1    ; about 0.28 uA at ss, 105 C, code 31, 14 mV across XRV
+XMVD pv vbn vss vss sg13_lv_nmos w=0.5u l=7.5u ng=1       ; matches XMVN
+XMVP pv pv vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+XMVQ vref pv vdd vdd sg13_lv_pmos w=2u l=2u ng=1          ; returns XMVN's current to vref
 
 * integrating capacitors, each split in two with opposite plates to balance the plate parasitics
 XC1A xp xn cap_cmim w=14.10u l=14.10u                 ; C1 0.60 pF, Q 0.707 at tt with the 1.3 pF of device capacitance across X
