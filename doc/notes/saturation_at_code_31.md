@@ -51,7 +51,7 @@ The headroom bench (`signoff sim signoff/haygm.toml headroom --corner ss,tt,ff`,
 
 The other rows were rerun on the same netlist: test_mode -0.32 to +0.28% (tm bench at tt, ss and ff, counts 209, 161 and 246), cmfb phase margin 76.2 degrees or more, start-up 3.62 us at ss, power 0.822 mW at tt.
 
-At the crossing ff_low_supply (ff at 1.08 V, 105 C, bcs passives) the margin at code 31 is -6.50 mV, against -14.8 mV before. That corner never trims to code 31. The ac bench at ff, 1.08 V, 27 C reads 11.575 MHz at mid code, so the trim picks code 12 there, and a bias current 3 sigma low (2.3% sigma of Iref, design note Bias core matching and temperature tracking) needs about two codes more. The headroom bench with its margin code set (`HAYGM_MARGIN_CODE=14 signoff sim crossings/haygm_crossings.toml headroom --corner ff_low_supply --at temp=105`) gives +10.34 mV at code 14 and +7.96 mV at code 16.
+At the crossing ff_low_supply (ff at 1.08 V, 105 C, bcs passives) the margin at code 31 is -6.50 mV, against -14.8 mV before. That corner never trims to code 31. The ac bench at ff, 1.08 V, 27 C reads 11.575 MHz at mid code, so the trim picks code 12 there, and a bias current 3 sigma low (2.27% sigma of Iref, about 1.3% of f-3dB, design note Bias core matching and temperature tracking) needs about two codes more (3.1% a code there). The headroom bench with its margin code set (`HAYGM_MARGIN_CODE=14 signoff sim crossings/haygm_crossings.toml headroom --corner ff_low_supply --at temp=105`) gives +10.34 mV at code 14 and +7.96 mV at code 16.
 
 ## Common modes of a cascade
 
