@@ -1,6 +1,6 @@
 # haygm datasheet
 
-haygm is a fully differential second-order Gm-C low-pass filter, Butterworth with its corner at 10 MHz, for the channel-select stage of a receiver baseband on IHP SG13G2 (sg13_lv devices). Four Krummenacher transconductors and two MIM capacitors form a Tow-Thomas loop, two continuous-time CMFB loops hold the internal and output common modes at the input common mode, and a constant-gm bias with a 5-bit current DAC sets the corner. A production tester trims the corner in one test mode of about 13 us: the filter oscillates near its corner, an on-chip comparator squares the oscillation, and the SystemVerilog counter haygm_counter counts it. No analog measurement is needed.
+haygm is a fully differential second-order Gm-C low-pass filter, Butterworth with its corner at 10 MHz, for the channel-select stage of a receiver baseband on IHP SG13G2 (sg13_lv devices). Four Krummenacher transconductors and integrating capacitors of MIM and gate oxide form a Tow-Thomas loop with Q = 0.707, two continuous-time CMFB loops hold the internal and output common modes just below the input common mode, and a constant-gm bias with a 5-bit current DAC sets the corner. A production tester trims the corner in one test mode of about 13 us: the filter oscillates near its corner, an on-chip comparator squares the oscillation, and the SystemVerilog counter haygm_counter counts it. No analog measurement is needed.
 
 ## Pins
 
@@ -36,7 +36,7 @@ The counter is a separate logic block, placed in the digital part of the chip.
 | Clock | 100 MHz, 100 ps edges through a buffer, needed only in test mode |
 | Process | tt, ss (with slow resistors and MIM capacitors) and ff (with fast resistors and MIM capacitors) |
 
-The output common mode follows the input common mode through two 100 kOhm sense resistors across inp and inn, so the filter draws no reference from the supply. A cascaded biquad shares this reference.
+The output common mode follows the input common mode through two 100 kOhm sense resistors across inp and inn, so the filter draws no reference from the supply. The CMFB target lies below that sensed reference by an offset that follows the trim code, which gives the transconductors' loads their headroom at high codes and low supply. At ss, 1.08 V, 105 C the outputs sit 0.7 mV below the input common mode at code 0, 7.3 mV at code 16 and 11.9 mV at code 31 (headroom bench). The offset is drawn from the CMFB's own reference, so a cascaded biquad that shares the sensed reference does not add the offsets of its stages.
 
 ## Trim procedure
 
@@ -46,7 +46,7 @@ The tester trims every part once at 27 C at its own supply, and the code is held
 2. Set code 16 on t0 to t4 (t4 high, the others low).
 3. Raise tm. The loop oscillates near its corner, and the counter waits 300 clock periods (3 us) before it counts.
 4. Wait for done, which rises about 1303 clock periods (13.03 us) after tm, the gate of 1300 periods and the synchroniser's delay, and read count[9:0].
-5. Pass the count to the trim procedure: `python3 trim/haygm_trim.py --count N`. It prints the code and the five pins. It converts the count to an implied f-3dB (k x count x 50 kHz, with k from trim/law_table.csv), predicts the f-3dB of every code from the table, and picks the code nearest the 27 C target of 10.172 MHz, which centres the drift from -40 to 105 C on 10 MHz.
+5. Pass the count to the trim procedure: `python3 trim/haygm_trim.py --count N`. It prints the code and the five pins. It converts the count to an implied f-3dB (k x count x 50 kHz, with k from trim/law_table.csv), predicts the f-3dB of every code from the table, and picks the code nearest the 27 C target of 10.175 MHz, which centres the drift from -40 to 105 C on 10 MHz.
 6. Write the code to t0 to t4 and drop tm. The counter resets, and the filter returns to normal operation.
 
 The procedure refuses a part, with a message and exit status 1, when the count lies outside 100 to 400 (the oscillation is broken) or when the nearest code is 0 or 31 and still misses the target by more than half a code step. One count near 200 corresponds to 0.5% of the corner.
