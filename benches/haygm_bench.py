@@ -163,12 +163,33 @@ def one(figures, name, deck):
 TM_AT = 100e-9
 TM_STOP = 13.4e-6
 TM_READ = 13.35e-6
+# maximum steps of the test-mode transient, the second for a rerun after a stop
+TM_STEPS = ["0.5n", "0.25n"]
 # charge tolerance of the clocked transients: the test-mode runs and the thd bench's tone runs
 CHGTOL_OPTION = "option chgtol=1e-13"
 
 
 def test_mode(env, code, temp, name="test_mode"):
     """Raise tm at 100 ns and return the counter's count, the X and Y swings and the oscillation frequency."""
+    # Rerun once with the finer step when the transient stops with 'timestep too small'. The runs that
+    # finish at both steps give the same count (design note Test-mode runs that stop with 'timestep too small').
+    for step in TM_STEPS:
+        try:
+            figures = test_mode_run(env, code, temp, name, step)
+            break
+        except BenchError as error:
+            log = env["dir"] / f"{name}.log"
+            stopped = log.is_file() and "Timestep too small" in log.read_text(errors="replace")
+            if not stopped or step == TM_STEPS[-1]:
+                raise
+            log.replace(env["dir"] / f"{name}_stopped_{step}.log")
+            print(f"{name}: the transient stopped with 'timestep too small' at a {step} step ({error}); "
+                  f"rerunning at {TM_STEPS[TM_STEPS.index(step) + 1]}", flush=True)
+    return test_mode_figures(env, figures, name)
+
+
+def test_mode_run(env, code, temp, name, step):
+    """Write and run the test-mode deck at one maximum step; return its figures."""
     lines = fixture(env, code, tm_at=TM_AT) + counter(env)
     saves = " ".join(["v(xdut.xp)", "v(xdut.xn)", "v(outp)", "v(outn)", "v(done)"]
                      + [f"v(count{bit})" for bit in range(10)])
@@ -180,7 +201,7 @@ def test_mode(env, code, temp, name="test_mode"):
     # Loosen vntol from 1 uV to 10 uV, because the tm run at ss stopped with 'timestep too small' at 5.14 us,
     # where the latch regenerates from 0.5 mV at X; the counts at tt, ss and ff are unchanged.
     lines += [".control", f"option temp={temp}", CHGTOL_OPTION, "option vntol=1e-5", f"save {saves}",
-              f"tran 0.5n {TM_STOP} 0 0.5n",
+              f"tran {step} {TM_STOP} 0 {step}",
               "let vx = v(xdut.xp) - v(xdut.xn)", "let vy = v(outp) - v(outn)",
               "meas tran x_pp pp vx from=11.4u to=13.4u", "meas tran y_pp pp vy from=11.4u to=13.4u",
               "meas tran t_first when vx=0 rise=1 from=5u", "meas tran t_last when vx=0 rise=41 from=5u",
@@ -191,7 +212,11 @@ def test_mode(env, code, temp, name="test_mode"):
     for bit in range(10):
         lines += [f"meas tran bit{bit} find v(count{bit}) at={TM_READ}", f"echo \"bit{bit} = $&bit{bit}\""]
     lines += [f"meas tran done_v find v(done) at={TM_READ}", "echo \"done_v = $&done_v\"", ".endc"]
-    figures, _ = run(env, name, lines)
+    return run(env, name, lines)[0]
+
+
+def test_mode_figures(env, figures, name):
+    """Read the count and the oscillation's figures from a finished test-mode run."""
     vdd = env["vdd"]
     if one(figures, "done_v", name) < vdd / 2:
         raise BenchError(f"{name}: the counter never raised done")
