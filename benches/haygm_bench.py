@@ -171,8 +171,8 @@ CHGTOL_OPTION = "option chgtol=1e-13"
 
 def test_mode(env, code, temp, name="test_mode"):
     """Raise tm at 100 ns and return the counter's count, the X and Y swings and the oscillation frequency."""
-    # Rerun once with the finer step when the transient stops with 'timestep too small'. The runs that
-    # finish at both steps give the same count (design note Test-mode runs that stop with 'timestep too small').
+    # Rerun once with the finer step when the transient stops with 'timestep too small'. The ss deck gave
+    # the same count at both steps (design note Test-mode runs that stop with 'timestep too small').
     for step in TM_STEPS:
         try:
             figures = test_mode_run(env, code, temp, name, step)

@@ -50,9 +50,10 @@ def response(plt, run, out, source):
         for index, temp in enumerate(TEMPS):
             freq, data = measure.read_wrdata(need(folder / f"ac_trimmed_gain_{index}.txt"), ["vod"])
             _, gain = measure.response_db(freq, data["vod"])
+            q = measure.f0_and_q(freq, data["vod"])[1]
             axes.semilogx(freq / 1e6, gain, color=COLOURS[corner],
                           linestyle=STYLES[temp], linewidth=1,
-                          label=f"{corner} code {code}, {temp} C")
+                          label=f"{corner} code {code}, {temp} C, Q {q:.3f}")
     axes.set_xlim(0.1, 100)
     axes.set_ylim(-30, 3)
     axes.axhline(-3, color="0.5", linewidth=0.5)

@@ -12,7 +12,7 @@ inp/inn --[G1]--+--> X (C1) --[G2]--> Y (C2) --+--> outp/outn (next stage)
                      X --> comparator (test mode) --> cmp --> haygm_counter
 ```
 
-Four Krummenacher transconductors (G1 to G4) and two floating cap_cmim capacitors form a Tow-Thomas loop. G is the cell's dIod/dVid, and a cell drives a floating capacitor with Iod/2, so w0 = G/(2 sqrt(C1 C2)). Two CMFB loops hold X and Y at the input common mode (0.85 V), which two rppd resistors sense across the inputs. A constant-gm bias referenced to an rppd resistor feeds a 5-bit DAC with the law I = Iref (6 + code)/22, which sets every tail and fixed load. In test mode (tm high) G4's inputs move to the reference, a cross-coupled pair cancels the losses at X, and the loop oscillates. A clocked comparator on X squares the oscillation for the SystemVerilog counter, which counts both edges over 1000 clock periods, 300 periods after tm rises. The trim procedure turns the count into a code.
+Four Krummenacher transconductors (G1 to G4) and two floating cap_cmim capacitors form a Tow-Thomas loop, and two NMOS gate capacitors from Y to ground carry most of Y's capacitance, so that Q stays at 0.707 over the process corners (design note Q centred on Butterworth). G is the cell's dIod/dVid, and a cell drives a floating capacitor with Iod/2, so w0 = G/(2 sqrt(C1 C2)) with each node's device capacitance counted. Two CMFB loops hold X and Y just below the input common mode (0.85 V), which two rppd resistors sense across the inputs; the CMFB's reference sits below that sensed vref by an offset that follows the code, for the loads' headroom at high codes (design note Saturation at ss, 1.08 V, 105 C, code 31). A constant-gm bias referenced to an rppd resistor feeds a 5-bit DAC with the law I = Iref (6 + code)/22, which sets every tail and fixed load. In test mode (tm high) G4's inputs move to the reference, a cross-coupled pair cancels the losses at X, and the loop oscillates. A clocked comparator on X squares the oscillation for the SystemVerilog counter, which counts both edges over 1000 clock periods, 300 periods after tm rises. The trim procedure turns the count into a code.
 
 | Cell | File | Ports |
 |---|---|---|
@@ -68,15 +68,14 @@ Block figures at tt from `make ota_dc` (schematic) on the haygm_ota of that comm
 
 These are the open design items behind the pending rows.
 
-- The ss corner (slow transistors with wcs resistors and MIM capacitors) is 27.5% slow at mid code, so it trims near code 31 and its 3-sigma bias mismatch is not covered with two codes to spare (design note Trim reach of the DAC law).
 - G moves by up to -5.2% at ss, -40 C and -2.2% at ff, 105 C against 27 C at a held code (g_temp bench on commit 82c9511), beyond the 2% budget; the trim target takes up the rest (design note G over temperature with a moderate-inversion input device).
 - The output conductance rises from 1.47% of G at tt to 3.44% at ss, 105 C, because the loads have only 0.23 V of VSD at 1.08 V (design note Output conductance).
-- About half of the capacitance across X is device and wiring capacitance (C1 is 0.94 pF), which does not track G.
-- The test-mode swing at X is 119.6 mVpp at ss, -40 C, 209 at tt and 272.1 mVpp at ff, 105 C (tm bench at each corner, signoff sim, degenerated negative-gm tail), so ff is above the planned 100 to 200 mVpp (design note Test-mode swing). make comparator-offset on commit 6edbcde found a least swing of 110.9 mVpp at ss (half its peak 27.7 mV) against the comparator's 19.9 mV 3-sigma offset, over the runs that finished.
+- Q's mismatch is the largest part of the trimmed error. Over 10 mismatch samples at ss and at ff, Q at 27 C has a sigma of 1.57% at ss and 1.88% at ff, and the test-mode constant k follows it, so one sample matches its trim point by +4.45% at ss and +4.23% at ff and trims to -7.46% at ss, -40 C (document Trim with mismatch; design note Trimmed error budget). The cells' G matching sets it.
+- The test-mode swing at X is 133.5 mVpp at ss, -40 C, 227.5 at tt and 287.5 mVpp at ff, 105 C (tm bench at each corner, signoff sim, on the Q-centred design with the CMFB target offset), so tt and ff are above the planned 100 to 200 mVpp (design note Test-mode swing). make comparator-offset on commit 6edbcde found a least swing of 110.9 mVpp at ss (half its peak 27.7 mV) against the comparator's 19.9 mV 3-sigma offset, over the runs that finished.
 - The tm deck with the trapezoidal rule (commit 6edbcde, since dropped for gear) stopped with 'timestep too small' on 6 of 20 ss and 1 of 20 ff mismatch samples and at three corner crossings, while the comparator latch regenerates from a small input (design note Test-mode runs that stop with 'timestep too small').
 - A test-mode run takes about 5.5 to 6 CPU-minutes on the extracted core, against 3 in the plan, and the 21 test-mode runs of the tm, trim and thd benches are almost all of CI's 132.4 CPU-minutes (two-core run of a1da2e9, design note Test-mode run time). The model, logic and flow benches add about 3 CPU-minutes.
 - At 1.08 V and 27 C, where the tester trims the low-supply parts, the test mode swings only 11.4 mVpp at X on transistors at tt, below the comparator's 3-sigma offset, and the model's test mode does not sustain an oscillation there at any process corner (document Trim of the model over the grid).
-- The trim over the whole grid on the model, with mismatch draws, reaches +9.49% at ff, 1.32 V, 27 C and -8.96% at ss, 1.08 V, 105 C, beyond +/-7%, because k spreads from 1.048 to 1.107 over the process and supply corners with Q (document Trim of the model over the grid).
+- The trim over the whole grid on the model, with mismatch draws, reaches +8.17% at ss, 1.32 V, 105 C and -7.68% at ff, 1.08 V, 105 C, beyond +/-7%, because the model's k moves with the supply, from 0.966 at 1.08 V to 1.020 at 1.32 V (document Trim of the model over the grid).
 
 ## Running it
 
@@ -108,7 +107,7 @@ model/haygm.va is the behavioural model of the filter (module haygm_model), comp
 
 These come from `signoff sim signoff/haygm.toml model --corner CORNER` and the tm bench at the same corner. Q is |H(f0)|/|H(0)| at f0, where the phase has turned 90 degrees from DC (measure.f0_and_q). The ac bench and the trim bench print it too, the trim bench at each temperature for the trimmed code and for mid code. The bench also measures G at every trim code and prints the least step between adjacent codes, which the project's own row dac_law_monotonic holds above zero (+1.40% at ff). The planted fault tests/faults/dac_bits_exchanged.patch exchanges the weights of bits 3 and 4 of the DAC. The model follows it and still agrees with the transistors, and the step from code 15 to 16 reads -34.0% at tt, which the row fails.
 
-`make q-budget` builds the model's Q up from the MIM capacitors alone, term by term, at each corner and temperature (design note Q budget from the model's terms): the device and wiring capacitance at X raises Q by 37 to 42%, by more at ff, whose MIM capacitors are smaller, and the losses lower it by 4 to 11%. `make model-spectra` and `make model-grid` carry on the model what is too long for CI: harmonics and two-tone intermodulation at 200 and 400 mVpp, and the trim over the whole grid of corners, supplies and temperatures with mismatch draws of the block parameters. Their results are in the documents Spectra of the model and Trim of the model over the grid in doc/, failures included. The grid's worst trimmed error is +9.49% at ff, 1.32 V, 27 C with mismatch, beyond the +/-7% of the specification, and at 1.08 V and 27 C the model's test mode does not oscillate; both stand in signoff/pending. The model's THD comes from the cells' cubic term alone, so it reads 7.6 to 26.5 dB below the transistors' at 200 mVpp and serves for the shape of THD against amplitude, not for its level.
+`make q-budget` builds the model's Q up from the MIM capacitors alone, term by term, at each corner and temperature (design note Q budget from the model's terms). On the present design the device capacitance, mostly the gate oxide at Y, lowers Q by 4 to 10%, least at ss, where the losses lower it most, so the two terms offset each other over the corners (design note Q centred on Butterworth). `make model-spectra` and `make model-grid` carry on the model what is too long for CI: harmonics and two-tone intermodulation at 200 and 400 mVpp, and the trim over the whole grid of corners, supplies and temperatures with mismatch draws of the block parameters. Their results are in the documents Spectra of the model and Trim of the model over the grid in doc/, failures included. The grid's worst trimmed error is +8.17% at ss, 1.32 V, 105 C with mismatch, beyond the +/-7% of the specification, and at 1.08 V and 27 C the model's test mode does not oscillate; both stand in signoff/pending. The model's THD comes from the cells' cubic term alone, so it reads 7.6 to 26.5 dB below the transistors' at 200 mVpp and serves for the shape of THD against amplitude, not for its level.
 
 ## Counter logic and flow
 
@@ -138,7 +137,11 @@ The tester sets code 16, raises tm, waits for done and reads the count. `python3
 
 `make crossings` runs the shortest bench of every block once at six crossings of the sign-off corners, where one setting of ss or ff moves to the other end of the specification's range (for example ss at 105 C, or ss transistors with bcs resistors and capacitors). It writes every figure, with the limit of the row that judges it, to the Corner crossings document in doc/. The crossing corners are declared in crossings/haygm_crossings.toml, outside signoff/, because CI runs every configuration there whole and `signoff sim --at` cannot move the resistor and capacitor corners. Most of its time is in the six tm runs (about 4 to 6 CPU-minutes each); with three simulations at a time it took about 10 minutes on commit 6edbcde, whose tm deck used the trapezoidal rule, and `make crossings CROSSINGS_JOBS=6` runs six at a time.
 
-The run on the present cells (document Corner crossings) finds two saturation misses, at ss_hot (-3.96 mV) and ff_low_supply (-14.8 mV), and runs without figures: the cmfb and headroom operating points at ss_high_supply, and the tm bench, which stops with 'timestep too small' at three crossings (design notes CMFB bench operating point at the cold crossings and Test-mode runs that stop with 'timestep too small'). These stand in signoff/pending.
+The last run (document Corner crossings, commit 6edbcde, before the Q centring and the CMFB target offset) found two saturation misses, at ss_hot (-3.96 mV) and ff_low_supply (-14.8 mV), and runs without figures: the cmfb and headroom operating points at ss_high_supply, and the tm bench, which stops with 'timestep too small' at three crossings (design notes CMFB bench operating point at the cold crossings and Test-mode runs that stop with 'timestep too small'). These stand in signoff/pending. The headroom bench rerun by hand on the present design reads +3.27 mV at ss_hot, the ss sign-off point, and at ff_low_supply -6.50 mV at code 31 but +10.34 mV at code 14, which its trim reaches with 3-sigma bias mismatch (`HAYGM_MARGIN_CODE=14`, design note Saturation at ss, 1.08 V, 105 C, code 31).
+
+## Trim with mismatch
+
+`make trim-mismatch` runs the trim bench's whole flow (test mode at code 16 and 27 C, the trim procedure, ac at the held code at -40, 27 and 105 C) on 10 mismatch samples at ss and at ff, with a seed of its own (TRIM_MISMATCH_SEED, 7), and writes the document Trim with mismatch in doc/, with stopped runs and misses listed. It takes about 25 minutes with six simulations at a time. Its run on 80fb7da finds Q's sigma at 27 C of 1.57% at ss and 1.88% at ff, one sample that matches its trim point by more than 3% at both corners and misses +/-7% at ss, -40 C, and one ss run that stopped before the bench reran stopped transients (pending row trim_mismatch).
 
 ## Comparator offset
 

@@ -105,12 +105,20 @@ The drawn core, haygm_ota and haygm_cmfb, is placed by the scripts in layout/:
 
 ![haygm_cmfb layout](../layout/haygm_cmfb.png)
 
+## Departures from the specification's wording
+
+The specification describes the transconductor as a Krummenacher pair in strong inversion with a degeneration ratio beta1/beta3 of about 6.7. The design departs from both, for these reasons:
+
+- The degeneration ratio is 4.6. At 6.7 the ota_dc bench gave a G ripple of 14.6% over +/-200 mV at tt (23.7% at ss, -40 C), because the PSP input devices at L = 0.5 um compress less than square-law devices, against 1.7% at 4.6 (design note OTA and CMFB sizing).
+- The input devices run at a gm/Id of about 10, at the edge of moderate inversion (ota_dc bench at tt, mid code: gm 720 uS at 72 uA). That level keeps G/gm1 within -1.6% and +2.6% from -40 to 105 C with the triode pair at the same L, where an input device at half that current density moved G by +7.1% and -7.8% at tt, because the triode pair's conductance follows VGS - VT while a moderate-inversion gm does not. Going deeper into strong inversion would raise VGS1 and take the headroom that the tails need at ss, 1.08 V (design notes G over temperature with a moderate-inversion input device and Saturation at ss, 1.08 V, 105 C, code 31).
+
+The specification names MIM integrating capacitors. Most of the output node's capacitance is NMOS gate oxide instead, whose process corner runs against the transistors' losses, so Q stays within 0.7% of 0.707 over the corners (design note Q centred on Butterworth).
+
 ## Known limits
 
 Every miss is listed in signoff/pending with its figure and reason, and the design notes in doc/notes/ give the causes and what was tried. These matter to a user of the IP:
 
-- Q is not centred on Butterworth: the trim bench reads 0.734 at ss, 0.767 at tt and 0.788 at ff at 27 C and the trimmed code, 4 to 11% above 0.707, so the response is slightly underdamped. The peaking stays at 0.114 dB or less (design note Q budget from the model's terms).
-- At ss, 1.08 V, 105 C and code 31 the CMFB loads of G2 leave saturation by 3.96 mV at the output peaks of 200 mVpp (row saturation, the only missed row).
+- Q's mismatch sets most of the trimmed error of a part. Over 10 mismatch samples at ss and at ff, Q at 27 C has a sigma of 1.57% at ss and 1.88% at ff, and one sample in ten trimmed to -7.46% at ss, -40 C (document Trim with mismatch; design note Trimmed error budget).
 - At 1.08 V and 27 C, where the tester trims the low-supply parts, the test-mode swing at X is 11.4 mVpp on transistors at tt, which is below the comparator's 3-sigma offset, so a low-supply part may give no count (document Trim of the model over the grid).
-- The trim over the whole grid of corners, supplies and temperatures, run on the model with mismatch draws, reaches +9.49% at ff, 1.32 V, 27 C and -8.96% at ss, 1.08 V, 105 C. The rows judged on transistors at the nominal corners stay within +/-7% (document Trim of the model over the grid).
+- The trim over the whole grid of corners, supplies and temperatures, run on the model with mismatch draws, reaches +8.17% at ss, 1.32 V, 105 C and -7.68% at ff, 1.08 V, 105 C, because the test-mode constant k moves with the supply (0.966 at 1.08 V to 1.020 at 1.32 V on the model). The nominal parts stay within +4.81%, and the rows judged on transistors at the nominal corners within +/-7% (document Trim of the model over the grid).
 - The model's THD comes from the transconductors' cubic term alone and reads 7.6 to 26.5 dB better than the transistors at 200 mVpp. Use the transistor figures for THD (document Spectra of the model).

@@ -1,6 +1,6 @@
 # Q budget from the model's terms
 
-The filter is not centred on Butterworth: the ac bench reads Q = 0.766 at tt, 27 C and mid code on the extracted core (ac bench, `signoff sim signoff/haygm.toml ac --corner tt`, Q from measure.f0_and_q), 8.3% above 0.707. The model bench's parameters, taken from block runs at each corner and temperature, let the Q of the model be built up one group of terms at a time, which shows where the excess and its spread over the corners come from.
+Before the change of the design note Q centred on Butterworth, the filter was not centred on Butterworth: the ac bench read Q = 0.766 at tt, 27 C and mid code on the extracted core (ac bench, `signoff sim signoff/haygm.toml ac --corner tt`, Q from measure.f0_and_q), 8.3% above 0.707. The model bench's parameters, taken from block runs at each corner and temperature, let the Q of the model be built up one group of terms at a time, which shows where the excess and its spread over the corners come from.
 
 The table comes from `make q-budget` (model/q_budget.py), which reads the model bench's runs at code 16 that `make model-grid` leaves in build/model_records/grid/blocks_code16 (commit 4bd9ad4, each corner at its own supply). Each column gives the change of Q when one group of terms joins the model: first the MIM capacitors C1 and C2 alone with ideal cells, then the device and wiring capacitance of X and Y with the next stage's input and G1's input, then the cells' output conductance and the CMFB sense resistors, and last the delay of each cell's transconductance.
 
@@ -22,4 +22,33 @@ At 27 C the model's Q is 0.7327 at ss, 0.7613 at tt and 0.7851 at ff, a spread o
 
 The trim bench now prints Q for the transistors at each temperature. At 27 C and the trimmed code it reads 0.7336 at ss (code 27), 0.7665 at tt (code 15) and 0.7880 at ff (code 8) in the clean-clone CI run of 669e1b9, within 0.006 of the model's figures at mid code in the table above.
 
-This budget is the model's. It does not yet give the cost of each remedy in power, noise, THD or saturation margin, nor a mismatch budget of Q, and no design change has been tried.
+The table above is the budget of that earlier design. The design note Q centred on Butterworth gives the change that followed from it.
+
+## After the Q centring
+
+The same ladder on the present design (`make q-budget` after `make model-grid`, both on the design with gate oxide at Y and the CMFB target offset) starts from a MIM-alone Q of 0.80, because C2's MIM part is now 0.94 pF against C1's 0.60 pF. The device and wiring capacitance, now including the gate oxide at Y, lowers it by 4 to 10%.
+
+| Corner | Supply (V) | Temperature (C) | Q, MIM alone | Device capacitance (%) | Losses (%) | Cell delay (%) | Q, model | Q against 0.707 (%) | f0 (MHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.2 | -40 | 0.7994 | -8.94 | -4.73 | +0.88 | 0.6996 | -1.06 | 10.233 |
+| tt | 1.2 | 27 | 0.7999 | -8.49 | -5.18 | +1.15 | 0.7020 | -0.72 | 10.524 |
+| tt | 1.2 | 105 | 0.7998 | -7.74 | -6.29 | +1.46 | 0.7016 | -0.78 | 10.451 |
+| ss | 1.08 | -40 | 0.7994 | -7.51 | -6.28 | +0.45 | 0.6960 | -1.57 | 8.197 |
+| ss | 1.08 | 27 | 0.7995 | -6.76 | -7.21 | +0.76 | 0.6969 | -1.44 | 8.619 |
+| ss | 1.08 | 105 | 0.7994 | -4.30 | -10.97 | +1.09 | 0.6886 | -2.62 | 8.583 |
+| ff | 1.32 | -40 | 0.7995 | -10.36 | -3.99 | +1.33 | 0.6973 | -1.39 | 12.601 |
+| ff | 1.32 | 27 | 0.7995 | -9.83 | -4.47 | +1.57 | 0.6995 | -1.07 | 12.679 |
+| ff | 1.32 | 105 | 0.7995 | -9.15 | -5.39 | +1.83 | 0.6998 | -1.04 | 12.360 |
+
+The capacitance step now moves against the losses: it takes the least from Q at ss (-6.8% at 27 C), where the losses take the most (-7.2%), and the most at ff (-9.8%), where the losses take the least (-4.5%). The model reads Q about 0.005 below the transistors (0.7020 against 0.7071 at tt, 27 C), as before.
+
+## Costs of holding Q
+
+| Figure | Before | After | Source |
+|---|---|---|---|
+| Power at tt, mid code | 0.823 mW | 0.823 mW (0.822 with the CMFB target offset) | power bench |
+| Noise, worst over corners and temperatures | 184 uV | 176 uV | trim bench |
+| THD at 200 mVpp, worst over 15 samples | -52.53 dBc | -51.94 dBc | thd bench |
+| Saturation margin at ss, 1.08 V, 105 C, code 31 | -3.96 mV | -3.89 mV before the CMFB target offset, +3.27 mV with it | headroom bench |
+
+The "before" column comes from the clean-clone CI run of 669e1b9, the "after" column from `signoff run signoff/haygm.toml` on commit f242cc1 (power and saturation from the signoff sim runs named in the design note Saturation at ss, 1.08 V, 105 C, code 31). The centring was bought with capacitance, not current, so f-3dB at tt and mid code stays at 10.43 MHz and no saturation margin was spent on it.

@@ -41,15 +41,15 @@ Attempt 2 needs about 4 pF a side of junction capacitance (about 7.5 mm of drain
 
 ## Q of the design
 
-Q of the ac response at mid code (model bench, transistors, extracted core) and at the trimmed code (trim bench):
+Q of the ac response at mid code and at the code that the trim picked (trim bench, transistors, extracted core, with the CMFB target offset of the design note Saturation at ss, 1.08 V, 105 C, code 31; `bash .ci/run` on a clean clone of 80fb7da):
 
-| Corner | -40 C | 27 C | 105 C | 27 C, trimmed code |
-|---|---|---|---|---|
-| tt, 1.2 V | 0.7047 | 0.7071 | 0.7067 | see the datasheet |
-| ss, 1.08 V | 0.7009 | 0.7022 | 0.6946 | see the datasheet |
-| ff, 1.32 V | 0.7026 | 0.7051 | 0.7051 | see the datasheet |
+| Corner | Code | Mid code, -40 C | 27 C | 105 C | Trimmed code, -40 C | 27 C | 105 C |
+|---|---|---|---|---|---|---|---|
+| tt, 1.2 V | 15 | 0.7051 | 0.7076 | 0.7074 | 0.7049 | 0.7075 | 0.7075 |
+| ss, 1.08 V | 25 | 0.7018 | 0.7034 | 0.6972 | 0.7014 | 0.7016 | 0.6924 |
+| ff, 1.32 V | 9 | 0.7028 | 0.7054 | 0.7055 | 0.7001 | 0.7029 | 0.7042 |
 
-Q now falls at ss, 105 C by 1.1% against 27 C, because the output conductance rises there (design note Output conductance). That fall stays in the drift term of the trimmed error.
+At 27 C every corner lies within 0.8% of 0.707 at both codes, against the design target of 1.5%, and tt within 0.1% against 2%. Q falls at ss, 105 C by 1.3% against 27 C at the trimmed code, because the output conductance rises there (design note Output conductance). That fall stays in the drift term of the trimmed error.
 
 ## What it cost
 
@@ -57,4 +57,4 @@ Power is unchanged, since no current moved. The f-3dB at tt and mid code is held
 
 ## The test-mode constant
 
-With Q at 0.707, f-3dB and f0 nearly coincide, and so do f-3dB and the oscillation frequency. The trim bench at 27 C gives f-3dB / f_osc of 1.0007, 1.0014 and 0.9929 at tt, ss and ff, and the tm bench gives 1.0007, 0.9968 (ss, -40 C) and 0.9922 (ff, 105 C). The law table's k is now 0.9968, the middle of these points, which leaves every one within 0.47% (was 2.4%). The k spread was the spread of f-3dB/f0, which Q sets.
+With Q at 0.707, f-3dB and f0 nearly coincide, and so do f-3dB and the oscillation frequency. The trim bench at 27 C gives f-3dB / f_osc of 1.0007, 1.0014 and 0.9929 at tt, ss and ff, and the tm bench gives 1.0007, 0.9968 (ss, -40 C) and 0.9922 (ff, 105 C). The law table's k is now 0.9968, the middle of these points, which leaves every one within 0.47% (was 2.4%). The k spread was the spread of f-3dB/f0, which Q sets. With the CMFB target offset added afterwards, the same benches read 1.0018, 1.0032 and 0.9937 (trim, 27 C) and 1.0018, 0.9982 and 0.9932 (tm), all within 0.64% of k, and the tm bench's test_mode row reads -0.32 to +0.28% (clean-clone CI run of 80fb7da).

@@ -40,3 +40,18 @@ Tried, each on the saved deck of ss sample 14 run to 2 us unless named:
 | rshunt = 1e12, whole runs of four failing samples and the nominal ss | ss samples 3 and 16 finish; ff sample 11 and ss sample 19 still stop, and the nominal ss now stops at 9.1 us |
 
 None of these is kept: each either moves the stop to other runs or costs the CPU time that the CI budget lacks. The stop does not depend on the counter or its bridges. gear and chgtol = 1e-14 C remain the candidates, each to be run whole on every failing sample with the count checked at every corner, once a cheaper part elsewhere pays for them.
+
+## After the Q centring
+
+With gate oxide at Y (design note Q centred on Butterworth) the tm run at ss, -40 C stopped with 'timestep too small' at 5.14 us, where the latch regenerates from 0.5 mV at X. A run saving the comparator's nodes with a 0.05 ns step passed that point, and the latch had resolved to 0.63 and 0.36 V 0.6 ns after the clock edge. Four settings were tried on the stopped deck from the sign-off run:
+
+| Setting | Result at ss | CPU time |
+|---|---|---|
+| tmax 0.25 ns | finished, count 162, f_osc 8.0796 MHz | not recorded |
+| tmax 0.4 ns | finished, count 162, f_osc 8.0791 MHz | 410 s |
+| vntol = 1e-5 V | finished, count 162, f_osc 8.0788 MHz | 393 s |
+| maxord = 2, or trtol = 3 | stopped at 5.14 us, the same point | 162 s to the stop |
+
+vntol = 1e-5 V gave the same counts at tt (209) and ff (246) as the default, in 368 and 375 s against 371 and 379 s, so the deck keeps it.
+
+With the CMFB target offset added, the thd bench's test-mode run at ss sample 4 stopped at 0.82 us in the clean-clone CI run of 80fb7da, where the oscillation is still growing and the comparator decides on a small input at every clock edge. The same deck with a 0.25 ns step finished (count 173, 382 CPU-seconds), and so the bench now reruns a stopped test-mode transient once at 0.25 ns and keeps the stopped run's log beside it. A run that stops twice fails. The rerun costs time only where a run stops. On the ss deck the 0.25 ns run and the 0.5 ns run with vntol = 1e-5 V gave the same count, 162; no other deck was run at both steps. It stands in for a fix in the circuit, which the issue on the test-mode runs takes up.
