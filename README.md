@@ -30,25 +30,25 @@ The trim DAC has a vref port beyond the plan's list. Its vbp branch uses vref to
 
 ## Results
 
-Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run in a clean clone of commit 4bd9ad4 under the folder '/tmp/CI Final/HayGM', with an empty HOME and a read-only copy of the shared folder beside it, on 8 cores. The spec rows took 1426 s and the whole of CI 1508 s, 144.4 CPU-minutes, while `make model-grid` ran beside it on two more cores. The two-core run of a1da2e9 took 4204 s and 132.4 CPU-minutes with the same transistor figures. A later clean-clone run of 669e1b9, which adds the Q figures and nothing else, gave every row the same figure in 1239 s and 138.8 CPU-minutes on 8 cores with nothing beside it, and a clean clone of 862b723 held to two cores (`taskset -c 0,1 bash .ci/run`) gave them again in 3924 s and 126.8 CPU-minutes. haygm_ota and haygm_cmfb are simulated from their drawn layouts (the merged extraction below), while the bias, the DAC, the negative-gm pair, the test switch and the comparator are still schematics, which is why the status column reads 'on the schematic'. The model row compares the Verilog-A model with those transistors, the logic rows are Icarus runs of the counter and the flow rows come from OpenROAD. Every row that is missed stands in signoff/pending with its reason and figure. All four planted faults (start-up device removed, triode pair in series, two DAC bits exchanged, the counter's edge detector on the first synchroniser flop) are caught in the same run (48 s). The datasheet, doc/datasheet.md, holds the same figures with their margins.
+Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run in a clean clone of commit 7ca6426 under the folder '/tmp/CI Two/HayGM', with an empty HOME and a read-only copy of the shared folder beside it, on 8 cores with nothing beside it. It ended in SIGNOFF PASS for both configurations, and the whole of CI took 1779 s and 161.2 CPU-minutes, above the 150 CPU-minutes aimed at (pending row ci_cpu_budget). The two-core run of 862b723, before the Q centring, took 3924 s and 126.8 CPU-minutes. haygm_ota and haygm_cmfb are simulated from their drawn layouts (the merged extraction below), while the bias, the DAC, the negative-gm pair, the test switch and the comparator are still schematics, which is why the status column reads 'on the schematic'. The model row compares the Verilog-A model with those transistors, the logic rows are Icarus runs of the counter and the flow rows come from OpenROAD. All four planted faults (start-up device removed, triode pair in series, two DAC bits exchanged, the counter's edge detector on the first synchroniser flop) are caught in the same run (59 s). The datasheet, doc/datasheet.md, holds the same figures with their margins.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| f-3dB error from 10 MHz at -40, 27 and 105 C, code held from the 27 C trim, on transistors | at least -7, at most 7 | 6.15 | % | ff | -6.042 | 6.15 | met on the schematic |
-| f-3dB error from 10 MHz at mid code and -40, 27 and 105 C, untrimmed spread (reported) | no limit | 2.299 | % | tt | -23.947 | 35.708 | measured on the schematic (stretch) |
-| passband peaking at the trimmed code, at -40, 27 and 105 C, on transistors | at most 0.5 | 0.1135 | dB | ff | 0 | 0.1135 | met on the schematic |
-| integrated differential output noise, 10 kHz to 10 MHz, at the trimmed code and -40, 27 and 105 C, estimate from .noise, extracted core in the filter | at most 300 | 184.02 | uV | ff | 137.34 | 184.02 | met on the schematic |
-| THD at 200 mVpp differential and 1 MHz, trimmed, mismatch included, on transistors | at most -40 | -52.53 | dBc | ss sample 1 | -67.58 | -52.53 | met on the schematic |
-| THD at 400 mVpp differential and 1 MHz, trimmed, mismatch included | at most -40 | -47.57 | dBc | ss sample 1 | -55.49 | -47.57 | met on the schematic (stretch) |
-| passband gain at 1 MHz after trim, whole circuit with its logic, on transistors | at least -1, at most 1 | -0.6455 | dB | ss sample 3 | -0.6455 | -0.2176 | met on the schematic |
-| f-3dB at the typical corner and mid code, untrimmed, on transistors | at least 9.3, at most 10.7 | 10.47 | MHz | tt | 10.47 | 10.47 | met on the schematic |
-| supply power at mid code, normal mode, from a transient | at most 1.2 | 0.82322 | mW | tt | 0.82322 | 0.82322 | met on the schematic |
-| phase margin of each CMFB loop, on transistors | at least 55 | 65.332 | deg | ff | 65.332 | 88.79 | met on the schematic |
-| each output common mode minus 0.85 V, mismatch included | at least -30, at most 30 | 20.432 | mV | ff sample 3 | -16.907 | 20.432 | met on the schematic |
-| least VDS - VDSsat of the tails and PMOS loads at code 31, outputs at the peaks of 200 mVpp | at least 0 | -3.956 | mV | ss temp=105 | -3.956 | 203.94 | missed on the schematic |
-| bias and output common mode settled after the supply ramp, self-biased start-up | at most 5 | 3.6325 | us | ss | 0 | 3.6325 | met on the schematic |
-| f-3dB implied by the test-mode count against the ac f-3dB at the same code, on transistors | at least -3, at most 3 | -2.22 | % | ff | -2.22 | 2.149 | met on the schematic |
-| Verilog-A model against transistors on f-3dB at mid code, parameters from block runs at the same corner | at least -2, at most 2 | 0.116 | % | ss | -0.065 | 0.116 | met on the schematic |
+| f-3dB error from 10 MHz at -40, 27 and 105 C, code held from the 27 C trim, on transistors | at least -7, at most 7 | 2.998 | % | ss | -1.608 | 2.998 | met on the schematic |
+| f-3dB error from 10 MHz at mid code and -40, 27 and 105 C, untrimmed spread (reported) | no limit | 1.128 | % | tt | -19.497 | 25.422 | measured on the schematic (stretch) |
+| passband peaking at the trimmed code, at -40, 27 and 105 C, on transistors | at most 0.5 | 0 | dB | tt | 0 | 0 | met on the schematic |
+| integrated differential output noise, 10 kHz to 10 MHz, at the trimmed code and -40, 27 and 105 C, estimate from .noise, extracted core in the filter | at most 300 | 176.37 | uV | tt | 134.12 | 176.37 | met on the schematic |
+| THD at 200 mVpp differential and 1 MHz, trimmed, mismatch included, on transistors | at most -40 | -51.91 | dBc | ss sample 1 | -67.77 | -51.91 | met on the schematic |
+| THD at 400 mVpp differential and 1 MHz, trimmed, mismatch included | at most -40 | -47.26 | dBc | ss sample 1 | -55.67 | -47.26 | met on the schematic (stretch) |
+| passband gain at 1 MHz after trim, whole circuit with its logic, on transistors | at least -1, at most 1 | -0.637 | dB | ss sample 3 | -0.637 | -0.2134 | met on the schematic |
+| f-3dB at the typical corner and mid code, untrimmed, on transistors | at least 9.3, at most 10.7 | 10.43 | MHz | tt | 10.43 | 10.43 | met on the schematic |
+| supply power at mid code, normal mode, from a transient | at most 1.2 | 0.82174 | mW | tt | 0.82174 | 0.82174 | met on the schematic |
+| phase margin of each CMFB loop, on transistors | at least 55 | 76.155 | deg | ff | 76.155 | 97.932 | met on the schematic |
+| each output common mode minus 0.85 V, mismatch included | at least -30, at most 30 | -23.42 | mV | ss sample 4 | -23.42 | 17.062 | met on the schematic |
+| least VDS - VDSsat of the tails and PMOS loads at code 31, outputs at the peaks of 200 mVpp | at least 0 | 3.273 | mV | ss temp=105 | 3.273 | 203.29 | met on the schematic |
+| bias and output common mode settled after the supply ramp, self-biased start-up | at most 5 | 3.6225 | us | ss | 0 | 3.6225 | met on the schematic |
+| f-3dB implied by the test-mode count against the ac f-3dB at the same code, on transistors | at least -3, at most 3 | -0.323 | % | ss | -0.323 | 0.284 | met on the schematic |
+| Verilog-A model against transistors on f-3dB at mid code, parameters from block runs at the same corner | at least -2, at most 2 | 0.142 | % | ss | -0.069 | 0.142 | met on the schematic |
 | self-checking counter bench around the filter's behavioural model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs after reset that are X or Z | at most 0 | 0 |  | tt | 0 | 0 | met |
 | DRC violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -58,9 +58,9 @@ Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run i
 
 The last row, dac_law_monotonic, is the project's own, in signoff/haygm.toml. It holds the trim DAC's law monotonic, which the trim procedure's prediction of every code needs.
 
-With the degenerated negative-gm tail every ss mismatch sample now trims (the thd bench's counts at ss run from 146 to 156), so the THD and gain rows are measured on all fifteen samples; before, ss samples 2 and 3 stopped in the trim procedure with counts of 40 and 103.
+Every ss mismatch sample trims (the thd bench's counts at ss run from 163 to 175), so the THD and gain rows are measured on all fifteen samples. The test-mode run of ss sample 4 stopped with 'timestep too small' at the 0.5 ns step and finished when the bench reran it at 0.25 ns (design note Test-mode runs that stop with 'timestep too small').
 
-The drawn core's own configuration, `signoff run signoff/haygm_core.toml`, passes in the same CI run: zero DRC errors, LVS match, and a CMFB phase margin of 88.5 deg worst on the extracted core (core bench, 88.5 at tt, 92.8 at ss, 90.6 at ff).
+The drawn core's own configuration, `signoff run signoff/haygm_core.toml`, passes in the same CI run: zero DRC errors, LVS match, and a CMFB phase margin of 88.5 deg worst on the extracted core (core bench, 88.5 at tt to 92.8).
 
 Block figures at tt from `make ota_dc` (schematic) on the haygm_ota of that commit: G = 364 uS, G/gm1 = 0.505 with beta1/beta3 = 4.6, G ripple 1.27% over +/-100 mV and 4.91% over +/-200 mV, differential output conductance 5.34 uS (1.47% of G) per output, output capacitance 742 fF and input capacitance 182 fF. The bias_dac bench gives 9.98 uA mean and 2.27% sigma of the mid-code current over 20 samples at tt (`signoff sim signoff/haygm.toml bias_dac --corner tt --samples 20`).
 
@@ -101,11 +101,11 @@ model/haygm.va is the behavioural model of the filter (module haygm_model), comp
 
 | Corner | f-3dB, model and transistors (MHz) | f3db_err_pct | Q, model and transistors | f_osc, model and tm bench (MHz) |
 |---|---|---|---|---|
-| tt | 10.474, 10.479 | -0.048 | 0.761, 0.766 | 9.673, 9.670 |
-| ss | 7.614, 7.605 | +0.116 | 0.735, 0.740 | 7.233, 7.219 |
-| ff | 13.123, 13.132 | -0.065 | 0.782, 0.787 | 11.903, 11.888 |
+| tt | 10.440, 10.440 | +0.008 | 0.702, 0.708 | 10.442, 10.421 |
+| ss | 8.062, 8.050 | +0.142 | 0.696, 0.702 | 8.095, 8.065 |
+| ff | 12.217, 12.226 | -0.069 | 0.700, 0.706 | 12.345, 12.310 |
 
-These come from `signoff sim signoff/haygm.toml model --corner CORNER` and the tm bench at the same corner. Q is |H(f0)|/|H(0)| at f0, where the phase has turned 90 degrees from DC (measure.f0_and_q). The ac bench and the trim bench print it too, the trim bench at each temperature for the trimmed code and for mid code. The bench also measures G at every trim code and prints the least step between adjacent codes, which the project's own row dac_law_monotonic holds above zero (+1.40% at ff). The planted fault tests/faults/dac_bits_exchanged.patch exchanges the weights of bits 3 and 4 of the DAC. The model follows it and still agrees with the transistors, and the step from code 15 to 16 reads -34.0% at tt, which the row fails.
+These come from the model bench and the tm bench at each corner in the clean-clone CI run of 7ca6426. Q is |H(f0)|/|H(0)| at f0, where the phase has turned 90 degrees from DC (measure.f0_and_q). The ac bench and the trim bench print it too, the trim bench at each temperature for the trimmed code and for mid code. The bench also measures G at every trim code and prints the least step between adjacent codes, which the project's own row dac_law_monotonic holds above zero (+1.40% at ff, code 30 to 31). The planted fault tests/faults/dac_bits_exchanged.patch exchanges the weights of bits 3 and 4 of the DAC. The model follows it and still agrees with the transistors, and the step from code 15 to 16 reads -34.0% at tt, which the row fails.
 
 `make q-budget` builds the model's Q up from the MIM capacitors alone, term by term, at each corner and temperature (design note Q budget from the model's terms). On the present design the device capacitance, mostly the gate oxide at Y, lowers Q by 4 to 10%, least at ss, where the losses lower it most, so the two terms offset each other over the corners (design note Q centred on Butterworth). `make model-spectra` and `make model-grid` carry on the model what is too long for CI: harmonics and two-tone intermodulation at 200 and 400 mVpp, and the trim over the whole grid of corners, supplies and temperatures with mismatch draws of the block parameters. Their results are in the documents Spectra of the model and Trim of the model over the grid in doc/, failures included. The grid's worst trimmed error is +8.17% at ss, 1.32 V, 105 C with mismatch, beyond the +/-7% of the specification, and at 1.08 V and 27 C the model's test mode does not oscillate; both stand in signoff/pending. The model's THD comes from the cells' cubic term alone, so it reads 7.6 to 26.5 dB below the transistors' at 200 mVpp and serves for the shape of THD against amplitude, not for its level.
 

@@ -57,25 +57,25 @@ Every figure below comes from the run named under the table. Figures marked "tra
 
 <!-- results table: written by doc/make_datasheet.py; do not edit by hand -->
 
-Source run: signoff run signoff/haygm.toml, run by .ci/run on a clean clone of commit 4bd9ad4 with 8 cores (1508 s, 144.4 CPU-minutes for the whole of CI).
+Source run: bash .ci/run, clean clone of 7ca6426, 8 cores.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
-| f3db_trimmed | at least -7, at most 7 % | 6.15 % | ff | 0.85 % | transistors, extracted core |
-| f3db_untrimmed | reported (stretch) | 35.71 % | ff |  | transistors, extracted core |
-| peaking | at most 0.5 dB | 0.1135 dB | ff | 0.3865 dB | transistors, extracted core |
-| noise | at most 300 uV | 184 uV | ff | 116 uV | transistors, extracted core |
-| thd | at most -40 dBc | -52.53 dBc | ss sample 1 | 12.53 dBc | transistors, extracted core |
-| thd_400mvpp | at most -40 dBc (stretch) | -47.57 dBc | ss sample 1 | 7.57 dBc | transistors, extracted core |
-| function_corners | at least -1, at most 1 dB | -0.6455 dB | ss sample 3 | 0.3545 dB | transistors, extracted core |
-| function_typ | at least 9.3, at most 10.7 MHz | 10.47 MHz | tt | 0.2297 MHz | transistors, extracted core |
-| power | at most 1.2 mW | 0.8232 mW | tt | 0.3768 mW | transistors, extracted core |
-| cmfb_phase_margin | at least 55 deg | 65.33 deg | ff | 10.33 deg | transistors, extracted core |
-| cm_error | at least -30, at most 30 mV | 20.43 mV | ff sample 3 | 9.568 mV | transistors, extracted core |
-| saturation | at least 0 mV | -3.956 mV | ss temp=105 | -3.956 mV | transistors, extracted core |
-| startup | at most 5 us | 3.632 us | ss | 1.368 us | transistors, extracted core |
-| test_mode | at least -3, at most 3 % | -2.22 % | ff | 0.78 % | transistors, extracted core |
-| model_agreement | at least -2, at most 2 % | 0.116 % | ss | 1.884 % | model against transistors |
+| f3db_trimmed | at least -7, at most 7 % | 2.998 % | ss | 4.002 % | transistors, extracted core |
+| f3db_untrimmed | reported (stretch) | 25.42 % | ff |  | transistors, extracted core |
+| peaking | at most 0.5 dB | 0 dB | tt | 0.5 dB | transistors, extracted core |
+| noise | at most 300 uV | 176.4 uV | tt | 123.6 uV | transistors, extracted core |
+| thd | at most -40 dBc | -51.91 dBc | ss sample 1 | 11.91 dBc | transistors, extracted core |
+| thd_400mvpp | at most -40 dBc (stretch) | -47.26 dBc | ss sample 1 | 7.26 dBc | transistors, extracted core |
+| function_corners | at least -1, at most 1 dB | -0.637 dB | ss sample 3 | 0.363 dB | transistors, extracted core |
+| function_typ | at least 9.3, at most 10.7 MHz | 10.43 MHz | tt | 0.2705 MHz | transistors, extracted core |
+| power | at most 1.2 mW | 0.8217 mW | tt | 0.3783 mW | transistors, extracted core |
+| cmfb_phase_margin | at least 55 deg | 76.15 deg | ff | 21.15 deg | transistors, extracted core |
+| cm_error | at least -30, at most 30 mV | -23.42 mV | ss sample 4 | 6.58 mV | transistors, extracted core |
+| saturation | at least 0 mV | 3.273 mV | ss temp=105 | 3.273 mV | transistors, extracted core |
+| startup | at most 5 us | 3.623 us | ss | 1.377 us | transistors, extracted core |
+| test_mode | at least -3, at most 3 % | -0.323 % | ss | 2.677 % | transistors, extracted core |
+| model_agreement | at least -2, at most 2 % | 0.142 % | ss | 1.858 % | model against transistors |
 | logic_bench | at most 0 | 0  | tt | 0 | RTL, Icarus |
 | logic_reset | at most 0 | 0  | tt | 0 | RTL, Icarus |
 | flow_violations | at most 0 | 0  | tt | 0 | OpenROAD flow |
