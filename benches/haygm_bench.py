@@ -135,13 +135,23 @@ def run(env, name, lines):
 
 
 def trim_at_27c(env):
-    """Run test mode at code 16 and 27 C, print the count; return the code the trim procedure picks and the run."""
+    """Run test mode at code 16 and 27 C, print the count; return the trim procedure's pick and the run."""
     from trim import haygm_trim
     oscillation = test_mode(env, 16, 27)
-    code = haygm_trim.pick_code(oscillation["count"], haygm_trim.load_law()).code
+    trim = haygm_trim.pick_code(oscillation["count"], haygm_trim.load_law())
     print(f"count = {oscillation['count']}")
-    print(f"code = {code}")
-    return code, oscillation
+    print(f"code = {trim.code}")
+    return trim, oscillation
+
+
+def code_from_environment(variable, default):
+    """A trim code from the environment variable, or the default when it is unset."""
+    text = os.environ.get(variable)
+    if text is None:
+        return default
+    if not re.fullmatch(r"[0-9]{1,2}", text) or not 0 <= int(text) <= 31:
+        raise BenchError(f"{variable} must be a whole number from 0 to 31, got {text!r}")
+    return int(text)
 
 
 def bench_main(main, bench):

@@ -1,12 +1,11 @@
 """Output common modes and saturation margins"""
 
-import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches.haygm_bench import ROOT, BenchError, bench_main, environment, includes, one, run  # noqa: E402
+from benches.haygm_bench import (ROOT, BenchError, bench_main, code_from_environment, environment,  # noqa: E402
+                                 includes, one, run)
 
 CM_CODES = [0, 16, 31]
 MARGIN_CODE = 31
@@ -148,19 +147,9 @@ def deck(env, margins):
     return lines
 
 
-def margin_code():
-    """HAYGM_MARGIN_CODE if set, else code 31."""
-    text = os.environ.get(MARGIN_CODE_VARIABLE)
-    if text is None:
-        return MARGIN_CODE
-    if not re.fullmatch(r"[0-9]{1,2}", text) or not 0 <= int(text) <= 31:
-        raise BenchError(f"{MARGIN_CODE_VARIABLE} must be a whole number from 0 to 31, got {text!r}")
-    return int(text)
-
-
 def main():
     env = environment()
-    env["margin_code"] = margin_code()
+    env["margin_code"] = code_from_environment(MARGIN_CODE_VARIABLE, MARGIN_CODE)
 
     # Find the watched fingers in the netlist under test
     # The filter's own fingers are read rather than a replica's, so every mismatch

@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -11,8 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
-from benches.haygm_bench import (ROOT, BenchError, ac_response, bench_main, code_bits, environment,  # noqa: E402
-                                 includes, one, run)
+from benches.haygm_bench import (ROOT, BenchError, ac_response, bench_main, code_bits,  # noqa: E402
+                                 code_from_environment, environment, includes, one, run)
 from model import haygm_model  # noqa: E402
 
 TOP = ROOT / "cells" / "haygm.spice"
@@ -39,12 +38,7 @@ DC_OPTIONS = ".option reltol=1e-5"
 
 def model_code():
     """The trim code of every block run: HAYGM_MODEL_CODE if set, else mid code."""
-    text = os.environ.get(CODE_VARIABLE)
-    if text is None:
-        return MID_CODE
-    if not re.fullmatch(r"[0-9]{1,2}", text) or int(text) not in CODES:
-        raise BenchError(f"{CODE_VARIABLE} must be a whole number from 0 to 31, got {text!r}")
-    return int(text)
+    return code_from_environment(CODE_VARIABLE, MID_CODE)
 
 
 def supply(env, code):

@@ -35,7 +35,7 @@ def main():
     env = environment()
 
     # trim once at 27 C
-    code, _ = trim_at_27c(env)
+    code = trim_at_27c(env)[0].code
 
     # drive 200 and 400 mVpp differential at 1 MHz
     thd, gain_db = tone(env, code, 0.2, "tone_200mvpp")

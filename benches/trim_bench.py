@@ -5,7 +5,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.haygm_bench import ac_response, bench_main, environment, trim_at_27c  # noqa: E402
-from trim import haygm_trim  # noqa: E402
 
 MID_CODE = 16
 TEMPS = [-40, 27, 105]
@@ -16,7 +15,8 @@ def main():
     env = environment()
 
     # trim once at 27 C
-    code, oscillation = trim_at_27c(env)
+    trim, oscillation = trim_at_27c(env)
+    code = trim.code
 
     # measure untrimmed and trimmed with the code held
     untrimmed = ac_response(env, MID_CODE, TEMPS, name="ac_untrimmed")
@@ -24,7 +24,7 @@ def main():
 
     # the test-mode constant where the trim uses it: mid code and 27 C, the count's implied f-3dB against ac
     room = untrimmed[TEMPS.index(27)]
-    implied_mhz = haygm_trim.load_law().k * oscillation["count"] * haygm_trim.HZ_PER_COUNT / 1e6
+    implied_mhz = trim.f_implied_hz / 1e6
     print(f"f_osc_mhz_27c = {oscillation['f_osc_mhz']:.4f}")
     print(f"x_amp_mvpp_27c = {oscillation['x_amp_mvpp']:.1f}")
     print(f"f3db_over_fosc_27c = {room['f3db_mhz'] / oscillation['f_osc_mhz']:.4f}")
