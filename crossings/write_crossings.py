@@ -7,6 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "crossings"
 sys.path.insert(0, str(ROOT / "crossings"))
+sys.path.insert(0, str(ROOT))
+from measure.paths import relative_paths  # noqa: E402
 from run_crossings import BENCHES, crossings  # noqa: E402
 
 BLOCKS = {
@@ -73,14 +75,14 @@ def cell_text(row, crossing, values):
 
 
 def reason(output):
-    """The first line of a run's output that names a failure, else its last line."""
+    """The first line of a run's output that names a failure, else its last line, with paths from the root."""
     if not output.exists():
         return "not run"
     text = output.read_text().strip().splitlines()
     for line in text:
         if "failed" in line or "rror" in line or "exited with" in line:
-            return line.strip()
-    return text[-1].strip() if text else "no output"
+            return relative_paths(line.strip())
+    return relative_paths(text[-1].strip()) if text else "no output"
 
 
 def main():

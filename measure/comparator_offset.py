@@ -8,6 +8,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from measure.paths import relative_paths, repository_path  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -25,7 +27,7 @@ def failure_reason(log):
     """The first line of a run's log that says why it failed, or a plain note."""
     for line in log.read_text(errors="replace").splitlines():
         if "failed" in line or "rror" in line:
-            return line.strip()
+            return relative_paths(line.strip())
     return "no figure printed"
 
 
@@ -47,7 +49,7 @@ def collect(folder, bench, log_name, name):
         else:
             failed[sample.name] = failure_reason(log)
     if not runs:
-        raise ValueError(f"no mismatch sample with '{name} = number' in {log_name} under {root}")
+        raise ValueError(f"no mismatch sample with '{name} = number' in {log_name} under {repository_path(root)}")
     return runs, failed
 
 
@@ -174,7 +176,7 @@ def main():
     arguments.output.write_text(document(swings, offsets, rows, least_run, failed, source_commit()))
     for row in rows:
         print(f"{row['corner']}: offset mean {row['mean']:.3f} mV, sigma {row['sigma']:.3f} mV")
-    print(f"least x_amp_mvpp {swings[least_run]:.1f} in {least_run}; wrote {arguments.output}")
+    print(f"least x_amp_mvpp {swings[least_run]:.1f} in {least_run}; wrote {repository_path(arguments.output)}")
     _, _, met = budget(swings, rows, least_run)
     if failed or not met:
         print("comparator_offset: the budget is not met (a miss or a run with no figure)", file=sys.stderr)

@@ -61,3 +61,24 @@ def test_no_runs_is_an_error(tmp_path):
         comparator_offset.collect(tmp_path / "tm", "tm", "command.log", "x_amp_mvpp")
     result = run_script(tmp_path, tmp_path / "offset.md")
     assert result.returncode == 1 and not (tmp_path / "offset.md").exists()
+
+
+# a failed run's log path is written from the repository root, or named as lying outside it
+@pytest.mark.parametrize("inside, expected", [
+    (True, "see build/comparator_offset/tm/spec/tm/ss_sample_2/test_mode.log |"),
+    (False, "see test_mode.log in a folder outside the repository |"),
+])
+def test_paths_are_relative_to_the_repository(tmp_path, inside, expected):
+    runs = ROOT / "build" / "comparator_offset" if inside else tmp_path / "runs"
+    write_runs(tmp_path, "tm", "command.log", {"ss_sample_1": 80.0, "ss_sample_2": None, "ff_sample_1": 380.0})
+    write_runs(tmp_path, "comparator", "run.log", {"ss_sample_1": 0.5, "ss_sample_2": -0.4,
+                                                    "ff_sample_1": 0.3, "ff_sample_2": -0.2})
+    log = (ROOT / "tests" / "cases" / "comparator_offset_stopped.log").read_text().replace("@RUNS@", str(runs))
+    (tmp_path / "tm" / "spec" / "tm" / "ss_sample_2" / "command.log").write_text(log)
+    print(f"writing offset.md with the runs {'inside' if inside else 'outside'} the repository")
+    result = run_script(tmp_path, tmp_path / "offset.md")
+    text = (tmp_path / "offset.md").read_text()
+    assert result.returncode == 1
+    assert f"| tm ss_sample_2 | tm bench failed: ngspice failed on test_mode.sp (exit 1); {expected}" in text
+    assert str(ROOT) not in text + result.stdout + result.stderr
+    assert str(tmp_path) not in text + result.stdout + result.stderr

@@ -78,3 +78,29 @@ def test_exit_status(tmp_path):
     write_run(tmp_path / "miss", "ss_sample_1", dict(GOOD, f3db_mhz_27c=10.8))
     assert mismatch_trim.main([str(tmp_path / "miss"), str(tmp_path / "miss.md")]) == 1
     assert "f-3dB +8.00% at 27 C" in (tmp_path / "miss.md").read_text()
+
+
+# a stopped run's log path is written from the repository root, or named as lying outside it
+@pytest.mark.parametrize("inside, expected", [
+    (True, "see build/trim_mismatch/spec/trim/ss_sample_2/test_mode.log"),
+    (False, "see test_mode.log in a folder outside the repository"),
+])
+def test_paths_are_relative_to_the_repository(tmp_path, inside, expected):
+    runs = ROOT / "build" / "trim_mismatch" if inside else tmp_path / "runs"
+    log = (ROOT / "tests" / "cases" / "trim_mismatch_stopped.log").read_text().replace("@RUNS@", str(runs))
+    write_run(tmp_path, "ss_sample_1", GOOD)
+    write_run(tmp_path, "ss_sample_2", {}, log)
+    output = tmp_path / "trim_mismatch.md"
+    print(f"writing {output.name} with the runs {'inside' if inside else 'outside'} the repository")
+    assert mismatch_trim.main([str(tmp_path), str(output), "--command", f"make trim-mismatch RUNS={runs}"]) == 1
+    text = output.read_text()
+    assert expected in text
+    assert str(ROOT) not in text and str(tmp_path) not in text
+
+
+# the folder of a call without samples is named from the repository root too
+def test_error_names_no_absolute_folder(tmp_path, capsys):
+    assert mismatch_trim.main([str(tmp_path), str(tmp_path / "out.md")]) == 1
+    error = capsys.readouterr().err
+    assert "trim in a folder outside the repository" in error
+    assert str(tmp_path) not in error

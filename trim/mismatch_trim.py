@@ -8,6 +8,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from measure.paths import relative_paths, repository_path  # noqa: E402
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 TEMPS = {"m40": -40, "27": 27, "105": 105}
 TARGET_MHZ = 10.0
@@ -35,7 +38,7 @@ def read_figures(log):
 def failure_reason(log):
     for line in log.read_text(errors="replace").splitlines():
         if "failed" in line or "rror" in line:
-            return line.strip()
+            return relative_paths(line.strip())
     return "no figures printed"
 
 
@@ -47,7 +50,7 @@ def collect(folder):
     root = Path(folder) / "spec" / "trim"
     samples = sorted(path for path in root.glob("*_sample_*") if path.is_dir())
     if not samples:
-        raise MismatchTrimError(f"no mismatch sample folders under {root}")
+        raise MismatchTrimError(f"no mismatch sample folders under {repository_path(root)}")
     runs, failed = {}, {}
     for sample in samples:
         log = sample / "command.log"
@@ -94,7 +97,7 @@ def document(runs, failed, source, command):
              "Match is the count's implied f-3dB (k times the count's frequency) against the ac f-3dB at code 16 "
              "and 27 C. Limits: f-3dB within +/-7% of 10 MHz at every temperature (the specification's "
              "f3db_trimmed) and the match within +/-3% (the design target of the test mode).", "",
-             f"Source: {source}. Command: `{command}`.", "",
+             f"Source: {source}. Command: `{relative_paths(command)}`.", "",
              "| Sample | Count | Code | f_osc 27 C (MHz) | X swing 27 C (mVpp) | f-3dB / f_osc 27 C | Match (%) "
              "| Q 27 C | f-3dB error -40 C (%) | 27 C (%) | 105 C (%) | Misses |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -155,7 +158,7 @@ def main(argv=None):
     Path(arguments.output).write_text(document(runs, failed, source_commit(), arguments.command))
     missed = [run for run, figures in runs.items() if misses(run, figures)]
     print(f"mismatch_trim: {len(runs)} samples finished, {len(failed)} stopped, {len(missed)} miss; "
-          f"wrote {arguments.output}")
+          f"wrote {repository_path(arguments.output)}")
     return 1 if failed or missed else 0
 
 

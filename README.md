@@ -199,11 +199,11 @@ The extracted netlists renumber the devices, so a probe such as @n.xdut.xg1.xt1.
 
 | Corner | cm_err_mv, 5 samples, extracted | cm_err_mv, 5 samples, schematic | sat_margin_mv at -40, 27, 105 C, extracted | sat_margin_mv at -40, 27, 105 C, schematic |
 |---|---|---|---|---|
-| tt | -22.7 to 20.6 | -12.8 to 13.7 | 179.3, 143.2, 69.1 | 178.6, 142.5, 69.4 |
-| ss | -29.2 to 15.5 | -21.0 to 8.1 | 71.8, 37.8, 0.74 | 70.9, 37.0, 0.21 |
-| ff | -16.2 to 26.1 | -4.0 to 20.0 | 212.2, 160.1, 76.1 | 212.7, 160.3, 76.3 |
+| tt | -17.18 to 12.77 | -11.99 to 11.30 | 178.9, 130.2, 52.1 | 180.1, 131.1, 52.8 |
+| ss | -23.42 to 9.60 | -17.47 to 6.50 | 74.6, 40.6, 3.27 | 73.8, 39.8, 2.55 |
+| ff | -10.02 to 17.06 | -8.17 to 17.81 | 203.3, 148.7, 61.0 | 204.1, 149.3, 61.1 |
 
-These come from `signoff sim signoff/haygm.toml headroom --corner CORNER`, with `--schematic` for the schematic columns. The least margin at ss, 105 C belongs to the CMFB loads of G2 (XCP and XCN) at the output peaks. The common-mode spread is wider on the extracted core, where every finger takes its own mismatch draw, and ss sample 4 comes within 0.8 mV of the -30 mV limit.
+These come from `make rtl extract` and then `signoff sim signoff/haygm.toml headroom --corner tt,ss,ff --samples 5 -j 2 --out build/h3/headroom_extracted`, and the same with `--schematic --out build/h3/headroom_schematic` for the schematic columns, on commit f4e222a with its cells, signoff configuration and headroom bench code unchanged. The saturation row brings its own -40, 27 and 105 C, so no `--at` is given. The least margin at ss, 105 C belongs to the CMFB loads of G2 (XCP and XCN) at the output peaks. The common-mode spread is wider on the extracted core, where every finger takes its own mismatch draw, and ss sample 4 comes closest to the limit, at -23.42 mV or 6.58 mV inside -30 mV.
 
 `make ota_dc` runs its bench on the schematic, because G/gm1 needs the gm of XM1 by name. The g_temp bench no longer prints gm1 and the bias core's gm, so it runs on the extracted core. There it gives G = 356.5 uS at tt, 27 C against 364.8 uS on the schematic, and a drift from 27 to -40 C of -2.79% against -1.64%. The schematic gives exactly the same figures when XM3 and XM4 are each split into the 0.88 and 0.87 um units of the layout, so the shift comes from the narrower triode devices in the model, not from wiring. The 2.3% loss of G accounts for about a third of the f-3dB drop above.
 

@@ -68,10 +68,10 @@ These runs are failures, not skipped samples: the budget is not met while any of
 | Run | Reason |
 |---|---|
 | comparator ff_sample_16 | Error: measure  t_down  when(WHEN) : out of interval |
-| tm ff_sample_11 | tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/comparator_offset/tm/spec/tm/ff_sample_11/test_mode.log |
-| tm ss_sample_13 | tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/comparator_offset/tm/spec/tm/ss_sample_13/test_mode.log |
-| tm ss_sample_14 | tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/comparator_offset/tm/spec/tm/ss_sample_14/test_mode.log |
-| tm ss_sample_16 | tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/comparator_offset/tm/spec/tm/ss_sample_16/test_mode.log |
-| tm ss_sample_17 | tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/comparator_offset/tm/spec/tm/ss_sample_17/test_mode.log |
-| tm ss_sample_19 | tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/comparator_offset/tm/spec/tm/ss_sample_19/test_mode.log |
-| tm ss_sample_3 | tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/comparator_offset/tm/spec/tm/ss_sample_3/test_mode.log |
+| tm ff_sample_11 | tm bench failed: ngspice failed on test_mode.sp (exit 1); see build/comparator_offset/tm/spec/tm/ff_sample_11/test_mode.log |
+| tm ss_sample_13 | tm bench failed: ngspice failed on test_mode.sp (exit 1); see build/comparator_offset/tm/spec/tm/ss_sample_13/test_mode.log |
+| tm ss_sample_14 | tm bench failed: ngspice failed on test_mode.sp (exit 1); see build/comparator_offset/tm/spec/tm/ss_sample_14/test_mode.log |
+| tm ss_sample_16 | tm bench failed: ngspice failed on test_mode.sp (exit 1); see build/comparator_offset/tm/spec/tm/ss_sample_16/test_mode.log |
+| tm ss_sample_17 | tm bench failed: ngspice failed on test_mode.sp (exit 1); see build/comparator_offset/tm/spec/tm/ss_sample_17/test_mode.log |
+| tm ss_sample_19 | tm bench failed: ngspice failed on test_mode.sp (exit 1); see build/comparator_offset/tm/spec/tm/ss_sample_19/test_mode.log |
+| tm ss_sample_3 | tm bench failed: ngspice failed on test_mode.sp (exit 1); see build/comparator_offset/tm/spec/tm/ss_sample_3/test_mode.log |

@@ -30,11 +30,11 @@ These runs printed no figure. The first line of each run's output that says why 
 
 | Crossing | Bench | Reason |
 |---|---|---|
-| ss_hot | tm | tm ss_hot temp=105.0: the command of bench tm exited with 1: tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/crossings/ss_hot/tm/spec/tm/ss_hot_temp_105.0/test_mode.log; see build/crossings/ss_hot/tm/spec/tm/ss_hot_temp_105.0/command.log |
-| ss_high_supply | cmfb | cmfb ss_high_supply temp=-40.0: the command of bench cmfb exited with 1: cmfb bench failed: ngspice failed on cmfb.sp (exit 1); see /work/main/build/crossings/ss_high_supply/cmfb/spec/cmfb/ss_high_supply_temp_-40.0/cmfb.log; see build/crossings/ss_high_supply/cmfb/spec/cmfb/ss_high_supply_temp_-40.0/command.log |
-| ss_high_supply | headroom | headroom ss_high_supply temp=-40.0: the command of bench headroom exited with 1: headroom bench failed: ngspice failed on headroom.sp (exit 1); see /work/main/build/crossings/ss_high_supply/headroom/spec/headroom/ss_high_supply_temp_-40.0/headroom.log; see build/crossings/ss_high_supply/headroom/spec/headroom/ss_high_supply_temp_-40.0/command.log |
-| ff_low_supply | tm | tm ff_low_supply temp=105.0: the command of bench tm exited with 1: tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/crossings/ff_low_supply/tm/spec/tm/ff_low_supply_temp_105.0/test_mode.log; see build/crossings/ff_low_supply/tm/spec/tm/ff_low_supply_temp_105.0/command.log |
-| ss_fast_passives | tm | tm ss_fast_passives temp=-40.0: the command of bench tm exited with 1: tm bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/crossings/ss_fast_passives/tm/spec/tm/ss_fast_passives_temp_-40.0/test_mode.log; see build/crossings/ss_fast_passives/tm/spec/tm/ss_fast_passives_temp_-40.0/command.log |
+| ss_hot | tm | tm ss_hot temp=105.0: the command of bench tm exited with 1: tm bench failed: ngspice failed on test_mode.sp (exit 1); see build/crossings/ss_hot/tm/spec/tm/ss_hot_temp_105.0/test_mode.log; see build/crossings/ss_hot/tm/spec/tm/ss_hot_temp_105.0/command.log |
+| ss_high_supply | cmfb | cmfb ss_high_supply temp=-40.0: the command of bench cmfb exited with 1: cmfb bench failed: ngspice failed on cmfb.sp (exit 1); see build/crossings/ss_high_supply/cmfb/spec/cmfb/ss_high_supply_temp_-40.0/cmfb.log; see build/crossings/ss_high_supply/cmfb/spec/cmfb/ss_high_supply_temp_-40.0/command.log |
+| ss_high_supply | headroom | headroom ss_high_supply temp=-40.0: the command of bench headroom exited with 1: headroom bench failed: ngspice failed on headroom.sp (exit 1); see build/crossings/ss_high_supply/headroom/spec/headroom/ss_high_supply_temp_-40.0/headroom.log; see build/crossings/ss_high_supply/headroom/spec/headroom/ss_high_supply_temp_-40.0/command.log |
+| ff_low_supply | tm | tm ff_low_supply temp=105.0: the command of bench tm exited with 1: tm bench failed: ngspice failed on test_mode.sp (exit 1); see build/crossings/ff_low_supply/tm/spec/tm/ff_low_supply_temp_105.0/test_mode.log; see build/crossings/ff_low_supply/tm/spec/tm/ff_low_supply_temp_105.0/command.log |
+| ss_fast_passives | tm | tm ss_fast_passives temp=-40.0: the command of bench tm exited with 1: tm bench failed: ngspice failed on test_mode.sp (exit 1); see build/crossings/ss_fast_passives/tm/spec/tm/ss_fast_passives_temp_-40.0/test_mode.log; see build/crossings/ss_fast_passives/tm/spec/tm/ss_fast_passives_temp_-40.0/command.log |
 
 ## Figures
 

@@ -27,7 +27,7 @@ Source: commit 80fb7da. Command: `make trim-mismatch (--samples 10 --seed 7)`.
 | ss_sample_70008 | 169 | 25 | 8.4852 | 88.8 | 1.0122 | -1.93 | 0.7067 | +0.75 | +3.74 | -1.08 | none |
 | ss_sample_70009 | 160 | 28 | 8.0042 | 102.9 | 0.9797 | +1.70 | 0.6885 | -4.75 | +0.97 | -2.33 | none |
 | ss_sample_70010 | 173 | 24 | 8.6253 | 86.2 | 1.0050 | -0.53 | 0.7043 | -0.57 | +2.96 | -1.13 | none |
-| ss_sample_70005 | stopped: trim bench failed: ngspice failed on test_mode.sp (exit 1); see /work/main/build/trim_mismatch/spec/trim/ss_sample_70005/test_mode.log (missing count, code, f_osc_mhz_27c) | | | | | | | | | | run failed |
+| ss_sample_70005 | stopped: trim bench failed: ngspice failed on test_mode.sp (exit 1); see build/trim_mismatch/spec/trim/ss_sample_70005/test_mode.log (missing count, code, f_osc_mhz_27c) | | | | | | | | | | run failed |
 
 ## Summary
 
