@@ -138,7 +138,7 @@ def trim_at_27c(env):
     """Run test mode at code 16 and 27 C, print the count; return the trim procedure's pick and the run."""
     from trim import haygm_trim
     oscillation = test_mode(env, 16, 27)
-    trim = haygm_trim.pick_code(oscillation["count"], haygm_trim.load_law())
+    trim = haygm_trim.pick_code(oscillation["count"], haygm_trim.load_law(), env["vdd"])
     print(f"count = {oscillation['count']}")
     print(f"code = {trim.code}")
     return trim, oscillation

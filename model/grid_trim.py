@@ -224,7 +224,7 @@ def run_grid(arguments):
             continue
         part["count"], part["swing_mvpp"], part["weak"] = result
         try:
-            part["code"] = haygm_trim.pick_code(part["count"], law).code
+            part["code"] = haygm_trim.pick_code(part["count"], law, part["vdd"]).code
             part["status"] = "trimmed"
         except haygm_trim.TrimError as error:
             part["status"], part["reason"] = "refused", str(error)
@@ -314,7 +314,8 @@ def run_grid(arguments):
                                  f"trimmed f-3dB error {error:+.2f}% beyond +/-{LIMIT_PCT:g}%"))
     return {"parts": parts, "draws": draws, "blocks": blocks, "samples": samples, "nominal": nominal,
             "failures": failures, "calls": calls, "code_calls": code_calls, "ratio_sigma": ratio_sigma,
-            "g_sigma": g_sigma, "wanted": wanted, "mid_f3db": mid_f3db, "law_k": law.k}
+            "g_sigma": g_sigma, "wanted": wanted, "mid_f3db": mid_f3db,
+            "law_k": {vdd: haygm_trim.k_at(law, vdd) for vdd in SUPPLIES}}
 
 
 def spread_rows(result):
@@ -438,8 +439,11 @@ def write_document(path, result, arguments, command, cpu, wall):
               f"the parts whose test mode oscillates it is {worst_text(steady)}, and over the nominal parts "
               f"(draw 0) it is {worst_text([part for part in parts if part['draw'] == 0])}. "
               f"{len(result['failures'])} failures are listed below.", ""]
-    lines += [f"The model's own k is f-3dB at code 16 and 27 C over count times 50 kHz, for draw 0. The law table "
-              f"holds k = {result['law_k']:.4f}, so a model k above it trims the part high.", ""]
+    law_k = [f"{k:.4f} at {supply_text(vdd)}" for vdd, k in result["law_k"].items()]
+    law_k = ", ".join(law_k[:-1]) + " and " + law_k[-1]
+    lines += [f"The model's own k is f-3dB at code 16 and 27 C over count times 50 kHz, for draw 0. The trim "
+              f"procedure converts each part's count with the law table's k at the part's own supply, and the law "
+              f"table holds k = {law_k}. A model k above the law table's k at its supply trims the part high.", ""]
     rows = []
     for process in CORNERS:
         for vdd in SUPPLIES:
@@ -455,10 +459,12 @@ def write_document(path, result, arguments, command, cpu, wall):
                  if mid is not None and first["count"] else "")
             rows.append((process, supply_text(vdd), "" if first["count"] is None else first["count"],
                          first["code"] if first["code"] is not None else first["status"], k,
+                         f"{result['law_k'][vdd]:.4f}",
                          f"{len(codes)} of {len(group)}", f"{min(codes)} to {max(codes)}" if codes else "",
                          f"{sum(1 for part in group if part['weak'])}", *worst))
-    lines += table(["Process", "Supply", "Count, draw 0", "Code, draw 0", "k, draw 0", "Parts with a code",
-                    "Codes", "Test modes failing", "Worst error at -40 C (%)", "at 27 C (%)", "at 105 C (%)"], rows)
+    lines += table(["Process", "Supply", "Count, draw 0", "Code, draw 0", "k, draw 0", "Law table k",
+                    "Parts with a code", "Codes", "Test modes failing", "Worst error at -40 C (%)", "at 27 C (%)",
+                    "at 105 C (%)"], rows)
     lines += [""]
 
     lines += ["## Failures", ""]

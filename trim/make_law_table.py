@@ -2,21 +2,57 @@
 """Trim law table generator"""
 
 import argparse
+import csv
+import math
+import re
+import sys
 from pathlib import Path
+from typing import NamedTuple
 
+ROOT = Path(__file__).resolve().parent.parent
 CODES = range(32)
 MID_CODE = 16
+SUPPLIES = (1.08, 1.2, 1.32)
+PROCESSES = ("tt", "ss", "ff")
+TRIM_TEMP = 27.0
 SWEEP = Path(__file__).with_name("code_sweep_tt.txt")
-# f-3dB over the oscillation frequency at mid code, extracted core, from the two benches that read it:
-# the trim bench at 27 C, where the trim uses k (tt 1.0007, ss 1.0014, ff 0.9929), and the tm bench at each
-# corner's own temperature (tt 1.0007, ss -40 C 0.9968, ff 105 C 0.9922). k is the middle of the least and
-# the greatest, so every point lies within 0.47% of it (design note Q centred on Butterworth).
-# Runs: signoff sim signoff/haygm.toml trim and tm; the tm run at ss stopped with 'timestep too small'
-# at 5.14 us, and its ratio comes from its deck rerun by hand with a 0.25 ns step (f_osc 8.0796 MHz)
-# against the ac f-3dB at ss, -40 C, code 16 (8.0534 MHz).
-K_POINTS = {"trim tt 27 C": 1.0007, "trim ss 27 C": 1.0014, "trim ff 27 C": 0.9929,
-            "tm tt 27 C": 1.0007, "tm ss -40 C": 0.9968, "tm ff 105 C": 0.9922}
-K_MEASURED = round((min(K_POINTS.values()) + max(K_POINTS.values())) / 2, 4)
+POINTS = ROOT / "doc" / "trim_points.csv"
+POINT_COLUMNS = ["process", "vdd", "temp", "count", "f_osc_mhz", "x_amp_mvpp", "y_amp_mvpp", "f3db_over_fosc",
+                 "match_err_pct", "status"]
+
+
+class Point(NamedTuple):
+    process: str
+    vdd: float
+    temp: float
+    ratio: float
+
+
+class LeftOut(NamedTuple):
+    process: str
+    vdd: float
+    temp: float
+    status: str
+
+
+class Fit(NamedTuple):
+    k: float
+    distance_pct: float
+    points: int
+
+
+class PointsError(ValueError):
+    pass
+
+
+# f-3dB over the oscillation frequency at mid code, extracted core, at the sign-off corners whose tm bench runs
+# away from 27 C (signoff sim signoff/haygm.toml tm). The tm run at ss stopped with 'timestep too small' at
+# 5.14 us, and its ratio comes from its deck rerun by hand with a 0.25 ns step (f_osc 8.0796 MHz) against the ac
+# f-3dB at ss, -40 C, code 16 (8.0534 MHz).
+OTHER_TEMPERATURE_POINTS = (
+    Point("ss", 1.08, -40.0, 0.9968),
+    Point("ff", 1.32, 105.0, 0.9922),
+)
 
 # f-3dB in MHz at -40, 27 and 105 C with the code held from the 27 C trim, from the trim bench run with the
 # Q-centred capacitors (signoff sim signoff/haygm.toml trim, extracted core; codes 12, 21 and 7 at tt, ss and
@@ -58,14 +94,135 @@ def swept_law(path=SWEEP):
     return [found[code] for code in CODES]
 
 
-def table_text(k=K_MEASURED, path=SWEEP):
-    law = swept_law(path)
+def _point_number(text, name, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise PointsError(f"{where}: {name} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise PointsError(f"{where}: {name} {text!r} is not a finite number")
+    return value
+
+
+def _trim_supply(text, where):
+    value = _point_number(text, "vdd", where)
+    for vdd in SUPPLIES:
+        if abs(value - vdd) < 1e-9:
+            return vdd
+    raise PointsError(f"{where}: vdd {text!r} is none of the trim supplies "
+                      f"{', '.join(f'{vdd:g}' for vdd in SUPPLIES)} V")
+
+
+def read_points(path=POINTS):
+    """The finished trim points of the nine-point test-mode run, and the points that did not finish."""
+    path = Path(path)
+    if not path.is_file():
+        raise PointsError(f"trim points file {path} does not exist; the law table is fitted from the "
+                          "test-mode run at the nine trim points")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("#"):
+        raise PointsError(f"{path}: the first line must be a '#' comment naming the run")
+
+    # check the header, then read one row a point
+    header = None
+    finished, left_out, seen = [], [], set()
+    for number, line in enumerate(lines, start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        where = f"{path}, line {number}"
+        fields = [field.strip() for field in next(csv.reader([line]))]
+        if header is None:
+            if fields != POINT_COLUMNS:
+                raise PointsError(f"{where}: expected the header '{','.join(POINT_COLUMNS)}', got {line!r}")
+            header = fields
+            continue
+        if len(fields) != len(POINT_COLUMNS):
+            raise PointsError(f"{where}: expected {len(POINT_COLUMNS)} fields, got {len(fields)}")
+        row = dict(zip(POINT_COLUMNS, fields))
+        if row["process"] not in PROCESSES:
+            raise PointsError(f"{where}: process {row['process']!r} is none of {', '.join(PROCESSES)}")
+        vdd = _trim_supply(row["vdd"], where)
+        temp = _point_number(row["temp"], "temp", where)
+        if temp != TRIM_TEMP:
+            raise PointsError(f"{where}: a trim point runs at {TRIM_TEMP:g} C, not {row['temp']} C")
+        if (row["process"], vdd) in seen:
+            raise PointsError(f"{where}: {row['process']} at {vdd:g} V appears twice")
+        seen.add((row["process"], vdd))
+        if not row["status"]:
+            raise PointsError(f"{where}: the status is empty")
+
+        # keep a finished point only when every figure reads
+        if row["status"] != "finished":
+            left_out.append(LeftOut(row["process"], vdd, temp, row["status"]))
+            continue
+        if not re.fullmatch(r"[0-9]+", row["count"]):
+            raise PointsError(f"{where}: count {row['count']!r} is not a whole number")
+        for name in ("f_osc_mhz", "x_amp_mvpp", "y_amp_mvpp", "match_err_pct"):
+            _point_number(row[name], name, where)
+        ratio = _point_number(row["f3db_over_fosc"], "f3db_over_fosc", where)
+        if ratio <= 0:
+            raise PointsError(f"{where}: f3db_over_fosc must be positive, got {row['f3db_over_fosc']!r}")
+        finished.append(Point(row["process"], vdd, temp, ratio))
+
+    # insist on all nine points
+    if header is None:
+        raise PointsError(f"{path}: no header line '{','.join(POINT_COLUMNS)}'")
+    missing = [f"{process} at {vdd:g} V" for process in PROCESSES for vdd in SUPPLIES if (process, vdd) not in seen]
+    if missing:
+        raise PointsError(f"{path}: no row for {', '.join(missing)}")
+    return finished, left_out
+
+
+def fit_k(points):
+    """Per trim supply, k as the middle of its points' least and greatest ratio, and their greatest distance."""
+    fits = {}
+    for vdd in SUPPLIES:
+        ratios = [point.ratio for point in points if point.vdd == vdd]
+        if not ratios:
+            raise PointsError(f"no finished point at {vdd:g} V to fit k from")
+        k = (min(ratios) + max(ratios)) / 2
+        fits[vdd] = Fit(k, max(abs(ratio / k - 1) for ratio in ratios) * 100, len(ratios))
+    return fits
+
+
+def law_fit(points=POINTS):
+    finished, left_out = read_points(points)
+
+    # refuse a supply whose k would rest on the other temperatures alone
+    for vdd in SUPPLIES:
+        if not any(point.vdd == vdd for point in finished):
+            raise PointsError(f"{points}: no trim point at {vdd:g} V finished, so its k cannot be fitted")
+    return fit_k(finished + list(OTHER_TEMPERATURE_POINTS)), left_out
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else str(path)
+
+
+def point_name(point):
+    return f"{point.process} at {point.vdd:g} V, {point.temp:g} C"
+
+
+def table_text(points=POINTS, sweep=SWEEP):
+    law = swept_law(sweep)
+    fits, left_out = law_fit(points)
+    others = " and ".join(point_name(point) for point in OTHER_TEMPERATURE_POINTS)
     lines = [
-        "# Generated by trim/make_law_table.py from trim/code_sweep_tt.txt, the ac f-3dB of every code at tt.",
-        "# Regenerate it with 'make law-table' instead of editing it.",
-        "# k converts the implied oscillation frequency into f-3dB: the middle of the trim bench's (27 C) and",
-        "# the tm bench's (each corner's temperature) f-3dB over oscillation frequency at mid code.",
-        f"k,{k:.6f}",
+        f"# Generated by trim/make_law_table.py from {shown(sweep)}, the ac f-3dB of every code at tt, and",
+        f"# from the trim points in {shown(points)}. Regenerate it with 'make law-table' instead of editing it.",
+        "# k_V converts the implied oscillation frequency into f-3dB at supply V, and the trim procedure",
+        "# interpolates k linearly between supplies. k_V is the middle of the least and the greatest f-3dB over",
+        "# oscillation frequency at mid code among the trim points at V (27 C) and the tm bench's corners at V",
+        f"# ({others}).",
+        "# greatest distance of a point from its k: "
+        + ", ".join(f"{fit.distance_pct:.2f}% at {vdd:g} V" for vdd, fit in fits.items()),
+    ]
+    if left_out:
+        lines.append("# left out of the fit, not finished: "
+                     + ", ".join(f"{point_name(point)} ({point.status})" for point in left_out))
+    lines += [f"k_{vdd:g},{fit.k:.6f}" for vdd, fit in fits.items()]
+    lines += [
         "# target_mhz is the 27 C trim target: 10 MHz over one plus the mean middle of the drift band",
         "# from -40 to 105 C at a held code (trim bench at tt, ss and ff), so that the drift is centred on 10 MHz.",
         f"target_mhz,{target_hz() / 1e6:.6f}",
@@ -76,15 +233,30 @@ def table_text(k=K_MEASURED, path=SWEEP):
     return "\n".join(lines) + "\n"
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the trim law table.")
+    parser.add_argument("--points", default=str(POINTS), help="trim points of the nine-point test-mode run")
     parser.add_argument("--output", default=str(Path(__file__).with_name("law_table.csv")))
-    arguments = parser.parse_args()
+    arguments = parser.parse_args(argv)
 
-    # write the table and report it
-    Path(arguments.output).write_text(table_text())
-    print(f"make_law_table: wrote {len(CODES)} codes to {arguments.output}")
+    # fit k at each supply and report it
+    try:
+        fits, left_out = law_fit(arguments.points)
+        for point in left_out:
+            print(f"make_law_table: left out {point_name(point)}, not finished ({point.status})")
+        for vdd, fit in fits.items():
+            print(f"make_law_table: k at {vdd:g} V = {fit.k:.6f} from {fit.points} points, "
+                  f"the farthest {fit.distance_pct:.2f}% from it")
+        text = table_text(arguments.points)
+    except (ValueError, OSError) as error:
+        print(f"make_law_table: error: {error}", file=sys.stderr)
+        return 1
+
+    # write the table
+    Path(arguments.output).write_text(text)
+    print(f"make_law_table: wrote {len(fits)} k rows and {len(CODES)} codes to {arguments.output}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
