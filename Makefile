@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 DRAWN := haygm_ota haygm_cmfb
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup tools python-packages typical test rtl signoff devices law-table layout extract layout-png layout-rules crossings comparator-offset trim-mismatch trim-points model-spectra model-grid q-budget flow logic clean $(BENCHES) $(SCHEMATIC_BENCHES)
+.PHONY: all setup tools python-packages typical test rtl signoff devices law-table layout extract layout-png layout-rules crossings comparator-offset trim-mismatch trim-points amplitude-loop model-spectra model-grid q-budget flow logic clean $(BENCHES) $(SCHEMATIC_BENCHES)
 
 all: rtl test
 
@@ -147,7 +147,8 @@ trim-mismatch: rtl extract
 	exit $$status
 
 # the tm bench at the tester's nine trim points (tt, ss and ff at 1.08, 1.2 and 1.32 V, 27 C), written to
-# doc/trim_points.md and doc/trim_points.csv with failed runs listed; the target fails if any run failed or stopped
+# doc/trim_points.md and doc/trim_points.csv with failed runs listed; the target fails if any run failed, needed
+# the rerun at the finer step or swung outside 120 to 250 mVpp at X
 TRIM_POINTS_JOBS ?= 4
 TRIM_POINTS_RUNS ?= build/trim_points
 trim-points: rtl extract
@@ -155,6 +156,19 @@ trim-points: rtl extract
 	signoff sim $(CONFIG) tm --corner tt,ss,ff --at vdd=1.08,1.2,1.32 --at temp=27 \
 	  -j $(TRIM_POINTS_JOBS) --out $(TRIM_POINTS_RUNS) || status=1; \
 	$(PYTHON) trim/trim_points.py $(TRIM_POINTS_RUNS) --doc doc/trim_points.md --csv doc/trim_points.csv || status=1; \
+	exit $$status
+
+# the amplitude bench at the nine trim points and at the sign-off corners, written to doc/amplitude_loop.md
+# with failed runs listed; the target fails if any run failed
+AMPLITUDE_JOBS ?= 4
+AMPLITUDE_RUNS ?= build/amplitude
+amplitude-loop: rtl extract
+	status=0; \
+	signoff sim $(CONFIG) amplitude --corner tt,ss,ff --at vdd=1.08,1.2,1.32 --at temp=27 \
+	  -j $(AMPLITUDE_JOBS) --out $(AMPLITUDE_RUNS)/trim_points || status=1; \
+	signoff sim $(CONFIG) amplitude --corner tt,ss,ff -j $(AMPLITUDE_JOBS) --out $(AMPLITUDE_RUNS)/corners || status=1; \
+	$(PYTHON) measure/amplitude_loop.py $(AMPLITUDE_RUNS)/trim_points $(AMPLITUDE_RUNS)/corners \
+	  --doc doc/amplitude_loop.md || status=1; \
 	exit $$status
 
 # the model's spectra at tt, ss and ff, and its trim over the whole grid with mismatch draws

@@ -173,6 +173,7 @@ def one(figures, name, deck):
 TM_AT = 100e-9
 TM_STOP = 13.4e-6
 TM_READ = 13.35e-6
+F_OSC_FROM = 5e-6
 # maximum steps of the test-mode transient, the second for a rerun after a stop
 TM_STEPS = ["0.5n", "0.25n"]
 # charge tolerance of the clocked transients: the test-mode runs and the thd bench's tone runs
@@ -214,8 +215,6 @@ def test_mode_run(env, code, temp, name, step):
               f"tran {step} {TM_STOP} 0 {step}",
               "let vx = v(xdut.xp) - v(xdut.xn)", "let vy = v(outp) - v(outn)",
               "meas tran x_pp pp vx from=11.4u to=13.4u", "meas tran y_pp pp vy from=11.4u to=13.4u",
-              "meas tran t_first when vx=0 rise=1 from=5u", "meas tran t_last when vx=0 rise=41 from=5u",
-              "let f_osc_mhz = 40 / (t_last - t_first) / 1e6", "echo \"f_osc_mhz = $&f_osc_mhz\"",
               "let x_amp_mvpp = x_pp * 1e3", "let y_amp_mvpp = y_pp * 1e3",
               "echo \"x_amp_mvpp = $&x_amp_mvpp\"", "echo \"y_amp_mvpp = $&y_amp_mvpp\"",
               f"wrdata {name}_x.txt vx v(done)"]
@@ -236,8 +235,14 @@ def test_mode_figures(env, figures, name):
         if vdd * 0.1 < level < vdd * 0.9:
             raise BenchError(f"{name}: count bit {bit} sits at {level:.3f} V, neither 0 nor 1")
         count |= (level > vdd / 2) << bit
-    return {"count": count, "f_osc_mhz": one(figures, "f_osc_mhz", name),
-            "x_amp_mvpp": one(figures, "x_amp_mvpp", name), "y_amp_mvpp": one(figures, "y_amp_mvpp", name)}
+    # take the frequency through a hysteresis of a tenth of the swing, because the comparator's kick at a
+    # clock edge can put a second zero crossing into one edge of X
+    import measure
+    swing_mvpp = one(figures, "x_amp_mvpp", name)
+    time, data = measure.read_wrdata(env["dir"] / f"{name}_x.txt", ["vx", "done"])
+    f_osc = measure.oscillation_frequency(time, data["vx"], swing_mvpp * 1e-4, F_OSC_FROM, TM_STOP)
+    return {"count": count, "f_osc_mhz": f_osc / 1e6,
+            "x_amp_mvpp": swing_mvpp, "y_amp_mvpp": one(figures, "y_amp_mvpp", name)}
 
 
 def ac_response(env, code, temps, name="ac", noise=False):

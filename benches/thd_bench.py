@@ -35,7 +35,9 @@ def main():
     env = environment()
 
     # trim once at 27 C
-    code = trim_at_27c(env)[0].code
+    trim, oscillation = trim_at_27c(env)
+    code = trim.code
+    print(f"x_amp_mvpp = {oscillation['x_amp_mvpp']:.1f}")
 
     # drive 200 and 400 mVpp differential at 1 MHz
     thd, gain_db = tone(env, code, 0.2, "tone_200mvpp")

@@ -9,7 +9,8 @@ module haygm_model(inp, inn, outp, outn, tm, vdd, vss, xp, xn);
     electrical vref;
 
     // Defaults are the model bench's figures at tt, 1.2 V, 27 C, code 16
-    // (signoff sim signoff/haygm.toml model --corner tt).
+    // (signoff sim signoff/haygm.toml model --corner tt, with the negative-gm pair's amplitude loop).
+    // The pair's figures are those of its greatest tail, where the loop rests without a swing.
     // Conductances count like G, so a resistance R across a node counts as 2/R.
 
     // transconductors, all four alike
@@ -27,19 +28,19 @@ module haygm_model(inp, inn, outp, outn, tm, vdd, vss, xp, xn);
     parameter real m4 = 1.0 from (0:inf);
 
     // nodes
-    parameter real c1 = 945.53e-15 from (0:inf);      // MIM across X
-    parameter real cgx = 2.6719e-12 from [0:inf);     // devices and wiring at X, a side
-    parameter real cx_tm = 31.04e-15 from (-inf:inf); // change across X in test mode
-    parameter real c2 = 2.8911e-12 from (0:inf);      // MIM across Y
-    parameter real cgy = 1.2446e-12 from [0:inf);     // devices and wiring at Y, a side
+    parameter real c1 = 600.94e-15 from (0:inf);      // MIM across X
+    parameter real cgx = 2.7243e-12 from [0:inf);     // devices and wiring at X, a side
+    parameter real cx_tm = 33.42e-15 from (-inf:inf); // change across X in test mode
+    parameter real c2 = 939.15e-15 from (0:inf);      // MIM across Y
+    parameter real cgy = 5.2074e-12 from [0:inf);     // devices and wiring at Y, a side
     parameter real rsense = 286.82e3 from (0:inf);    // CMFB sense resistor, two in series across a node
     parameter real rin = 97.640e3 from (0:inf);       // input sense resistor, inp or inn to vref
     parameter real acm = 16.392 from [0:inf);         // CMFB loop gain
 
     // test mode
-    parameter real gneg = 34.013e-6 from [0:inf);     // negative-gm pair at zero
-    parameter real ilim = 2.3944e-6 from (0:inf);     // its limiting current
-    parameter real qkick = 89.54e-15 from [0:inf);    // charge put on X at the tm edge
+    parameter real gneg = 86.629e-6 from [0:inf);     // negative-gm pair at zero
+    parameter real ilim = 7.0696e-6 from (0:inf);     // its limiting current
+    parameter real qkick = 355.5e-15 from [0:inf);    // charge put on X at the tm edge
     parameter real vswitch = 0.03 from (0:inf);       // width of the tm threshold
 
     real v1, v2, v3, v4, i1, i2, i3, i4, ineg, on, cmx, cmy;

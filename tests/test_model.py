@@ -26,7 +26,7 @@ def test_defaults_give_a_second_order_low_pass(tmp_path):
           f"f0 {response['f0_mhz']:.3f} MHz, Q {response['q']:.4f}")
     assert abs(response["dc_gain_db"]) < 0.5
     assert response["f3db_mhz"] == pytest.approx(10, rel=0.1)
-    assert response["q"] == pytest.approx(0.76, abs=0.05)
+    assert response["q"] == pytest.approx(0.707, abs=0.05)
 
     # check the roll-off a decade above the corner
     slope = np.interp(np.log10(100e6), np.log10(freq), gain) - np.interp(np.log10(30e6), np.log10(freq), gain)

@@ -3,14 +3,22 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from benches import haygm_bench  # noqa: E402
 
-FINISHED = {"done_v": [1.2], "f_osc_mhz": [10.4], "x_amp_mvpp": [220.0], "y_amp_mvpp": [160.0],
+FINISHED = {"done_v": [1.2], "x_amp_mvpp": [220.0], "y_amp_mvpp": [160.0],
             **{f"bit{bit}": [1.2 if (209 >> bit) & 1 else 0.0] for bit in range(10)}}
+
+
+def write_swing(path, frequency=10.4e6):
+    # the wrdata file of a finished run: X at 220 mVpp and done, each after its own time column
+    time = np.arange(0, 13.4e-6, 0.25e-9)
+    vx = 0.11 * np.sin(2 * np.pi * frequency * time)
+    np.savetxt(path, np.column_stack([time, vx, time, np.zeros(time.size)]))
 
 
 def fake_run(tmp_path, stops):
@@ -25,6 +33,7 @@ def fake_run(tmp_path, stops):
             log.write_text(stops[step])
             raise haygm_bench.BenchError(f"ngspice failed on {name}.sp (exit 1); see {log}")
         log.write_text("finished\n")
+        write_swing(env["dir"] / f"{name}_x.txt")
         return FINISHED, "finished\n"
     return run, steps
 
@@ -43,7 +52,9 @@ STOP = "doAnalyses: TRAN:  Timestep too small; time = 5.14172e-06, timestep = 6.
 def test_no_rerun_when_finished(env, monkeypatch):
     run, steps = fake_run(env["dir"], {})
     monkeypatch.setattr(haygm_bench, "run", run)
-    assert haygm_bench.test_mode(env, 16, 27)["count"] == 209
+    oscillation = haygm_bench.test_mode(env, 16, 27)
+    assert oscillation["count"] == 209
+    assert oscillation["f_osc_mhz"] == pytest.approx(10.4, rel=1e-4)
     assert steps == ["0.5n"]
 
 

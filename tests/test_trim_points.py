@@ -49,19 +49,19 @@ def test_finished_runs(tmp_path):
     assert [(row["process"], row["vdd"]) for row in rows] == ORDER
     assert all(row["temp"] == "27" and row["status"] == "finished" for row in rows)
     assert rows[3] == {"process": "ss", "vdd": "1.08", "temp": "27", "count": "178", "f_osc_mhz": "8.8900",
-                       "x_amp_mvpp": "261.7", "y_amp_mvpp": "220.9", "f3db_over_fosc": "1.0022",
+                       "x_amp_mvpp": "157.0", "y_amp_mvpp": "132.5", "f3db_over_fosc": "1.0022",
                        "match_err_pct": "-0.786", "status": "finished"}
 
     # check the document's table, its lines and the rerun note
     table = table_rows(doc)
     assert list(table) == ORDER
-    assert table[("ff", "1.32")] == ["255", "313.9", "265.8", "0.9922", "1.500", "finished"]
+    assert table[("ff", "1.32")] == ["255", "188.3", "159.5", "0.9922", "1.500", "finished"]
     assert doc.startswith("# Test mode at the nine trim points\n")
     assert "`signoff sim signoff/haygm.toml tm --corner tt,ss,ff --at vdd=1.08,1.2,1.32 --at temp=27` on commit " in doc
     assert ("1.08 V 0.9873 (tt) to 1.0022 (ss); 1.2 V 0.9952 (ff) to 1.0022 (ss); "
             "1.32 V 0.9922 (ff) to 1.0198 (ss).") in doc
-    assert "X swing: least 261.7 mVpp (ss, 1.08 V), greatest 317.2 mVpp (tt, 1.32 V)." in doc
-    assert "after 'timestep too small': ss at 1.08 V at 0.25n (finished)." in doc
+    assert "X swing: least 157.0 mVpp (ss, 1.08 V), greatest 190.3 mVpp (tt, 1.32 V)." in doc
+    assert "timestep too small" not in doc
     assert "under tests/cases/trim_points/complete/spec/tm." in doc
     assert str(ROOT) not in doc + text
 
@@ -70,7 +70,7 @@ def test_finished_runs(tmp_path):
 def test_failed_runs_are_listed(tmp_path):
     result, doc, text = generate(tmp_path, "broken")
     assert result.returncode == 1
-    assert "5 of 9 points did not finish: ss at 1.08 V, ss at 1.2 V, ss at 1.32 V, ff at 1.08 V, ff at 1.32 V" \
+    assert "5 of 9 points missed: ss at 1.08 V, ss at 1.2 V, ss at 1.32 V, ff at 1.08 V, ff at 1.32 V" \
         in result.stderr
     rows = {(row["process"], row["vdd"]): row for row in csv_rows(text)}
     assert list(rows) == ORDER
@@ -92,9 +92,24 @@ def test_failed_runs_are_listed(tmp_path):
     assert table[("ss", "1.32")] == ["-", "-", "-", "-", "-", "no command.log"]
     assert ("1.08 V 0.9873 (tt) to 0.9873 (tt, 1 of 3 runs finished); 1.2 V 0.9952 (ff) to 1.0010 (tt, 2 of 3 runs "
             "finished); 1.32 V 1.0076 (tt) to 1.0076 (tt, 1 of 3 runs finished).") in doc
-    assert "X swing: least 288.4 mVpp (tt, 1.08 V), greatest 317.2 mVpp (tt, 1.32 V)." in doc
+    assert "X swing: least 173.0 mVpp (tt, 1.08 V), greatest 190.3 mVpp (tt, 1.32 V)." in doc
     assert "ss at 1.08 V at 0.25n (did not finish)." in doc
     assert "/home/ci" not in doc + text and str(ROOT) not in doc + text
+
+
+# a dead or too large swing, and a run that needed the finer step, keep their figures but are misses
+def test_swing_and_rerun_misses(tmp_path):
+    result, doc, text = generate(tmp_path, "misses")
+    assert result.returncode == 1
+    assert "3 of 9 points missed: tt at 1.08 V, ss at 1.08 V, ff at 1.32 V" in result.stderr
+    rows = {(row["process"], row["vdd"]): row for row in csv_rows(text)}
+    assert rows[("tt", "1.08")]["status"] == "swing 59.0 mVpp outside 120 to 250 mVpp"
+    assert rows[("tt", "1.08")]["count"] == "205"
+    assert rows[("ff", "1.32")]["status"] == "swing 313.9 mVpp outside 120 to 250 mVpp"
+    assert rows[("ss", "1.08")]["status"] == "finished only after the rerun at 0.25n"
+    assert rows[("ss", "1.08")]["x_amp_mvpp"] == "157.0"
+    assert rows[("tt", "1.2")]["status"] == "finished"
+    assert "after 'timestep too small': ss at 1.08 V at 0.25n (did not finish)." in doc
 
 
 # a figure that reads nan is a garbled line, so the run fails with that line as its reason

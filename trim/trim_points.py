@@ -26,6 +26,8 @@ FIGURES = {"count": None, "f_osc_mhz": 4, "implied_f3db_mhz": 4, "ac_f3db_mhz": 
 COLUMNS = ["process", "vdd", "temp", "count", "f_osc_mhz", "x_amp_mvpp", "y_amp_mvpp", "f3db_over_fosc",
            "match_err_pct", "status"]
 FINISHED = "finished"
+# the swing at X that shows a live oscillation (half the least peak clears the comparator's offset plus 10 mV)
+SWING_MVPP = (120, 250)
 # the lines of a log that say why its run failed; the bench's notice of a rerun is not one of them
 REASON = re.compile(r"(?i:timestep too small)|failed|rror")
 RERUN = re.compile(r"rerunning at (\S+)")
@@ -82,7 +84,11 @@ def failure_reason(lines, log):
 
 
 def read_point(folders):
-    """One trim point's figures (empty unless it finished), its status and the step it was rerun at, if any."""
+    """One trim point's figures (empty unless it printed them all), its status and the step it was rerun at, if any.
+
+    A run that needed the rerun at the finer step, or whose swing at X lies outside SWING_MVPP, keeps its
+    figures but is a miss, because its count does not show a working test mode.
+    """
     if not folders:
         return {}, "no run folder", None
     if len(folders) > 1:
@@ -101,6 +107,11 @@ def read_point(folders):
     found = {name: found[-1] for name, found in values.items()}
     if found["count"] != int(found["count"]) or found["count"] < 0:
         return {}, f"count {found['count']:g} is not a whole number", rerun
+    least, greatest = SWING_MVPP
+    if not least <= found["x_amp_mvpp"] <= greatest:
+        return found, f"swing {found['x_amp_mvpp']:.1f} mVpp outside {least} to {greatest} mVpp", rerun
+    if rerun:
+        return found, f"finished only after the rerun at {rerun.rstrip(';,.')}", rerun
     return found, FINISHED, rerun
 
 
@@ -208,7 +219,7 @@ def main(argv=None):
     print(f"trim_points: wrote {repository_path(arguments.doc)} and {repository_path(arguments.csv)}")
     failed = [f"{point['process']} at {point['vdd']} V" for point in points if point["status"] != FINISHED]
     if failed:
-        print(f"trim_points: {len(failed)} of {len(points)} points did not finish: {', '.join(failed)}",
+        print(f"trim_points: {len(failed)} of {len(points)} points missed: {', '.join(failed)}",
               file=sys.stderr)
         return 1
     return 0

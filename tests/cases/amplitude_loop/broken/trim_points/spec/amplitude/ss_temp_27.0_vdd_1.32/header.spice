@@ -1,0 +1,1 @@
+* ss temp=27.0 vdd=1.32
