@@ -19,7 +19,7 @@ def generate(tmp_path, tree):
     # run the generator as make does, writing into tmp_path
     doc, table = tmp_path / "trim_points.md", tmp_path / "trim_points.csv"
     result = subprocess.run([sys.executable, str(ROOT / "trim" / "trim_points.py"), str(CASES / tree),
-                             "--doc", str(doc), "--csv", str(table)], capture_output=True, text=True, timeout=60)
+                             "--doc", str(doc), "--csv", str(table), "--table", str(CASES / "law_table.csv")], capture_output=True, text=True, timeout=60)
     print(result.stdout, result.stderr)
     return result, doc.read_text(), table.read_text()
 
@@ -50,12 +50,16 @@ def test_finished_runs(tmp_path):
     assert all(row["temp"] == "27" and row["status"] == "finished" for row in rows)
     assert rows[3] == {"process": "ss", "vdd": "1.08", "temp": "27", "count": "178", "f_osc_mhz": "8.8900",
                        "x_amp_mvpp": "157.0", "y_amp_mvpp": "132.5", "f3db_over_fosc": "1.0022",
-                       "match_err_pct": "-0.786", "status": "finished"}
+                       "match_err_pct": "-0.112", "status": "finished"}
 
     # check the document's table, its lines and the rerun note
     table = table_rows(doc)
     assert list(table) == ORDER
-    assert table[("ff", "1.32")] == ["255", "188.3", "159.5", "0.9922", "1.500", "finished"]
+    assert table[("ff", "1.32")] == ["255", "188.3", "159.5", "0.9922", "0.631", "finished"]
+
+    # the match takes k at each point's own supply from the law table, here 1.02 at 1.2 V
+    assert rows[4]["match_err_pct"] == "1.661"  # 180 counts x 50 kHz x 1.02 against 9.03 MHz
+    assert "with k at the point's supply from tests/cases/trim_points/law_table.csv" in doc
     assert doc.startswith("# Test mode at the nine trim points\n")
     assert "`signoff sim signoff/haygm.toml tm --corner tt,ss,ff --at vdd=1.08,1.2,1.32 --at temp=27` on commit " in doc
     assert ("1.08 V 0.9873 (tt) to 1.0022 (ss); 1.2 V 0.9952 (ff) to 1.0022 (ss); "

@@ -46,12 +46,12 @@ class PointsError(ValueError):
 
 
 # f-3dB over the oscillation frequency at mid code, extracted core, at the sign-off corners whose tm bench runs
-# away from 27 C (signoff sim signoff/haygm.toml tm). The tm run at ss stopped with 'timestep too small' at
-# 5.14 us, and its ratio comes from its deck rerun by hand with a 0.25 ns step (f_osc 8.0796 MHz) against the ac
-# f-3dB at ss, -40 C, code 16 (8.0534 MHz).
+# away from 27 C (signoff sim signoff/haygm.toml tm --corner ss,ff with the amplitude loop, f_osc through the
+# bench's hysteresis). That run came before the floor on the loop node, which left every figure of the nine
+# trim points unchanged to its printed digit.
 OTHER_TEMPERATURE_POINTS = (
-    Point("ss", 1.08, -40.0, 0.9968),
-    Point("ff", 1.32, 105.0, 0.9922),
+    Point("ss", 1.08, -40.0, 0.9980),
+    Point("ff", 1.32, 105.0, 0.9946),
 )
 
 # f-3dB in MHz at -40, 27 and 105 C with the code held from the 27 C trim, from the trim bench run with the

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from measure.comparator_offset import FIGURE, figures  # noqa: E402
 from measure.paths import relative_paths, repository_path  # noqa: E402
+from trim import haygm_trim  # noqa: E402
 
 PROCESSES = ("tt", "ss", "ff")
 SUPPLIES = ("1.08", "1.2", "1.32")
@@ -115,6 +116,16 @@ def read_point(folders):
     return found, FINISHED, rerun
 
 
+def rematch(points, law):
+    """Put the match under the given law table in place of the one each run printed with the table of its day."""
+    for point in points:
+        found = point["figures"]
+        if found:
+            implied_hz = haygm_trim.k_at(law, float(point["vdd"])) * found["count"] * haygm_trim.HZ_PER_COUNT
+            found["match_err_pct"] = (implied_hz / (found["ac_f3db_mhz"] * 1e6) - 1) * 100
+    return points
+
+
 def collect(runs):
     """Every trim point in the order tt, ss, ff times 1.08, 1.2, 1.32 V, with its figures, status and rerun step."""
     root = Path(runs) / "spec" / BENCH
@@ -183,11 +194,13 @@ def source(changed_paths=("cells", "benches", "trim", "signoff")):
     return f"{commit or 'unknown'}{' (with uncommitted changes)' if modified else ''}"
 
 
-def document(points, runs, commit, command):
+def document(points, runs, commit, command, table=haygm_trim.DEFAULT_TABLE):
     root = repository_path(Path(runs) / "spec" / BENCH)
     lines = ["# Test mode at the nine trim points", "",
              f"trim/trim_points.py generated this file from `{command}`, which ran `{SIGNOFF_COMMAND}` on commit "
-             f"{commit}, each row from the {LOG} of its run folder PROCESS_temp_27.0_vdd_SUPPLY under {root}.", "",
+             f"{commit}, each row from the {LOG} of its run folder PROCESS_temp_27.0_vdd_SUPPLY under {root}. "
+             f"The match is the count's implied f-3dB, with k at the point's supply from {repository_path(table)}, "
+             f"against the ac f-3dB at code 16.", "",
              "| Process | Supply (V) | Count | X swing (mVpp) | Y swing (mVpp) | f-3dB/f_osc | Match (%) | Status |",
              "|---|---|---|---|---|---|---|---|"]
     for point in points:
@@ -210,12 +223,19 @@ def main(argv=None):
     parser.add_argument("--doc", default=str(ROOT / "doc" / "trim_points.md"), help="the document to write")
     parser.add_argument("--csv", default=str(ROOT / "doc" / "trim_points.csv"), help="the table to write")
     parser.add_argument("--command", default="make trim-points", help="the command that made the runs")
+    parser.add_argument("--table", default=str(haygm_trim.DEFAULT_TABLE), help="the law table that gives k")
     arguments = parser.parse_args(argv)
 
-    # read the nine points, then write both files before judging them
-    points = collect(arguments.runs)
+    # read the nine points and match them under the law table, then write both files before judging them
+    try:
+        law = haygm_trim.load_law(arguments.table)
+    except haygm_trim.TrimError as error:
+        print(f"trim_points: error: {error}", file=sys.stderr)
+        return 1
+    points = rematch(collect(arguments.runs), law)
     Path(arguments.csv).write_text(csv_text(points))
-    Path(arguments.doc).write_text(document(points, arguments.runs, source(), relative_paths(arguments.command)))
+    Path(arguments.doc).write_text(document(points, arguments.runs, source(), relative_paths(arguments.command),
+                                            arguments.table))
     print(f"trim_points: wrote {repository_path(arguments.doc)} and {repository_path(arguments.csv)}")
     failed = [f"{point['process']} at {point['vdd']} V" for point in points if point["status"] != FINISHED]
     if failed:
