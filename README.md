@@ -12,7 +12,7 @@ inp/inn --[G1]--+--> X (C1) --[G2]--> Y (C2) --+--> outp/outn (next stage)
                      X --> comparator (test mode) --> cmp --> haygm_counter
 ```
 
-Four Krummenacher transconductors (G1 to G4) and two floating cap_cmim capacitors form a Tow-Thomas loop, and two NMOS gate capacitors from Y to ground carry most of Y's capacitance, so that Q stays at 0.707 over the process corners (design note Q centred on Butterworth). G is the cell's dIod/dVid, and a cell drives a floating capacitor with Iod/2, so w0 = G/(2 sqrt(C1 C2)) with each node's device capacitance counted. Two CMFB loops hold X and Y just below the input common mode (0.85 V), which two rppd resistors sense across the inputs; the CMFB's reference sits below that sensed vref by an offset that follows the code, for the loads' headroom at high codes (design note Saturation at ss, 1.08 V, 105 C, code 31). A constant-gm bias referenced to an rppd resistor feeds a 5-bit DAC with the law I = Iref (6 + code)/22, which sets every tail and fixed load. In test mode (tm high) G4's inputs move to the reference, a cross-coupled pair cancels the losses at X, and the loop oscillates. A clocked comparator on X squares the oscillation for the SystemVerilog counter, which counts both edges over 1000 clock periods, 300 periods after tm rises. The trim procedure turns the count into a code.
+Four Krummenacher transconductors (G1 to G4) and two floating cap_cmim capacitors form a Tow-Thomas loop, and two NMOS gate capacitors from Y to ground carry most of Y's capacitance, so that Q stays at 0.707 over the process corners (design note Q centred on Butterworth). G is the cell's dIod/dVid, and a cell drives a floating capacitor with Iod/2, so w0 = G/(2 sqrt(C1 C2)) with each node's device capacitance counted. Two CMFB loops hold X and Y just below the input common mode (0.85 V), which two rppd resistors sense across the inputs; the CMFB's reference sits below that sensed vref by an offset that follows the code, for the loads' headroom at high codes (design note Saturation at ss, 1.08 V, 105 C, code 31). A constant-gm bias referenced to an rppd resistor feeds a 5-bit DAC with the law I = Iref (6 + code)/22, which sets every tail and fixed load. In test mode (tm high) G4's inputs move to the reference, a cross-coupled pair cancels the losses at X, and the loop oscillates. An amplitude loop inside the negative-gm cell starts the pair from its greatest tail and brings the tail down until the swing at X is about 150 to 195 mVpp at every trim point and sign-off corner (design note Test-mode swing). A clocked comparator on X squares the oscillation for the SystemVerilog counter, which counts both edges over 1000 clock periods, 300 periods after tm rises. The trim procedure turns the count into a code.
 
 | Cell | File | Ports |
 |---|---|---|
@@ -30,35 +30,38 @@ The trim DAC has a vref port beyond the plan's list. Its vbp branch uses vref to
 
 ## Results
 
-Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run in a clean clone of commit 7ca6426 under the folder '/tmp/CI Two/HayGM', with an empty HOME and a read-only copy of the shared folder beside it, on 8 cores with nothing beside it. It ended in SIGNOFF PASS for both configurations, and the whole of CI took 1779 s and 161.2 CPU-minutes, above the 150 CPU-minutes aimed at (pending row ci_cpu_budget). The two-core run of 862b723, before the Q centring, took 3924 s and 126.8 CPU-minutes. haygm_ota and haygm_cmfb are simulated from their drawn layouts (the merged extraction below), while the bias, the DAC, the negative-gm pair, the test switch and the comparator are still schematics, which is why the status column reads 'on the schematic'. The model row compares the Verilog-A model with those transistors, the logic rows are Icarus runs of the counter and the flow rows come from OpenROAD. All four planted faults (start-up device removed, triode pair in series, two DAC bits exchanged, the counter's edge detector on the first synchroniser flop) are caught in the same run (59 s). The datasheet, doc/datasheet.md, holds the same figures with their margins.
+Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run in a clean clone of commit f319924 under the folder '/tmp/CI Four/HayGM', with an empty HOME and a read-only copy of the shared folder beside it, on 8 cores. It ended in SIGNOFF PASS for both configurations. The whole of CI took 2565 s and 206.2 CPU-minutes, but three other simulations ran on the machine through the whole run, so that time is no measure of the budget (pending row ci_cpu_budget). haygm_ota and haygm_cmfb are simulated from their drawn layouts (the merged extraction below), while the bias, the DAC, the negative-gm pair with its amplitude loop, the test switch and the comparator are still schematics, which is why the status column reads 'on the schematic'. The model row compares the Verilog-A model with those transistors, the logic rows are Icarus runs of the counter and the flow rows come from OpenROAD. All four planted faults (start-up device removed, triode pair in series, two DAC bits exchanged, the counter's edge detector on the first synchroniser flop) are caught in the same run (66 s). The datasheet, doc/datasheet.md, holds the same figures with their margins.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| f-3dB error from 10 MHz at -40, 27 and 105 C, code held from the 27 C trim, on transistors | at least -7, at most 7 | 2.998 | % | ss | -1.608 | 2.998 | met on the schematic |
-| f-3dB error from 10 MHz at mid code and -40, 27 and 105 C, untrimmed spread (reported) | no limit | 1.128 | % | tt | -19.497 | 25.422 | measured on the schematic (stretch) |
-| passband peaking at the trimmed code, at -40, 27 and 105 C, on transistors | at most 0.5 | 0 | dB | tt | 0 | 0 | met on the schematic |
-| integrated differential output noise, 10 kHz to 10 MHz, at the trimmed code and -40, 27 and 105 C, estimate from .noise, extracted core in the filter | at most 300 | 176.37 | uV | tt | 134.12 | 176.37 | met on the schematic |
-| THD at 200 mVpp differential and 1 MHz, trimmed, mismatch included, on transistors | at most -40 | -51.91 | dBc | ss sample 1 | -67.77 | -51.91 | met on the schematic |
-| THD at 400 mVpp differential and 1 MHz, trimmed, mismatch included | at most -40 | -47.26 | dBc | ss sample 1 | -55.67 | -47.26 | met on the schematic (stretch) |
-| passband gain at 1 MHz after trim, whole circuit with its logic, on transistors | at least -1, at most 1 | -0.637 | dB | ss sample 3 | -0.637 | -0.2134 | met on the schematic |
-| f-3dB at the typical corner and mid code, untrimmed, on transistors | at least 9.3, at most 10.7 | 10.43 | MHz | tt | 10.43 | 10.43 | met on the schematic |
-| supply power at mid code, normal mode, from a transient | at most 1.2 | 0.82174 | mW | tt | 0.82174 | 0.82174 | met on the schematic |
-| phase margin of each CMFB loop, on transistors | at least 55 | 76.155 | deg | ff | 76.155 | 97.932 | met on the schematic |
-| each output common mode minus 0.85 V, mismatch included | at least -30, at most 30 | -23.42 | mV | ss sample 4 | -23.42 | 17.062 | met on the schematic |
-| least VDS - VDSsat of the tails and PMOS loads at code 31, outputs at the peaks of 200 mVpp | at least 0 | 3.273 | mV | ss temp=105 | 3.273 | 203.29 | met on the schematic |
-| bias and output common mode settled after the supply ramp, self-biased start-up | at most 5 | 3.6225 | us | ss | 0 | 3.6225 | met on the schematic |
-| f-3dB implied by the test-mode count against the ac f-3dB at the same code, on transistors | at least -3, at most 3 | -0.323 | % | ss | -0.323 | 0.284 | met on the schematic |
-| Verilog-A model against transistors on f-3dB at mid code, parameters from block runs at the same corner | at least -2, at most 2 | 0.142 | % | ss | -0.069 | 0.142 | met on the schematic |
+| f-3dB error from 10 MHz at -40, 27 and 105 C, code held from the 27 C trim, on transistors | at least -7, at most 7 | 4.528 | % | ss | -2.179 | 4.528 | met on the schematic |
+| f-3dB error from 10 MHz at mid code and -40, 27 and 105 C, untrimmed spread (reported) | no limit | 0.592 | % | tt | -19.891 | 24.923 | measured on the schematic (stretch) |
+| passband peaking at the trimmed code, at -40, 27 and 105 C, on transistors | at most 0.5 | 0.0001 | dB | tt | 0 | 0.0001 | met on the schematic |
+| integrated differential output noise, 10 kHz to 10 MHz, at the trimmed code and -40, 27 and 105 C, estimate from .noise, extracted core in the filter | at most 300 | 176.59 | uV | tt | 134.27 | 176.59 | met on the schematic |
+| THD at 200 mVpp differential and 1 MHz, trimmed, mismatch included, on transistors | at most -40 | -52.21 | dBc | ss sample 1 | -67.44 | -52.21 | met on the schematic |
+| THD at 400 mVpp differential and 1 MHz, trimmed, mismatch included | at most -40 | -47.43 | dBc | ss sample 1 | -55.31 | -47.43 | met on the schematic (stretch) |
+| passband gain at 1 MHz after trim, whole circuit with its logic, on transistors | at least -1, at most 1 | -0.631 | dB | ss sample 3 | -0.631 | -0.2112 | met on the schematic |
+| f-3dB at the typical corner and mid code, untrimmed, on transistors | at least 9.3, at most 10.7 | 10.386 | MHz | tt | 10.386 | 10.386 | met on the schematic |
+| supply power at mid code, normal mode, from a transient | at most 1.2 | 0.82729 | mW | tt | 0.82729 | 0.82729 | met on the schematic |
+| phase margin of each CMFB loop, on transistors | at least 55 | 78.758 | deg | ff | 78.758 | 97.998 | met on the schematic |
+| each output common mode minus 0.85 V, mismatch included | at least -30, at most 30 | -23.42 | mV | ss sample 4 | -23.42 | 17.065 | met on the schematic |
+| least VDS - VDSsat of the tails and PMOS loads at code 31, outputs at the peaks of 200 mVpp | at least 0 | 3.274 | mV | ss temp=105 | 3.274 | 203.29 | met on the schematic |
+| bias and output common mode settled after the supply ramp, self-biased start-up | at most 5 | 3.6125 | us | ss | 0 | 3.6125 | met on the schematic |
+| f-3dB implied by the test-mode count against the ac f-3dB at the same code, on transistors | at least -3, at most 3 | 1.118 | % | ff | -1.054 | 1.118 | met on the schematic |
+| Verilog-A model against transistors on f-3dB at mid code, parameters from block runs at the same corner | at least -2, at most 2 | 0.644 | % | ss | 0.239 | 0.644 | met on the schematic |
 | self-checking counter bench around the filter's behavioural model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs after reset that are X or Z | at most 0 | 0 |  | tt | 0 | 0 | met |
 | DRC violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup and hold slack at the slow corner, 5% derate | at least 0 | 0.3566 | ns | tt | 0.3566 | 0.3566 | met |
 | worst setup and hold slack at the fast corner, 5% derate | at least 0 | 0.1183 | ns | tt | 0.1183 | 0.1183 | met |
 | least step of G between adjacent trim codes 0 to 31, from the model bench's block runs on transistors | at least 0 | 1.404 | % | ff | 1.404 | 1.66 | met on the schematic |
+| differential swing at X in the tm bench's test-mode run, at the corner's own temperature | at least 120, at most 250 | 152.5 | mVpp | ss | 152.5 | 190.4 | met on the schematic |
+| differential swing at X in the trim bench's test-mode run at 27 C | at least 120, at most 250 | 154.8 | mVpp | ss | 154.8 | 175.1 | met on the schematic |
+| differential swing at X in the test-mode run that trims each mismatch sample of the thd bench, at 27 C | at least 120, at most 250 | 127.5 | mVpp | ss sample 3 | 127.5 | 195.3 | met on the schematic |
 
-The last row, dac_law_monotonic, is the project's own, in signoff/haygm.toml. It holds the trim DAC's law monotonic, which the trim procedure's prediction of every code needs.
+The last four rows are the project's own, in signoff/haygm.toml. dac_law_monotonic holds the trim DAC's law monotonic, which the trim procedure's prediction of every code needs. test_mode_swing, trim_swing and thd_swing hold the swing at X of every test-mode run within 120 to 250 mVpp, because a clocked comparator gives a count even when the oscillation has died, and half the least peak must clear the comparator's 19.9 mV offset plus 10 mV.
 
-Every ss mismatch sample trims (the thd bench's counts at ss run from 163 to 175), so the THD and gain rows are measured on all fifteen samples. The test-mode run of ss sample 4 stopped with 'timestep too small' at the 0.5 ns step and finished when the bench reran it at 0.25 ns (design note Test-mode runs that stop with 'timestep too small').
+Every mismatch sample trims (the thd bench's counts run from 163 to 173 at ss, 201 to 214 at tt and 245 to 258 at ff), so the THD and gain rows are measured on all fifteen samples, and no test-mode run of this CI run needed the rerun at the finer step. f3db_trimmed reaches +4.53% at ss, against +3.00% with the single k before, because each supply's k now sits in the middle of its own trim points, which leaves the ss point at 1.08 V 1.68% below its k.
 
 The drawn core's own configuration, `signoff run signoff/haygm_core.toml`, passes in the same CI run: zero DRC errors, LVS match, and a CMFB phase margin of 88.5 deg worst on the extracted core (core bench, 88.5 at tt to 92.8).
 
@@ -71,10 +74,10 @@ These are the open design items behind the pending rows.
 - G moves by up to -5.2% at ss, -40 C and -2.2% at ff, 105 C against 27 C at a held code (g_temp bench on commit 82c9511), beyond the 2% budget; the trim target takes up the rest (design note G over temperature with a moderate-inversion input device).
 - The output conductance rises from 1.47% of G at tt to 3.44% at ss, 105 C, because the loads have only 0.23 V of VSD at 1.08 V (design note Output conductance).
 - Q's mismatch is the largest part of the trimmed error. Over 10 mismatch samples at ss and at ff, Q at 27 C has a sigma of 1.57% at ss and 1.88% at ff, and the test-mode constant k follows it, so one sample matches its trim point by +4.45% at ss and +4.23% at ff and trims to -7.46% at ss, -40 C (document Trim with mismatch; design note Trimmed error budget). The cells' G matching sets it.
-- The test-mode swing at X is 133.5 mVpp at ss, -40 C, 227.5 at tt and 287.5 mVpp at ff, 105 C (tm bench at each corner, signoff sim, on the Q-centred design with the CMFB target offset), so tt and ff are above the planned 100 to 200 mVpp (design note Test-mode swing). make comparator-offset on commit 6edbcde found a least swing of 110.9 mVpp at ss (half its peak 27.7 mV) against the comparator's 19.9 mV 3-sigma offset, over the runs that finished.
-- The tm deck with the trapezoidal rule (commit 6edbcde, since dropped for gear) stopped with 'timestep too small' on 6 of 20 ss and 1 of 20 ff mismatch samples and at three corner crossings, while the comparator latch regenerates from a small input (design note Test-mode runs that stop with 'timestep too small').
+- The amplitude loop rings after the start's overshoot at low supply: the envelope comes back above its final swing by up to 20.7% at ss, 1.08 V, -40 C, and it settles within 5% of its swing 2.03 us after tm at ss, 1.2 V, 27 C, against 2 us (document Test-mode amplitude loop; pending row amplitude_loop_ringing). The count starts 3 us after tm, when every run has settled.
+- The tm deck with the trapezoidal rule (commit 6edbcde, since dropped for gear) stopped with 'timestep too small' on 6 of 20 ss and 1 of 20 ff mismatch samples and at three corner crossings, while the comparator latch regenerates from a small input (design note Test-mode runs that stop with 'timestep too small'). On the amplitude-loop design before its floor on vc, the tm run at tt, 1.2 V, 27 C stopped at 13.10 us, and its rerun at the finer step ran past the bench's time limit; with the floor it finished.
 - A test-mode run takes about 5.5 to 6 CPU-minutes on the extracted core, against 3 in the plan, and the 21 test-mode runs of the tm, trim and thd benches are almost all of CI's 132.4 CPU-minutes (two-core run of a1da2e9, design note Test-mode run time). The model, logic and flow benches add about 3 CPU-minutes.
-- At 1.08 V and 27 C, where the tester trims the low-supply parts, the test mode swings only 11.4 mVpp at X on transistors at tt, below the comparator's 3-sigma offset, and the model's test mode does not sustain an oscillation there at any process corner (document Trim of the model over the grid).
+- The Verilog-A model holds no amplitude loop: its pair takes the figures of the loop's greatest tail, where the loop rests without a swing, so the model's test mode swings more than the transistors'. make model-grid, whose last run found the model's test mode dead at 1.08 V and 27 C, has not been rerun on the amplitude-loop design.
 - The trim over the whole grid on the model, with mismatch draws, reaches +8.17% at ss, 1.32 V, 105 C and -7.68% at ff, 1.08 V, 105 C, beyond +/-7%, because the model's k moves with the supply, from 0.966 at 1.08 V to 1.020 at 1.32 V (document Trim of the model over the grid).
 
 ## Running it
@@ -133,7 +136,13 @@ doc/datasheet.md is the user's guide to the IP: pins, operating conditions, the 
 
 The tester sets code 16, raises tm, waits for done and reads the count. `python3 trim/haygm_trim.py --count N --vdd V` takes that count together with the supply V that the tester set. It converts the count into an implied f-3dB of k x N x 50 kHz, with k taken at that supply, predicts f-3dB at every code from trim/law_table.csv and prints the supply, k, and the code nearest the table's 27 C target with its pins t0 to t4. A count outside 100 to 400, a supply outside 1.08 to 1.32 V or not a number, or a code pinned at 0 or 31 with more than half a step left, is an error, and the command exits with status 1.
 
-The table is generated by `make law-table`. Its code rows come from an ac sweep of all 32 codes at tt on the extracted core (the code_sweep bench). The ratio of f-3dB to the oscillation frequency moves with the supply by more than one k can hold, so the table holds one k for each trim supply (1.08, 1.2 and 1.32 V), and the trim procedure interpolates linearly between them. Each k is the middle of the least and the greatest f-3dB over the oscillation frequency at code 16 among the trim points at its supply (tt, ss and ff at 27 C) and the tm bench's corners away from 27 C at that supply (ss at 1.08 V and -40 C, ff at 1.32 V and 105 C). The k values are regenerated from the test-mode run at the nine trim points (document Test mode at the nine trim points). The table's comments give the greatest distance of any point from its k and list the trim points whose runs did not finish, which the fit leaves out. The target, 10.175 MHz, is 10 MHz over one plus the mean middle of the band that f-3dB drifts over from -40 to 105 C at a held code, -1.72% (trim bench on the Q-centred design: -3.64% to 0 at tt, -4.33% to 0 at ss, -2.35% to 0 at ff), so that the trimmed drift is centred on 10 MHz rather than starting from it.
+The table is generated by `make law-table`. Its code rows come from an ac sweep of all 32 codes at tt on the extracted core (the code_sweep bench). The ratio of f-3dB to the oscillation frequency moves with the supply by more than one k can hold, so the table holds one k for each trim supply (1.08, 1.2 and 1.32 V), and the trim procedure interpolates linearly between them. Each k is the middle of the least and the greatest f-3dB over the oscillation frequency at code 16 among the trim points at its supply (tt, ss and ff at 27 C) and the tm bench's corners away from 27 C at that supply (ss at 1.08 V and -40 C, ff at 1.32 V and 105 C). The k values are regenerated from the test-mode run at the nine trim points (document Test mode at the nine trim points): 0.9908 at 1.08 V, 1.0023 at 1.2 V and 1.0064 at 1.32 V. The table's comments give the greatest distance of any point from its k and list the trim points whose runs did not finish, which the fit leaves out. The target, 10.175 MHz, is 10 MHz over one plus the mean middle of the band that f-3dB drifts over from -40 to 105 C at a held code, -1.72% (trim bench on the Q-centred design: -3.64% to 0 at tt, -4.33% to 0 at ss, -2.35% to 0 at ff), so that the trimmed drift is centred on 10 MHz rather than starting from it.
+
+## Test mode at the trim points
+
+`make trim-points` runs the tm bench (the whole filter with the clock, the comparator and the co-simulated counter) at the tester's nine trim points, tt, ss and ff at 1.08, 1.2 and 1.32 V, all at 27 C, and writes the document Test mode at the nine trim points with the count, the swing at X, f-3dB over the oscillation frequency and the match of each point under the committed law table. A run that stops, needs the rerun at the finer step or swings outside 120 to 250 mVpp at X is listed as a miss, and the target fails. On a6c2295 every point finished, the swing at X lies within 147.7 to 175.1 mVpp, and the match within -1.68 to +1.67%. The same figures feed `make law-table`, which fits k = 0.9908 at 1.08 V, 1.0023 at 1.2 V and 1.0064 at 1.32 V, with every point within 1.46% of its supply's k.
+
+`make amplitude-loop` runs the amplitude bench (benches/amplitude_bench.py) at the nine trim points and the three sign-off corners and writes the document Test-mode amplitude loop. The bench runs the test mode for 8 us with the clock held low, then again with the loop opened at the tail gate, held at the closed loop's mean, and prints the swing, the settling time within 5% of it, the overshoot, the ringing after the first return to the final swing, the ripple on the loop node and the shift of the oscillation frequency that the ripple causes. The swing at X, the count and f_osc of every test-mode run in CI are judged too: the project's own rows test_mode_swing, trim_swing and thd_swing hold the swing at X of the tm, trim and thd benches' test-mode runs within 120 to 250 mVpp, so a dead oscillation fails whatever its count.
 
 ## Corner crossings
 

@@ -44,14 +44,14 @@ The tester trims every part once at 27 C at its own supply, and the code is held
 
 1. Power the part with vdd and the 100 MHz clock running and the input common mode at 0.85 V, with no signal.
 2. Set code 16 on t0 to t4 (t4 high, the others low).
-3. Raise tm. The loop oscillates near its corner, and the counter waits 300 clock periods (3 us) before it counts.
+3. Raise tm. The loop oscillates near its corner, an amplitude loop holds the swing at X near 150 to 190 mVpp within about 2 us, and the counter waits 300 clock periods (3 us) before it counts.
 4. Wait for done, which rises about 1303 clock periods (13.03 us) after tm, the gate of 1300 periods and the synchroniser's delay, and read count[9:0].
 5. Pass the count and the supply that you set in step 1 to the trim procedure: `python3 trim/haygm_trim.py --count N --vdd V`, with V in volts. It prints the supply, k, the code and the five pins. It converts the count to an implied f-3dB (k x count x 50 kHz, with k from trim/law_table.csv at that supply), predicts the f-3dB of every code from the table, and picks the code nearest the 27 C target of 10.175 MHz, which centres the drift from -40 to 105 C on 10 MHz.
 6. Write the code to t0 to t4 and drop tm. The counter resets, and the filter returns to normal operation.
 
 The procedure refuses a part, with a message and exit status 1, when the count lies outside 100 to 400 (the oscillation is broken), when the supply lies outside 1.08 to 1.32 V or is not a number, or when the nearest code is 0 or 31 and still misses the target by more than half a code step. One count near 200 corresponds to 0.5% of the corner.
 
-The ratio of f-3dB to the oscillation frequency depends on the supply, so the law table holds one k for each trim supply (1.08, 1.2 and 1.32 V). At a supply between two of them the procedure interpolates k linearly. Each k is fitted to the trim points at its supply and is regenerated from the test-mode run at the nine trim points (document Test mode at the nine trim points).
+The ratio of f-3dB to the oscillation frequency depends on the supply, so the law table holds one k for each trim supply (1.08, 1.2 and 1.32 V). At a supply between two of them the procedure interpolates k linearly. Each k is fitted to the trim points at its supply and is regenerated from the test-mode run at the nine trim points (document Test mode at the nine trim points): k is 0.9908 at 1.08 V, 1.0023 at 1.2 V and 1.0064 at 1.32 V, and every trim point lies within 1.46% of its supply's k.
 
 ## Results
 
@@ -59,31 +59,34 @@ Every figure below comes from the run named under the table. Figures marked "tra
 
 <!-- results table: written by doc/make_datasheet.py; do not edit by hand -->
 
-Source run: bash .ci/run, clean clone of 7ca6426, 8 cores.
+Source run: bash .ci/run, clean clone of f319924, 8 cores.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
-| f3db_trimmed | at least -7, at most 7 % | 2.998 % | ss | 4.002 % | transistors, extracted core |
-| f3db_untrimmed | reported (stretch) | 25.42 % | ff |  | transistors, extracted core |
-| peaking | at most 0.5 dB | 0 dB | tt | 0.5 dB | transistors, extracted core |
-| noise | at most 300 uV | 176.4 uV | tt | 123.6 uV | transistors, extracted core |
-| thd | at most -40 dBc | -51.91 dBc | ss sample 1 | 11.91 dBc | transistors, extracted core |
-| thd_400mvpp | at most -40 dBc (stretch) | -47.26 dBc | ss sample 1 | 7.26 dBc | transistors, extracted core |
-| function_corners | at least -1, at most 1 dB | -0.637 dB | ss sample 3 | 0.363 dB | transistors, extracted core |
-| function_typ | at least 9.3, at most 10.7 MHz | 10.43 MHz | tt | 0.2705 MHz | transistors, extracted core |
-| power | at most 1.2 mW | 0.8217 mW | tt | 0.3783 mW | transistors, extracted core |
-| cmfb_phase_margin | at least 55 deg | 76.15 deg | ff | 21.15 deg | transistors, extracted core |
+| f3db_trimmed | at least -7, at most 7 % | 4.528 % | ss | 2.472 % | transistors, extracted core |
+| f3db_untrimmed | reported (stretch) | 24.92 % | ff |  | transistors, extracted core |
+| peaking | at most 0.5 dB | 0.0001 dB | tt | 0.4999 dB | transistors, extracted core |
+| noise | at most 300 uV | 176.6 uV | tt | 123.4 uV | transistors, extracted core |
+| thd | at most -40 dBc | -52.21 dBc | ss sample 1 | 12.21 dBc | transistors, extracted core |
+| thd_400mvpp | at most -40 dBc (stretch) | -47.43 dBc | ss sample 1 | 7.43 dBc | transistors, extracted core |
+| function_corners | at least -1, at most 1 dB | -0.631 dB | ss sample 3 | 0.369 dB | transistors, extracted core |
+| function_typ | at least 9.3, at most 10.7 MHz | 10.39 MHz | tt | 0.3135 MHz | transistors, extracted core |
+| power | at most 1.2 mW | 0.8273 mW | tt | 0.3727 mW | transistors, extracted core |
+| cmfb_phase_margin | at least 55 deg | 78.76 deg | ff | 23.76 deg | transistors, extracted core |
 | cm_error | at least -30, at most 30 mV | -23.42 mV | ss sample 4 | 6.58 mV | transistors, extracted core |
-| saturation | at least 0 mV | 3.273 mV | ss temp=105 | 3.273 mV | transistors, extracted core |
-| startup | at most 5 us | 3.623 us | ss | 1.377 us | transistors, extracted core |
-| test_mode | at least -3, at most 3 % | -0.323 % | ss | 2.677 % | transistors, extracted core |
-| model_agreement | at least -2, at most 2 % | 0.142 % | ss | 1.858 % | model against transistors |
+| saturation | at least 0 mV | 3.274 mV | ss temp=105 | 3.274 mV | transistors, extracted core |
+| startup | at most 5 us | 3.612 us | ss | 1.388 us | transistors, extracted core |
+| test_mode | at least -3, at most 3 % | 1.118 % | ff | 1.882 % | transistors, extracted core |
+| model_agreement | at least -2, at most 2 % | 0.644 % | ss | 1.356 % | model against transistors |
 | logic_bench | at most 0 | 0  | tt | 0 | RTL, Icarus |
 | logic_reset | at most 0 | 0  | tt | 0 | RTL, Icarus |
 | flow_violations | at most 0 | 0  | tt | 0 | OpenROAD flow |
 | slack_slow | at least 0 ns | 0.3566 ns | tt | 0.3566 ns | OpenROAD flow, OpenSTA |
 | slack_fast | at least 0 ns | 0.1183 ns | tt | 0.1183 ns | OpenROAD flow, OpenSTA |
 | dac_law_monotonic | at least 0 % | 1.404 % | ff | 1.404 % | transistor block runs of the model bench |
+| test_mode_swing | at least 120, at most 250 mVpp | 152.5 mVpp | ss | 32.5 mVpp | transistors, extracted core |
+| trim_swing | at least 120, at most 250 mVpp | 154.8 mVpp | ss | 34.8 mVpp | transistors, extracted core |
+| thd_swing | at least 120, at most 250 mVpp | 127.5 mVpp | ss sample 3 | 7.5 mVpp | transistors, extracted core |
 
 <!-- end of results table -->
 
@@ -121,6 +124,6 @@ The specification names MIM integrating capacitors. Most of the output node's ca
 Every miss is listed in signoff/pending with its figure and reason, and the design notes in doc/notes/ give the causes and what was tried. These matter to a user of the IP:
 
 - Q's mismatch sets most of the trimmed error of a part. Over 10 mismatch samples at ss and at ff, Q at 27 C has a sigma of 1.57% at ss and 1.88% at ff, and one sample in ten trimmed to -7.46% at ss, -40 C (document Trim with mismatch; design note Trimmed error budget).
-- At 1.08 V and 27 C, where the tester trims the low-supply parts, the test-mode swing at X is 11.4 mVpp on transistors at tt, which is below the comparator's 3-sigma offset, so a low-supply part may give no count (document Trim of the model over the grid).
+- The test-mode swing is regulated, but the amplitude loop rings after its start at low supply (the envelope comes back up to 20.7% above its final swing at ss, 1.08 V, -40 C) and takes up to 2.03 us to settle within 5%. The count starts at 3 us, after every run measured has settled (document Test-mode amplitude loop).
 - The trim over the whole grid of corners, supplies and temperatures, run on the model with mismatch draws, reaches +8.17% at ss, 1.32 V, 105 C and -7.68% at ff, 1.08 V, 105 C, because the test-mode constant k moves with the supply (0.966 at 1.08 V to 1.020 at 1.32 V on the model). The nominal parts stay within +4.81%, and the rows judged on transistors at the nominal corners within +/-7% (document Trim of the model over the grid).
 - The model's THD comes from the transconductors' cubic term alone and reads 7.6 to 26.5 dB better than the transistors at 200 mVpp. Use the transistor figures for THD (document Spectra of the model).

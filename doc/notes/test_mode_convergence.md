@@ -54,4 +54,6 @@ With gate oxide at Y (design note Q centred on Butterworth) the tm run at ss, -4
 
 vntol = 1e-5 V gave the same counts at tt (209) and ff (246) as the default, in 368 and 375 s against 371 and 379 s, so the deck keeps it.
 
-With the CMFB target offset added, the thd bench's test-mode run at ss sample 4 stopped at 0.82 us in the clean-clone CI run of 80fb7da, where the oscillation is still growing and the comparator decides on a small input at every clock edge. The same deck with a 0.25 ns step finished (count 173, 382 CPU-seconds), and so the bench now reruns a stopped test-mode transient once at 0.25 ns and keeps the stopped run's log beside it. A run that stops twice fails. The rerun costs time only where a run stops. On the ss deck the 0.25 ns run and the 0.5 ns run with vntol = 1e-5 V gave the same count, 162; no other deck was run at both steps. It stands in for a fix in the circuit, which the issue on the test-mode runs takes up.
+With the CMFB target offset added, the thd bench's test-mode run at ss sample 4 stopped at 0.82 us in the clean-clone CI run of 80fb7da, where the oscillation is still growing and the comparator decides on a small input at every clock edge. The same deck with a 0.25 ns step finished (count 173, 382 CPU-seconds), and so the bench now reruns a stopped test-mode transient once at 0.25 ns and keeps the stopped run's log beside it. A run that stops twice fails. The rerun costs time only where a run stops. On the ss deck the 0.25 ns run and the 0.5 ns run with vntol = 1e-5 V gave the same count, 162; no other deck was run at both steps. It stands in for a fix in the circuit, which is still open (pending row test_mode_convergence).
+
+With the amplitude loop on the negative-gm pair, the tm run at tt, 1.2 V, 27 C of `make trim-points` stopped at 13.10 us on the 0.5 ns step (the loop's design before its floor on vc), and its rerun at 0.25 ns did not finish within the tm bench's 20 minutes, so the point gave no figure. The same deck with the floor kept in the design finished at the 0.5 ns step, like the other eight points, and the tm runs at the sign-off corners finished on the design before the floor. The tm bench now allows 40 minutes and the trim and thd benches 45, so a rerun at the finer step can finish, and a run that needs it is still a listed miss (the trim-points document counts it as one).
