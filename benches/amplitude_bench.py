@@ -32,7 +32,7 @@ def transient(env, name):
     run(env, name, lines)
 
     # read the waveforms and check that the transient ran to its end
-    time, data = measure.read_wrdata(env["dir"] / f"{name}.txt", ["xp", "xn", "vc"])
+    time, data = measure.read_wrdata(env["dir"] / f"{name}.txt", ["xp", "xn", "vc"], drop_repeated=True)
     if time[-1] < STOP * (1 - 1e-6):
         raise BenchError(f"{name}: the transient ended at {time[-1] * 1e6:.3f} us, short of {STOP * 1e6:g} us")
     return time, data["xp"] - data["xn"], data["vc"]

@@ -239,7 +239,7 @@ def test_mode_figures(env, figures, name):
     # clock edge can put a second zero crossing into one edge of X
     import measure
     swing_mvpp = one(figures, "x_amp_mvpp", name)
-    time, data = measure.read_wrdata(env["dir"] / f"{name}_x.txt", ["vx", "done"])
+    time, data = measure.read_wrdata(env["dir"] / f"{name}_x.txt", ["vx", "done"], drop_repeated=True)
     f_osc = measure.oscillation_frequency(time, data["vx"], swing_mvpp * 1e-4, F_OSC_FROM, TM_STOP)
     return {"count": count, "f_osc_mhz": f_osc / 1e6,
             "x_amp_mvpp": swing_mvpp, "y_amp_mvpp": one(figures, "y_amp_mvpp", name)}

@@ -7,14 +7,17 @@ import numpy as np
 from ._inputs import increasing
 
 
-def read_wrdata(path, columns):
+def read_wrdata(path, columns, drop_repeated=False):
     """Return (x, {name: y}) from a file written by `wrdata x y1 y2 ...`.
 
     `columns` names the vectors in the order given to wrdata (an int gives
     the names 0, 1, ...). Write the file without wr_singlescale and
     wr_vecnames. ngspice writes the scale before every vector, and a complex
     vector (ac) as its real and imaginary parts, so a file of n vectors has
-    2n columns if real or 3n if complex.
+    2n columns if real or 3n if complex. With drop_repeated, a row whose
+    scale prints the same as the row before it is dropped: a transient can
+    take two time points less than a femtosecond apart, which wrdata prints
+    alike. A scale that falls still fails.
     """
     if path is None:
         raise ValueError("wrdata path is missing")
@@ -74,6 +77,9 @@ def read_wrdata(path, columns):
         copy = data[:, index * stride]
         if not np.allclose(copy, x, rtol=1e-9, atol=0.0):
             raise ValueError(f"{path}: scale column before vector {names[index]!r} differs from the first")
+    if drop_repeated:
+        kept = np.concatenate([[True], np.diff(x) != 0])
+        data, x = data[kept], x[kept]
     increasing(x, f"{path} scale")
 
     vectors = {}

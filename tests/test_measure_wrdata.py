@@ -74,3 +74,17 @@ def test_missing_and_empty_fail(tmp_path):
         read_wrdata(None, 1)
     with pytest.raises(ValueError, match="at least one"):
         read_wrdata(CASES / "wrdata_tran.txt", [])
+
+
+# a time point that prints like the one before it is dropped on request; a falling scale still fails
+def test_repeated_time_point(tmp_path):
+    path = tmp_path / "repeated.txt"
+    path.write_text("0.0 0.0 0.0 1.0\n1e-9 0.5 1e-9 1.0\n1e-9 0.5 1e-9 1.0\n2e-9 1.0 2e-9 0.0\n")
+    with pytest.raises(ValueError, match="strictly increasing"):
+        read_wrdata(path, ["vx", "done"])
+    time, data = read_wrdata(path, ["vx", "done"], drop_repeated=True)
+    assert list(time) == [0.0, 1e-9, 2e-9]
+    assert list(data["vx"]) == [0.0, 0.5, 1.0] and list(data["done"]) == [1.0, 1.0, 0.0]
+    path.write_text("0.0 0.0 0.0 1.0\n2e-9 0.5 2e-9 1.0\n1e-9 1.0 1e-9 0.0\n")
+    with pytest.raises(ValueError, match="strictly increasing"):
+        read_wrdata(path, ["vx", "done"], drop_repeated=True)
