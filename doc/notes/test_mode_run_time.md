@@ -90,3 +90,72 @@ reltol = 2e-3 in the test-mode deck was tried on the tm bench at tt, ss and ff a
 | thd tt samples 1 to 5 | 199, 187, 190, 198, 195 | 199, 187, stopped at 10.6 us, 198, 195 |
 
 A clean clone of a1da2e9 under '/tmp/CI Run/HayGM', with an empty HOME and the read-only shared folder beside it, ran `taskset -c 0,1 bash .ci/run` in 4204 s of wall time and 132.4 CPU-minutes (spec rows 4095 s, planted faults 72 s, 140 tests passed). signoff/haygm.toml ended SIGNOFF OPEN with the same figures in every row as the 8-core run of 7b9e1fc, and signoff/haygm_core.toml SIGNOFF PASS. That is under the 150 CPU-minutes of the plan, so ci_cpu_budget left the pending list. The figure is from the two-core run. The 8-core figure of a1da2e9 was not measured here, and it can be higher, since ddc8118 took 235.2 CPU-minutes on 8 cores of another machine of this kind against 209.5 on two.
+
+## Fourth round: the regulated swing
+
+The decks are those that `signoff sim signoff/haygm.toml tm --corner tt,ss,ff -j 3` wrote on a9757c1 with the amplitude loop in the working tree. That loop lacks the four transistors on vc that a6c2295 added when it committed the loop. Each deck was rerun with `ngspice -b` in a copy of its folder with one setting changed, `rusage all` giving the accepted time points and Newton iterations and /usr/bin/time the CPU time (user plus system).
+
+The machine was shared, and the three runs of one baseline deck differ by up to 21% in CPU time. The time points and iterations repeat exactly, so the savings below are taken from the iterations. Where a CPU cell holds more than one value, the deck was run again, and the last value comes from a paired run, in which the baseline and both candidates of one corner ran at the same time.
+
+The baseline at tt stopped with 'timestep too small' at 13.10 us, 0.45 ns after a rising clock edge at which X was within 1.5 mV of zero, so the comparator's latch regenerated from almost nothing (design note Test-mode runs that stop with 'timestep too small'). The tm bench then reran the deck at a 0.25 ns tmax and counted 207. That deck, run by hand, took 494 s, so the test-mode runs at tt cost about twice those at ss and ff. The 375,171 iterations to the stop scale to 383,700 for the whole run, and the savings at tt are taken against that figure.
+
+ngspice sets trtol to 1 in every circuit with XSPICE devices and says so in the log ('Reducing trtol to 1 for xspice 'A' devices'). `option trtol` therefore leaves this deck unchanged, and trtol = 1 was not run because it is the value already in use. `set xtrtol=N` does change the value, and it was run with 3, 7 and 10.
+
+| Setting | Corner | CPU (s) | Time points | Iterations | count | x_amp_mvpp | Result |
+|---|---|---|---|---|---|---|---|
+| none (gear, tmax 0.5 ns) | tt | 527, 441, 449 | 85,726 | 375,171 | none | none | stopped at 13.10 us |
+| none, tmax 0.25 ns (the bench's rerun) | tt | 494 | 108,285 | 421,723 | 207 | 160.1 | finished |
+| none | ss | 530, 438, 460 | 85,249 | 405,456 | 160 | 152.5 | finished |
+| none | ff | 521, 447, 447 | 87,282 | 390,354 | 245 | 190.1 | finished |
+| reltol = 2e-3 | tt | 446, 383 | 74,978 | 306,893 | 207 | 160.1 | same count, 20% fewer iterations |
+| reltol = 2e-3 | ss | 405, 387 | 73,205 | 339,120 | 160 | 152.4 | same count, 16% fewer |
+| reltol = 2e-3 | ff | 374, 358 | 74,215 | 315,870 | 245 | 189.8 | same count, 19% fewer |
+| reltol = 1.5e-3 | tt | 404 | 79,688 | 333,009 | 207 | 160.1 | same count, 13% fewer, rejected for ss |
+| reltol = 1.5e-3 | ss | 43 | 7,330 | 34,139 | none | none | stopped at 1.29 us, rejected |
+| reltol = 1.5e-3 | ff | 404 | 80,025 | 344,291 | 245 | 189.9 | same count, 12% fewer, f_osc_mhz unreadable |
+| method = trap | tt | 403, 395 | 74,959 | 321,169 | 207 | 160.3 | same count, 16% fewer |
+| method = trap | ss | 410, 405 | 73,062 | 357,876 | 160 | 152.5 | same count, 12% fewer |
+| method = trap | ff | 355, 350 | 74,886 | 302,608 | 245 | 190.2 | same count, 22% fewer |
+| tmax 0.75 ns | tt | 454 | 81,201 | 365,566 | 207 | 160.2 | same count, 5% fewer |
+| tmax 0.75 ns | ss | 485 | 80,143 | 393,582 | 160 | 152.5 | same count, 3% fewer |
+| tmax 0.75 ns | ff | 447 | 81,591 | 376,926 | 245 | 190.1 | same count, 3% fewer |
+| tmax 1 ns | tt | 470 | 79,106 | 367,590 | 207 | 160.2 | same count, 4% fewer |
+| tmax 1 ns | ss | 481 | 77,597 | 388,125 | 160 | 152.5 | same count, 4% fewer |
+| tmax 1 ns | ff | 483 | 79,020 | 372,339 | 245 | 190.0 | same count, 5% fewer |
+| option trtol = 10 | tt | 440 | 85,726 | 375,171 | none | none | no change, stopped at 13.10 us |
+| set xtrtol = 10 | tt | 171 | 29,230 | 144,725 | none | none | stopped at 6.48 us, rejected |
+| set xtrtol = 7 | tt | 360 | 62,362 | 303,540 | 207 | 160.1 | same count, 21% fewer, rejected for ss |
+| set xtrtol = 7 | ss | 63 | 9,316 | 49,754 | none | none | stopped at 2.07 us, rejected |
+| set xtrtol = 7 | ff | 355 | 62,111 | 282,749 | 245 | 190.0 | same count, 28% fewer, rejected for ss |
+| set xtrtol = 3 | tt | 348 | 70,071 | 294,381 | 207 | 160.2 | same count, 23% fewer, rejected for ss |
+| set xtrtol = 3 | ss | 124 | 20,247 | 101,473 | none | none | stopped at 4.00 us, rejected |
+| set xtrtol = 3 | ff | 379 | 70,563 | 314,069 | 245 | 190.1 | same count, 20% fewer, rejected for ss |
+| clock source edges 150 ps | tt | 447 | 84,599 | 366,554 | 207 | 160.2 | same count, 4% fewer |
+| clock source edges 150 ps | ss | 439 | 84,036 | 382,385 | 160 | 152.5 | same count, 6% fewer |
+| clock source edges 150 ps | ff | 467 | 88,026 | 414,231 | 245 | 190.1 | same count, 6% more |
+| clock source edges 200 ps | tt | 474 | 84,892 | 392,823 | 207 | 160.2 | same count, 2% more |
+| option minbreak = 150p | tt | 465 | 85,726 | 375,171 | none | none | no change, stopped at 13.10 us |
+| .option klu | tt | 418 | 87,674 | 382,444 | 207 | 160.2 | same count, 0.3% fewer |
+| reltol = 2e-3 and trap together | tt | 341 | 66,078 | 293,111 | 207 | 160.3 | same count, 24% fewer, rejected for ss and ff |
+| reltol = 2e-3 and trap together | ss | 94 | 14,183 | 74,620 | none | none | stopped at 2.92 us, rejected |
+| reltol = 2e-3 and trap together | ff | 87 | 18,197 | 79,482 | none | none | stopped at 3.63 us, rejected |
+
+The slower clock edges keep the middle of each edge at 1.05 ns and 6.05 ns into the period and leave the buffer as it is. They change little because the breakpoints are not what sets most steps. A period of the baseline holds about 65 time points, 20 of them in the 0.5 ns after each clock edge, and most of those come after the source's edge has ended, where the truncation error of the clock buffer and the comparator holds the step to 15 to 40 ps. set xtrtol = 7 halves those steps, which is why it saves the most. KLU replaces Sparse 1.3, which the deck uses by default, but factoring and solving take only 7% of a run. maxord = 2 was not run, because it is the default and ngspice raises the order of gear only from 1 to 2 after a breakpoint. `.option noinit` only suppresses the printout of the initial solution and was not run either.
+
+The reltol = 1.5e-3 run at ff accepted two time points less than 1 fs apart at 10.036 us, on the breakpoint where the clock source starts to fall, and wrdata prints them alike at ten digits. `measure.read_wrdata` rejects that scale as not strictly increasing, so the tm bench would have failed the run although its count was right. Any setting can produce such a pair, so test_mode_figures should drop a repeated time point before it takes the frequency.
+
+On db65aa7, which commits the loop with the four transistors on vc, the same `signoff sim` command finished all three corners at 0.5 ns with counts 207, 160 and 245. Its decks, run three at a time in the same way, gave the following.
+
+| Setting | Corner | CPU (s) | Time points | Iterations | count | x_amp_mvpp | Result |
+|---|---|---|---|---|---|---|---|
+| none | tt | 466 | 87,688 | 382,350 | 207 | 160.4 | finished |
+| none | ss | 467 | 85,221 | 405,316 | 160 | 152.5 | finished |
+| none | ff | 468 | 87,272 | 393,971 | 245 | 190.4 | finished |
+| reltol = 2e-3 | tt | 387 | 74,971 | 306,909 | 207 | 160.3 | same count, 20% fewer |
+| reltol = 2e-3 | ss | 380 | 73,192 | 338,686 | 160 | 152.4 | same count, 16% fewer |
+| reltol = 2e-3 | ff | 430 | 74,198 | 319,557 | 245 | 190.1 | same count, 19% fewer |
+| method = trap | tt | 403 | 74,962 | 321,139 | 207 | 160.5 | same count, 16% fewer |
+| method = trap | ss | 93 | 16,489 | 83,314 | none | none | stopped at 3.06 us, rejected |
+| method = trap | ff | 374 | 74,858 | 306,139 | 245 | 190.4 | same count, 22% fewer |
+
+Of the settings that save more than 10%, only reltol = 2e-3 finishes with the same count at tt, ss and ff on both versions of the loop. It saves 16 to 20% of the Newton iterations, and in the paired runs of a9757c1 16 to 20% of the CPU time, from 7.5 to 7.7 CPU-minutes a run to 6.0 to 6.5 on this machine. The tmax, clock-edge and KLU settings keep the counts but save 6% or less, trtol and minbreak change nothing, and xtrtol, reltol = 1.5e-3 and trap, alone or with reltol = 2e-3, each stop a run. A stop depends on where the run's own trajectory puts a zero crossing of X on a clock edge, and each setting moves those crossings: the baseline stops at tt on a9757c1 but not on db65aa7, reltol = 1.5e-3 stops at ss where 2e-3 does not, and the third round saw reltol = 2e-3 stop tm at ss and thd tt sample 3. Before the test-mode deck takes reltol = 2e-3, run CI with it and check that all 21 test-mode runs finish at 0.5 ns with the counts of the present deck.
