@@ -208,13 +208,12 @@ def test_mode_run(env, code, temp, name, step):
     # At 1e-12 C the count moves at tt and ss stops with 'timestep too small', and so does a tmax above 0.5 ns.
     # The trapezoidal rule saved 17% with a 1 ns tmax, but stopped the trim bench's run at ff and one thd
     # sample at ff in CI, so the deck keeps gear (design note Test-mode run time).
-    # reltol = 2e-3 takes 16 to 20% of the Newton iterations off a run with the same counts at tt, ss and ff
-    # on the amplitude loop. It had stopped tm at ss and one thd sample at tt before the loop, so a stop still
-    # gets the rerun at the finer step (design note Test-mode run time).
+    # reltol = 2e-3 takes 16 to 20% of the Newton iterations off a run with the same counts at tt, ss and ff,
+    # but in CI it stopped two of the fifteen thd samples' runs that finish at 1e-3, so it stays at 1e-3
+    # (design note Test-mode run time).
     # Loosen vntol from 1 uV to 10 uV, because the tm run at ss stopped with 'timestep too small' at 5.14 us,
     # where the latch regenerates from 0.5 mV at X; the counts at tt, ss and ff are unchanged.
-    lines += [".control", f"option temp={temp}", CHGTOL_OPTION, "option vntol=1e-5", "option reltol=2e-3",
-              f"save {saves}",
+    lines += [".control", f"option temp={temp}", CHGTOL_OPTION, "option vntol=1e-5", f"save {saves}",
               f"tran {step} {TM_STOP} 0 {step}",
               "let vx = v(xdut.xp) - v(xdut.xn)", "let vy = v(outp) - v(outn)",
               "meas tran x_pp pp vx from=11.4u to=13.4u", "meas tran y_pp pp vy from=11.4u to=13.4u",

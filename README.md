@@ -76,7 +76,7 @@ These are the open design items behind the pending rows.
 - Q's mismatch is the largest part of the trimmed error. Over 10 mismatch samples at ss and at ff, Q at 27 C has a sigma of 1.57% at ss and 1.88% at ff, and the test-mode constant k follows it, so one sample matches its trim point by +4.45% at ss and +4.23% at ff and trims to -7.46% at ss, -40 C (document Trim with mismatch; design note Trimmed error budget). The cells' G matching sets it.
 - The amplitude loop rings after the start's overshoot at low supply: the envelope comes back above its final swing by up to 20.7% at ss, 1.08 V, -40 C, and it settles within 5% of its swing 2.03 us after tm at ss, 1.2 V, 27 C, against 2 us (document Test-mode amplitude loop; pending row amplitude_loop_ringing). The count starts 3 us after tm, when every run has settled.
 - The tm deck with the trapezoidal rule (commit 6edbcde, since dropped for gear) stopped with 'timestep too small' on 6 of 20 ss and 1 of 20 ff mismatch samples and at three corner crossings, while the comparator latch regenerates from a small input (design note Test-mode runs that stop with 'timestep too small'). On the amplitude-loop design before its floor on vc, the tm run at tt, 1.2 V, 27 C stopped at 13.10 us, and its rerun at the finer step ran past the bench's time limit; with the floor it finished.
-- A test-mode run takes about 5.5 to 6 CPU-minutes on the extracted core, against 3 in the plan, and the 21 test-mode runs of the tm, trim and thd benches are almost all of CI's 132.4 CPU-minutes (two-core run of a1da2e9, design note Test-mode run time). The model, logic and flow benches add about 3 CPU-minutes.
+- A test-mode run takes about 7.8 CPU-minutes with the amplitude loop's 25 devices (about 466 CPU-seconds at tt, ss and ff), and .ci/run on a clean clone of db65aa7 took 2334 s and 198.8 CPU-minutes on 8 cores, against the 150 aimed at and the 190 that keeps a two-core run inside CI's 120 minutes (design note Test-mode run time; pending row ci_cpu_budget). reltol = 2e-3 keeps the counts at tt, ss and ff with 16 to 20% fewer iterations, but it stopped two thd samples' test-mode runs in CI, so it is not used.
 - The Verilog-A model holds no amplitude loop: its pair takes the figures of the loop's greatest tail, where the loop rests without a swing, so the model's test mode swings more than the transistors'. make model-grid, whose last run found the model's test mode dead at 1.08 V and 27 C, has not been rerun on the amplitude-loop design.
 - The trim over the whole grid on the model, with mismatch draws, reaches +8.17% at ss, 1.32 V, 105 C and -7.68% at ff, 1.08 V, 105 C, beyond +/-7%, because the model's k moves with the supply, from 0.966 at 1.08 V to 1.020 at 1.32 V (document Trim of the model over the grid).
 
@@ -94,7 +94,7 @@ Run the project's own tests (measurement code, trim procedure, counter, model, d
 
     make test
 
-`make BENCH CORNER=ss` runs one bench (ac, power, cmfb, headroom, startup, tm, trim, thd, model, or the block benches ota_dc, ota_integrator, bias_dac, comparator, g_temp and code_sweep) at one corner, `make logic` and `make flow` run the counter's benches, `make signoff` runs every row at every corner, and `make devices` repeats the device points of the design note Device points before sizing. Each of these first builds the drawn core and its merged extraction (`make extract`). A test-mode run (13.4 us of transient with the clock, the comparator and the co-simulated counter) takes about 6 minutes of one core on the extracted core, and every thd sample trims itself with one, so the whole sign-off is the longest part of CI. The thd bench's tone runs hold the clock pin low through its buffer, because in normal mode the clock reaches only the comparator's gate, which tm holds shut. That took each tone run from about 52 s to 15 s with THD and gain unchanged to the printed digit at tt, ss and ff (design note Test-mode run time). .ci/run prints its wall time and the CPU time of everything it ran.
+`make BENCH CORNER=ss` runs one bench (ac, power, cmfb, headroom, startup, tm, trim, thd, model, or the block benches ota_dc, ota_integrator, bias_dac, comparator, g_temp and code_sweep) at one corner, `make logic` and `make flow` run the counter's benches, `make signoff` runs every row at every corner, and `make devices` repeats the device points of the design note Device points before sizing. Each of these first builds the drawn core and its merged extraction (`make extract`). A test-mode run (13.4 us of transient with the clock, the comparator and the co-simulated counter) takes about 8 minutes of one core on the extracted core, and every thd sample trims itself with one, so the whole sign-off is the longest part of CI. The thd bench's tone runs hold the clock pin low through its buffer, because in normal mode the clock reaches only the comparator's gate, which tm holds shut. That took each tone run from about 52 s to 15 s with THD and gain unchanged to the printed digit at tt, ss and ff (design note Test-mode run time). .ci/run prints its wall time and the CPU time of everything it ran.
 
 The clone can sit in any folder, capitals and spaces included. The plain decks name their includes relative to benches/, and the command benches quote every path they write and copy the compiled counter into each run folder, because ngspice lowercases the d_cosim model line (design note Benches in a folder with capitals or a space).
 
