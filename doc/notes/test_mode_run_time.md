@@ -160,4 +160,4 @@ On db65aa7, which commits the loop with the four transistors on vc, the same `si
 
 Of the settings that save more than 10%, only reltol = 2e-3 finishes with the same count at tt, ss and ff on both versions of the loop. It saves 16 to 20% of the Newton iterations, and in the paired runs of a9757c1 16 to 20% of the CPU time, from 7.5 to 7.7 CPU-minutes a run to 6.0 to 6.5 on this machine. The tmax, clock-edge and KLU settings keep the counts but save 6% or less, trtol and minbreak change nothing, and xtrtol, reltol = 1.5e-3 and trap, alone or with reltol = 2e-3, each stop a run. A stop depends on where the run's own trajectory puts a zero crossing of X on a clock edge, and each setting moves those crossings: the baseline stops at tt on a9757c1 but not on db65aa7, reltol = 1.5e-3 stops at ss where 2e-3 does not, and the third round saw reltol = 2e-3 stop tm at ss and thd tt sample 3. Before the test-mode deck takes reltol = 2e-3, run CI with it and check that all 21 test-mode runs finish at 0.5 ns with the counts of the present deck.
 
-test_mode_figures now drops a time point that prints like the one before it. reltol = 2e-3 was then tried in CI: in the clean-clone run of 2e07169 the test-mode runs of thd ss sample 3 and tt sample 3 stopped with 'timestep too small' at the 0.5 ns step and went to the rerun, where the clean-clone run of db65aa7 at reltol = 1e-3 had finished all 21 test-mode runs at 0.5 ns. The deck stays at 1e-3. That run of db65aa7 took 2334 s and 198.8 CPU-minutes on 8 cores, with other simulations beside it only in its first minutes, against 161.2 for 7ca6426 before the amplitude loop. The loop adds 25 devices to every test-mode run, and a run now takes about 466 CPU-seconds at tt, ss and ff where the decks of the third round took about 345.
+test_mode_figures now drops a time point that prints like the one before it. reltol = 2e-3 was then tried in CI: in the clean-clone run of 2e07169 the test-mode runs of thd ss sample 3 and tt sample 3 stopped with 'timestep too small' at the 0.5 ns step and went to the rerun, where the clean-clone run of db65aa7 at reltol = 1e-3 had finished all 21 test-mode runs at 0.5 ns. The deck stays at 1e-3. That run of db65aa7 took 2334 s and 198.8 CPU-minutes on 8 cores, with other simulations beside it only in its first minutes, against 161.2 for 7ca6426 before the amplitude loop. The loop adds 25 devices to every test-mode run, and a run now takes about 466 CPU-seconds at tt, ss and ff, where the third round measured about 345 s on a loaded machine.
