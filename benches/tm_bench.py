@@ -18,8 +18,7 @@ def main():
     response = ac_response(env, MID_CODE, [env["temp"]])[0]
 
     # compare the implied corner with the measured one
-    k = haygm_trim.k_at(haygm_trim.load_law(), env["vdd"])
-    implied_mhz = k * oscillation["count"] * haygm_trim.HZ_PER_COUNT / 1e6
+    implied_mhz = haygm_trim.implied_f3db_hz(oscillation["count"], haygm_trim.load_law(), env["vdd"]) / 1e6
     match_err_pct = (implied_mhz / response["f3db_mhz"] - 1) * 100
     print(f"count = {oscillation['count']}")
     print(f"f_osc_mhz = {oscillation['f_osc_mhz']:.4f}")

@@ -128,6 +128,11 @@ def k_at(law, vdd):
             return k_low + (k_high - k_low) * (vdd - low) / (high - low)
 
 
+def implied_f3db_hz(count, law, vdd):
+    """The f-3dB that a count implies: k at the supply times the count's frequency."""
+    return k_at(law, vdd) * count * HZ_PER_COUNT
+
+
 def pick_code(count, law, vdd):
     count = parse_count(count)
     if not COUNT_MIN <= count <= COUNT_MAX:
@@ -137,7 +142,7 @@ def pick_code(count, law, vdd):
     k = k_at(law, vdd)
 
     # predict f-3dB at every code from the implied frequency at code 16
-    f_implied = k * count * HZ_PER_COUNT
+    f_implied = implied_f3db_hz(count, law, vdd)
     predicted = [f_implied * f / law.f_rel[MID_CODE] for f in law.f_rel]
     code = min(range(CODE_COUNT), key=lambda c: abs(predicted[c] - law.target_hz))
 

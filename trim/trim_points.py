@@ -121,7 +121,7 @@ def rematch(points, law):
     for point in points:
         found = point["figures"]
         if found:
-            implied_hz = haygm_trim.k_at(law, float(point["vdd"])) * found["count"] * haygm_trim.HZ_PER_COUNT
+            implied_hz = haygm_trim.implied_f3db_hz(found["count"], law, float(point["vdd"]))
             found["match_err_pct"] = (implied_hz / (found["ac_f3db_mhz"] * 1e6) - 1) * 100
     return points
 
