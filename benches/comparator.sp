@@ -12,14 +12,20 @@ XC2N clk clkmid 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 XC2P clk clkmid vbuf vbuf sg13_lv_pmos w=4u l=0.13u ng=1
 
 * drive +/-5 mV about 0.85 V through 1 kOhm a side, sign flips every 20 ns, 0 V after 120 ns
-Vinp inps rampp PWL(0 0.8525 20n 0.8525 20.1n 0.8475 40n 0.8475 40.1n 0.8525 60n 0.8525 60.1n 0.8475 120n 0.8475 120.1n 0.85)
-Vinn inns rampn PWL(0 0.8475 20n 0.8475 20.1n 0.8525 40n 0.8525 40.1n 0.8475 60n 0.8475 60.1n 0.8525 120n 0.8525 120.1n 0.85)
+* (drive is the half difference; the least-input run below sets it to 0)
+.param drive=2.5m least=0
+Vinp inps rampp PWL(0 {0.85+drive} 20n {0.85+drive} 20.1n {0.85-drive} 40n {0.85-drive} 40.1n {0.85+drive} 60n {0.85+drive} 60.1n {0.85-drive} 120n {0.85-drive} 120.1n 0.85)
+Vinn inns rampn PWL(0 {0.85-drive} 20n {0.85-drive} 20.1n {0.85+drive} 40n {0.85+drive} 40.1n {0.85-drive} 60n {0.85-drive} 60.1n {0.85+drive} 120n {0.85+drive} 120.1n 0.85)
 Rinp inps inp 1k
 Rinn inns inn 1k
 
 * ramp the difference from -30 to +30 mV and back, 0.2 mV a clock period
-Vrampp rampp 0 PWL(0 0 130n 0 130.1n -15m 150n -15m 3.15u 15m 6.15u -15m)
-Vrampn rampn 0 PWL(0 0 130n 0 130.1n 15m 150n 15m 3.15u -15m 6.15u 15m)
+Vrampp rampp leastp PWL(0 0 130n 0 130.1n -15m 150n -15m 3.15u 15m 6.15u -15m)
+Vrampn rampn leastn PWL(0 0 130n 0 130.1n 15m 150n 15m 3.15u -15m 6.15u 15m)
+
+* a constant difference for the least-input run, 0 V in the other runs
+Vleastp leastp 0 {least/2}
+Vleastn leastn 0 {-least/2}
 
 * hold tm high, drop it at 82 ns, raise it again at 125 ns for the ramp
 Vtm tms 0 PWL(0 {vdd} 82n {vdd} 82.1n 0 125n 0 125.1n {vdd})
@@ -84,5 +90,42 @@ let offset_mv = (vid_up + vid_down) / 2 * 1e3
 let hysteresis_mv = (vid_up - vid_down) * 1e3
 echo "offset_mv = $&offset_mv"
 echo "hysteresis_mv = $&hysteresis_mv"
+
+* Latch settling from the least input. X crosses the comparator's threshold at about 5 mV/ns in test
+* mode (150 mVpp at 10 MHz), 47 mV a clock period, so in a count window of about 200 crossings one
+* sample falls within 0.1 mV of the threshold. Hold the input 0.1 mV beyond each flip point, where the
+* latch starts from the least input that a count window is expected to give it, and time each
+* evaluation from the clock edge to the latch outputs being half the supply apart. The failsafe
+* value is a whole clock period, which misses the limit of half a period.
+let least_up = vid_up + 0.1m
+let least_down = vid_down - 0.1m
+set vleast_up = "$&least_up"
+set vleast_down = "$&least_down"
+alterparam drive = 0
+alterparam least = $vleast_up
+reset
+tran 5p 40n
+let t_latch_up_ns = 10
+let split = abs(v(x1.latn) - v(x1.latp))
+meas tran edge_up when v(clk)=$threshold rise=3
+meas tran split_up when split=$threshold rise=1 td=edge_up
+let t_latch_up_ns = (split_up - edge_up) * 1e9
+set t_up = "$&t_latch_up_ns"
+alterparam least = $vleast_down
+reset
+tran 5p 40n
+let t_latch_up_ns = $t_up
+let t_latch_down_ns = 10
+let split = abs(v(x1.latn) - v(x1.latp))
+meas tran edge_down when v(clk)=$threshold rise=3
+meas tran split_down when split=$threshold rise=1 td=edge_down
+let t_latch_down_ns = (split_down - edge_down) * 1e9
+let t_latch_ns = t_latch_up_ns
+if t_latch_down_ns > t_latch_up_ns
+  let t_latch_ns = t_latch_down_ns
+end
+echo "t_latch_up_ns = $&t_latch_up_ns"
+echo "t_latch_down_ns = $&t_latch_down_ns"
+echo "t_latch_ns = $&t_latch_ns"
 .endc
 .end

@@ -57,6 +57,16 @@ def corner_of(run):
     return run.split("_")[0]
 
 
+# half the 100 MHz bench clock's period, the time the latch has before its reset
+LATCH_LIMIT_NS = 5.0
+
+
+def latch_summary(settling):
+    """The slowest latch settling from the least input, its run, and whether it is within half a period."""
+    slowest = max(settling, key=settling.get)
+    return slowest, settling[slowest], settling[slowest] <= LATCH_LIMIT_NS
+
+
 def summary(swings, offsets):
     """Group the offsets by corner and find the least swing."""
     rows = []
@@ -88,8 +98,9 @@ def budget(swings, rows, least_run):
     return worst, limit, worst["total"] <= limit
 
 
-def document(swings, offsets, rows, least_run, failed=None, commit="unknown"):
+def document(swings, offsets, rows, least_run, failed=None, commit="unknown", settling=None):
     failed = failed or {}
+    settling = settling or {}
     least = swings[least_run]
     worst, limit, met = budget(swings, rows, least_run)
     verdict = "meets" if met else "misses"
@@ -132,6 +143,34 @@ def document(swings, offsets, rows, least_run, failed=None, commit="unknown"):
         f"The worst total offset {verdict} the limit of half the least peak at X "
         f"({worst['total']:.3f} mV against {limit:.2f} mV) over the runs that gave a figure.",
         "",
+    ]
+    if settling:
+        slowest, slowest_ns, latch_met = latch_summary(settling)
+        lines += [
+            "## Latch settling from the least input",
+            "",
+            "X crosses the comparator's threshold at about 5 mV/ns in test mode, so in a count window of about "
+            "200 crossings one clock edge is expected to find X within 0.1 mV of the threshold. The comparator "
+            "bench holds its input 0.1 mV beyond each flip point of its own ramp (offset and hysteresis "
+            "included) and times the evaluation from the clock edge until the latch outputs are half the "
+            "supply apart (t_latch_ns, the slower of the two directions). The limit is half the clock period, "
+            f"{LATCH_LIMIT_NS:g} ns, after which the reset starts.",
+            "",
+            "| Corner | Comparator runs | Slowest t_latch_ns | Run |",
+            "|---|---|---|---|",
+        ]
+        for corner in sorted({corner_of(run) for run in settling}):
+            runs = {run: value for run, value in settling.items() if corner_of(run) == corner}
+            worst = max(runs, key=runs.get)
+            lines.append(f"| {corner} | {len(runs)} | {runs[worst]:.3f} | {worst} |")
+        verdict_latch = "within" if latch_met else "beyond"
+        lines += [
+            "",
+            f"The slowest latch settles in {slowest_ns:.3f} ns ({slowest}), {verdict_latch} the {LATCH_LIMIT_NS:g} ns "
+            "limit, over the runs that gave a figure.",
+            "",
+        ]
+    lines += [
         "## Swing of every test-mode run",
         "",
         "| Run | x_amp_mvpp |",
@@ -164,21 +203,26 @@ def main():
     try:
         swings, failed_tm = collect(arguments.runs / "tm", "tm", "command.log", "x_amp_mvpp")
         offsets, failed_comparator = collect(arguments.runs / "comparator", "comparator", "run.log", "offset_mv")
+        settling, failed_latch = collect(arguments.runs / "comparator", "comparator", "run.log", "t_latch_ns")
         rows, least_run = summary(swings, offsets)
     except ValueError as error:
         print(f"comparator_offset: {error}", file=sys.stderr)
         sys.exit(1)
     failed = {f"tm {run}": reason for run, reason in failed_tm.items()}
     failed.update({f"comparator {run}": reason for run, reason in failed_comparator.items()})
+    failed.update({f"comparator {run} (t_latch_ns)": reason for run, reason in failed_latch.items()
+                   if run not in failed_comparator})
     print(f"read {len(swings)} tm runs and {len(offsets)} comparator runs; {len(failed)} runs gave no figure")
 
     # write the result, failures included
-    arguments.output.write_text(document(swings, offsets, rows, least_run, failed, source_commit()))
+    arguments.output.write_text(document(swings, offsets, rows, least_run, failed, source_commit(), settling))
     for row in rows:
         print(f"{row['corner']}: offset mean {row['mean']:.3f} mV, sigma {row['sigma']:.3f} mV")
     print(f"least x_amp_mvpp {swings[least_run]:.1f} in {least_run}; wrote {repository_path(arguments.output)}")
     _, _, met = budget(swings, rows, least_run)
-    if failed or not met:
+    slowest, slowest_ns, latch_met = latch_summary(settling)
+    print(f"slowest latch settling from the least input {slowest_ns:.3f} ns in {slowest}")
+    if failed or not met or not latch_met:
         print("comparator_offset: the budget is not met (a miss or a run with no figure)", file=sys.stderr)
         sys.exit(1)
 

@@ -12,13 +12,18 @@ sys.path.insert(0, str(ROOT / "measure"))
 import comparator_offset  # noqa: E402
 
 
-def write_runs(root, bench, log_name, values):
-    # one folder a sample, as signoff sim writes them; None is a run that printed no figure
+def write_runs(root, bench, log_name, values, latch_ns=0.9):
+    # one folder a sample, as signoff sim writes them; None is a run that printed no figure;
+    # a comparator run also prints its latch settling from the least input
     for run, value in values.items():
         folder = root / bench / "spec" / bench / run
         folder.mkdir(parents=True)
         text = "tm bench failed: ngspice failed on test_mode.sp (exit 1)\n" if value is None else f"x = {value}\n"
-        (folder / log_name).write_text(text.replace("x =", "x_amp_mvpp =" if bench == "tm" else "offset_mv ="))
+        text = text.replace("x =", "x_amp_mvpp =" if bench == "tm" else "offset_mv =")
+        if bench == "comparator" and value is not None:
+            settling = latch_ns.get(run, 0.9) if isinstance(latch_ns, dict) else latch_ns
+            text += f"t_latch_ns = {settling}\n"
+        (folder / log_name).write_text(text)
 
 
 def run_script(root, output):
@@ -54,6 +59,31 @@ def test_small_offset_passes_and_large_misses(tmp_path):
     result = run_script(tmp_path / "b", tmp_path / "b.md")
     assert result.returncode == 1
     assert "misses the limit" in (tmp_path / "b.md").read_text()
+
+
+def test_slow_latch_misses_and_is_named(tmp_path):
+    # offsets within the limit, but one latch settles after half the clock period
+    write_runs(tmp_path, "tm", "command.log", {"ss_sample_1": 150.0, "ff_sample_1": 190.0})
+    write_runs(tmp_path, "comparator", "run.log", {"ss_sample_1": 0.5, "ss_sample_2": -0.4,
+                                                    "ff_sample_1": 0.3, "ff_sample_2": -0.2},
+               latch_ns={"ss_sample_2": 6.2})
+    result = run_script(tmp_path, tmp_path / "offset.md")
+    text = (tmp_path / "offset.md").read_text()
+    assert result.returncode == 1
+    assert "meets the limit" in text
+    assert "| ss | 2 | 6.200 | ss_sample_2 |" in text and "beyond the 5 ns limit" in text
+
+
+def test_missing_latch_figure_is_a_failed_run(tmp_path):
+    write_runs(tmp_path, "tm", "command.log", {"ss_sample_1": 150.0, "ff_sample_1": 190.0})
+    write_runs(tmp_path, "comparator", "run.log", {"ss_sample_1": 0.5, "ss_sample_2": -0.4,
+                                                    "ff_sample_1": 0.3, "ff_sample_2": -0.2})
+    log = tmp_path / "comparator" / "spec" / "comparator" / "ff_sample_2" / "run.log"
+    log.write_text("offset_mv = -0.2\n")
+    result = run_script(tmp_path, tmp_path / "offset.md")
+    text = (tmp_path / "offset.md").read_text()
+    assert result.returncode == 1
+    assert "| comparator ff_sample_2 (t_latch_ns) |" in text
 
 
 def test_no_runs_is_an_error(tmp_path):
