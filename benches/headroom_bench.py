@@ -83,7 +83,27 @@ def watched_devices(ota):
 
 
 def voltage(node):
-    return "0" if node == "0" else f"v({node})"
+    # the last point of the supply ramp that stands in for each operating point
+    return "0" if node == "0" else f"v({node})[n]"
+
+
+# The supply ramp's first value as a fraction of the supply, and its steps. At the first value every
+# device is nearly off and Newton starts from zero; each later point starts from the one before.
+RAMP_START = 0.25
+RAMP_STEPS = 30
+
+
+def ramp(vdd):
+    """Lines that find the operating point by a dc sweep of the supply up to vdd, and name its last point n.
+
+    A plain op from zero at ss, 1.32 V, -40 C and code 31 ended in NaN node voltages, and gmin and source
+    stepping failed too (design note Headroom bench operating point at ff, -40 C); the ramp reaches the
+    same circuit at full supply by continuation, the way the supply comes up on a part.
+    """
+    start = round(vdd * RAMP_START, 6)
+    step = (vdd - start) / RAMP_STEPS
+    return [f"dc Vdd {start} {vdd + step / 2} {step}", "let n = length(v(vdd)) - 1",
+            "let vdd_reached = v(vdd)[n]", "echo \"vdd_reached = $&vdd_reached\""]
 
 
 def probes(filter_cell, ota, devices):
@@ -132,15 +152,15 @@ def deck(env, margins):
 
     # Read the common modes at each code
     for code in CM_CODES:
-        lines += [f"alterparam code = {code}", "alterparam vid = 0", "reset", "op",
-                  "let x_err = ((v(xdut.xp) + v(xdut.xn)) / 2 - 0.85) * 1e3",
-                  "let y_err = ((v(outp) + v(outn)) / 2 - 0.85) * 1e3",
+        lines += [f"alterparam code = {code}", "alterparam vid = 0", "reset", *ramp(vdd),
+                  "let x_err = ((v(xdut.xp)[n] + v(xdut.xn)[n]) / 2 - 0.85) * 1e3",
+                  "let y_err = ((v(outp)[n] + v(outn)[n]) / 2 - 0.85) * 1e3",
                   f"echo \"x_err_{code} = $&x_err\"", f"echo \"y_err_{code} = $&y_err\""]
 
     # Read the margins at both output peaks
     lines.append(f"alterparam code = {env['margin_code']}")
     for peak, vid in PEAKS.items():
-        lines += [f"alterparam vid = {vid}", "reset", "op"]
+        lines += [f"alterparam vid = {vid}", "reset", *ramp(vdd)]
         for label, _, expression in margins:
             lines += [f"let margin = {expression}", f"echo \"{peak}_{label} = $&margin\""]
     lines.append(".endc")
@@ -166,6 +186,12 @@ def main():
     filter_cell = subcircuits(ROOT / "cells" / "haygm.spice")["haygm"]
     margins = probes(filter_cell, ota, devices)
     figures, _ = run(env, "headroom", deck(env, margins))
+
+    # Every ramp must end at the full supply, or its figures belong to another circuit
+    reached = figures.get("vdd_reached", [])
+    expected = len(CM_CODES) + len(PEAKS)
+    if len(reached) != expected or any(abs(value - env["vdd"]) > 1e-6 for value in reached):
+        raise BenchError(f"headroom: {len(reached)} of {expected} supply ramps reached {env['vdd']} V: {reached}")
 
     # Report the common modes
     for code in CM_CODES:
