@@ -3,6 +3,8 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.haygm_bench import ROOT, BenchError, bench_main, environment, includes, run  # noqa: E402
 
@@ -130,8 +132,8 @@ def main():
     dut = " ".join("0" if port == "vss" else port for port in ports)
     lines = [*includes(env, broken, ROOT / "benches" / "fixture.inc"), "",
              "* 1 pS from every node to ground, far below every conductance of the loops (a sense",
-             "* resistor is 3.3 uS): without it the operating point of four filters at once did not",
-             "* converge at -40 C and 1.32 V with ss or ff devices (make crossings)",
+             "* resistor is 3.3 uS), first added when four filters shared one deck and their operating point",
+             "* did not converge at -40 C and 1.32 V with ss or ff devices (make crossings)",
              ".option rshunt=1e12", "",
              "* supply and mid code", f"Vdd vdd 0 {vdd}",
              "Vt0 t0 0 0", "Vt1 t1 0 0", "Vt2 t2 0 0", "Vt3 t3 0 0", f"Vt4 t4 0 {vdd}",
@@ -142,41 +144,75 @@ def main():
              f"XDUT {dut} xa xb ya yb {BROKEN}",
              "XNEXT outp outn 0 haygm_next_stage", ".ends", ""]
 
-    # place one copy for each injection
-    lines += ["XVX vdd tm t0 t1 t2 t3 t4 vx_ax vx_bx vx_ay vx_by cmfb_probe",
-              "Vvx vx_bx vx_ax dc 0 ac 1", "Vvx_y vx_by vx_ay dc 0",
-              "XIX vdd tm t0 t1 t2 t3 t4 ix_ax ix_bx ix_ay ix_by cmfb_probe",
-              "Vix ix_bx ix_ax dc 0", "Iix 0 ix_bx dc 0 ac 1", "Vix_y ix_by ix_ay dc 0",
-              "XVY vdd tm t0 t1 t2 t3 t4 vy_ax vy_bx vy_ay vy_by cmfb_probe",
-              "Vvy vy_by vy_ay dc 0 ac 1", "Vvy_x vy_bx vy_ax dc 0",
-              "XIY vdd tm t0 t1 t2 t3 t4 iy_ax iy_bx iy_ay iy_by cmfb_probe",
-              "Viy iy_by iy_ay dc 0", "Iiy 0 iy_by dc 0 ac 1", "Viy_x iy_bx iy_ax dc 0", ""]
+    # One copy of the filter a deck, for each injection: the operating point of four copies at once did
+    # not converge in test mode at ss, 1.32 V, -40 C, nor two at once, while each copy alone does.
+    copies = {
+        "vx": ["XVX vdd tm t0 t1 t2 t3 t4 vx_ax vx_bx vx_ay vx_by cmfb_probe",
+               "Vvx vx_bx vx_ax dc 0 ac 1", "Vvx_y vx_by vx_ay dc 0"],
+        "ix": ["XIX vdd tm t0 t1 t2 t3 t4 ix_ax ix_bx ix_ay ix_by cmfb_probe",
+               "Vix ix_bx ix_ax dc 0", "Iix 0 ix_bx dc 0 ac 1", "Vix_y ix_by ix_ay dc 0"],
+        "vy": ["XVY vdd tm t0 t1 t2 t3 t4 vy_ax vy_bx vy_ay vy_by cmfb_probe",
+               "Vvy vy_by vy_ay dc 0 ac 1", "Vvy_x vy_bx vy_ax dc 0"],
+        "iy": ["XIY vdd tm t0 t1 t2 t3 t4 iy_ax iy_bx iy_ay iy_by cmfb_probe",
+               "Viy iy_by iy_ay dc 0", "Iiy 0 iy_by dc 0 ac 1", "Viy_x iy_bx iy_ax dc 0"],
+    }
+    # what each copy writes: the amplifier and load sides of a voltage injection, the current of a current one
+    written = {"vx": "v(vx_ax) v(vx_bx)", "ix": "i(vix)", "vy": "v(vy_ay) v(vy_by)", "iy": "i(viy)"}
+    for copy, instance in copies.items():
+        control = [".control"]
+        for mode in (0, 1):
+            control += [f"alterparam tm_level = {mode}", "reset", "ac dec 20 1k 2g",
+                        f"wrdata cmfb_{copy}_mode{mode}.txt {written[copy]}"]
+        control.append(".endc")
+        run(env, f"cmfb_{copy}", lines + [*instance, ""] + control)
 
     # combine voltage and current injection into each loop gain
     # Tv = -v(A)/v(B) with A the amplifier side, Ti = -i(A to B)/(i(A to B) + i injected).
-    lines += [".control", "foreach mode 0 1", "alterparam tm_level = $mode", "reset",
-              "ac dec 20 1k 2g"]
-    for loop in LOOPS:
-        lines += [f"let tv{loop} = -v(v{loop}_a{loop}) / v(v{loop}_b{loop})",
-                  f"let ti{loop} = i(vi{loop}) / (1 - i(vi{loop}))",
-                  f"let t{loop} = (tv{loop} * ti{loop} - 1) / (tv{loop} + ti{loop} + 2)",
-                  f"let g{loop}_db = db(t{loop})", f"let p{loop}_deg = 180 / pi * cph(t{loop})",
-                  f"meas ac {loop}_dc_db find g{loop}_db at=1k",
-                  f"meas ac {loop}_unity when g{loop}_db=0 fall=1",
-                  f"meas ac {loop}_phase find p{loop}_deg when g{loop}_db=0 fall=1",
-                  f"let pm_{loop} = 180 + {loop}_phase", f"let f{loop}_mhz = {loop}_unity / 1e6",
-                  f"echo \"pm_deg = $&pm_{loop}\"",
-                  f"echo \"mode $mode loop {loop}: dc gain $&{loop}_dc_db dB, "
-                  f"unity $&f{loop}_mhz MHz, margin $&pm_{loop} deg\""]
-    lines += ["end", ".endc"]
+    margins = []
+    for mode in (0, 1):
+        for loop in LOOPS:
+            frequency, (amplifier, load) = read_ac(env["dir"] / f"cmfb_v{loop}_mode{mode}.txt", 2)
+            current_frequency, (current,) = read_ac(env["dir"] / f"cmfb_i{loop}_mode{mode}.txt", 1)
+            if len(current_frequency) != len(frequency) or np.any(current_frequency != frequency):
+                raise BenchError(f"loop {loop}, mode {mode}: the two injections were swept at other frequencies")
+            tv = -amplifier / load
+            ti = current / (1 - current)
+            gain_db, unity, margin = loop_figures(frequency, (tv * ti - 1) / (tv + ti + 2))
+            margins.append(margin)
+            print(f"pm_deg = {margin:.6g}")
+            print(f"mode {mode} loop {loop}: dc gain {gain_db:.6g} dB, unity {unity / 1e6:.6g} MHz, "
+                  f"margin {margin:.6g} deg")
+    if len(margins) != 4:
+        raise BenchError(f"expected four pm_deg figures, got {len(margins)}")
 
-    # run and report
-    figures, text = run(env, "cmfb", lines)
-    if len(figures.get("pm_deg", [])) != 4:
-        raise BenchError(f"expected four pm_deg figures, got {len(figures.get('pm_deg', []))}")
-    for line in text.splitlines():
-        if line.startswith("pm_deg") or line.startswith("mode "):
-            print(line.strip())
+
+def read_ac(path, count):
+    """Frequencies and complex vectors from an ngspice wrdata file of count complex vectors."""
+    if not path.is_file():
+        raise BenchError(f"no {path.name}: the ac run wrote no data")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 3 * count or len(data) < 2:
+        raise BenchError(f"{path.name}: expected {3 * count} columns and two or more rows, got {data.shape}")
+    vectors = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
+    return data[:, 0], vectors
+
+
+def loop_figures(frequency, loop_gain):
+    """Gain at the first frequency, the first falling 0 dB crossing and the phase margin there.
+
+    These follow ngspice's meas: linear interpolation between the two points around the crossing, on the
+    continuous phase.
+    """
+    gain_db = 20 * np.log10(np.abs(loop_gain))
+    phase_deg = np.degrees(np.unwrap(np.angle(loop_gain)))
+    falling = np.nonzero((gain_db[:-1] > 0) & (gain_db[1:] <= 0))[0]
+    if len(falling) == 0:
+        raise BenchError("the loop gain never falls through 0 dB")
+    k = falling[0]
+    fraction = gain_db[k] / (gain_db[k] - gain_db[k + 1])
+    unity = frequency[k] + fraction * (frequency[k + 1] - frequency[k])
+    phase = phase_deg[k] + fraction * (phase_deg[k + 1] - phase_deg[k])
+    return gain_db[0], unity, 180 + phase
 
 
 if __name__ == "__main__":

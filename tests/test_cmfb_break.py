@@ -60,3 +60,25 @@ def test_real_top_level_breaks():
     cmfb_ports, _ = subckt((ROOT / "cells" / "haygm_cmfb.spice").read_text(), "haygm_cmfb")
     _, _, extra = break_cmfb_loops((ROOT / "cells" / "haygm.spice").read_text(), cmfb_ports)
     assert extra == ["cmcx_amp", "cmcx", "cmcy_amp", "cmcy"]
+
+
+# the loop figures follow ngspice's meas: gain at the first point, first falling 0 dB crossing, phase there
+def test_loop_figures_of_a_one_pole_loop():
+    import numpy as np
+    from benches.cmfb_bench import loop_figures
+    frequency = np.logspace(3, 9, 121)
+    loop_gain = 100 / (1 + 1j * frequency / 1e5)
+    gain_db, unity, margin = loop_figures(frequency, loop_gain)
+    assert abs(gain_db - 40) < 1e-3
+    assert abs(unity - 1e7) / 1e7 < 0.02
+    assert abs(margin - 90.6) < 0.5
+
+
+def test_loop_figures_fail_without_a_crossing():
+    import numpy as np
+    import pytest
+    from benches.cmfb_bench import loop_figures
+    from benches.haygm_bench import BenchError
+    frequency = np.logspace(3, 9, 61)
+    with pytest.raises(BenchError):
+        loop_figures(frequency, 0.5 / (1 + 1j * frequency / 1e5))
