@@ -53,6 +53,22 @@ def collect(folder, bench, log_name, name):
     return runs, failed
 
 
+# the tm bench's notice that a stopped transient was run again at a finer step
+RERUN = re.compile(r"rerunning at ([0-9.]+n)")
+
+
+def reruns(folder):
+    """{run: step} for the tm runs whose transient finished only after the rerun at a finer step."""
+    found = {}
+    for sample in sorted((folder / "spec" / "tm").glob("*_sample_*")):
+        log = sample / "command.log"
+        if log.is_file():
+            match = RERUN.search(log.read_text(errors="replace"))
+            if match:
+                found[sample.name] = match.group(1)
+    return found
+
+
 def corner_of(run):
     return run.split("_")[0]
 
@@ -98,9 +114,10 @@ def budget(swings, rows, least_run):
     return worst, limit, worst["total"] <= limit
 
 
-def document(swings, offsets, rows, least_run, failed=None, commit="unknown", settling=None):
+def document(swings, offsets, rows, least_run, failed=None, commit="unknown", settling=None, rerun=None):
     failed = failed or {}
     settling = settling or {}
+    rerun = rerun or {}
     least = swings[least_run]
     worst, limit, met = budget(swings, rows, least_run)
     verdict = "meets" if met else "misses"
@@ -177,6 +194,18 @@ def document(swings, offsets, rows, least_run, failed=None, commit="unknown", se
         "|---|---|",
     ]
     lines += [f"| {run} | {swings[run]:.1f} |" for run in sorted(swings)]
+    if rerun:
+        lines += [
+            "",
+            "## Runs that needed the finer step",
+            "",
+            "These test-mode runs stopped with 'timestep too small' at the 0.5 ns step and finished only when the "
+            "bench ran them again at the finer step. Their figures are kept above, and each is a listed miss.",
+            "",
+            "| Run | Step of the rerun |",
+            "|---|---|",
+        ]
+        lines += [f"| tm {run} | {step} |" for run, step in sorted(rerun.items())]
     if failed:
         lines += [
             "",
@@ -215,14 +244,17 @@ def main():
     print(f"read {len(swings)} tm runs and {len(offsets)} comparator runs; {len(failed)} runs gave no figure")
 
     # write the result, failures included
-    arguments.output.write_text(document(swings, offsets, rows, least_run, failed, source_commit(), settling))
+    rerun = reruns(arguments.runs / "tm")
+    arguments.output.write_text(document(swings, offsets, rows, least_run, failed, source_commit(), settling, rerun))
     for row in rows:
         print(f"{row['corner']}: offset mean {row['mean']:.3f} mV, sigma {row['sigma']:.3f} mV")
     print(f"least x_amp_mvpp {swings[least_run]:.1f} in {least_run}; wrote {repository_path(arguments.output)}")
     _, _, met = budget(swings, rows, least_run)
     slowest, slowest_ns, latch_met = latch_summary(settling)
     print(f"slowest latch settling from the least input {slowest_ns:.3f} ns in {slowest}")
-    if failed or not met or not latch_met:
+    if rerun:
+        print(f"comparator_offset: {len(rerun)} tm runs finished only at the finer step: {', '.join(sorted(rerun))}")
+    if failed or not met or not latch_met or rerun:
         print("comparator_offset: the budget is not met (a miss or a run with no figure)", file=sys.stderr)
         sys.exit(1)
 

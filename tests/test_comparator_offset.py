@@ -112,3 +112,17 @@ def test_paths_are_relative_to_the_repository(tmp_path, inside, expected):
     assert f"| tm ss_sample_2 | tm bench failed: ngspice failed on test_mode.sp (exit 1); {expected}" in text
     assert str(ROOT) not in text + result.stdout + result.stderr
     assert str(tmp_path) not in text + result.stdout + result.stderr
+
+
+# a tm run that finished only after the rerun at the finer step keeps its swing but is a listed miss
+def test_rerun_is_listed_and_fails(tmp_path):
+    write_runs(tmp_path, "tm", "command.log", {"ss_sample_1": 150.0, "ff_sample_1": 190.0})
+    write_runs(tmp_path, "comparator", "run.log", {"ss_sample_1": 0.5, "ss_sample_2": -0.4,
+                                                    "ff_sample_1": 0.3, "ff_sample_2": -0.2})
+    log = tmp_path / "tm" / "spec" / "tm" / "ss_sample_1" / "command.log"
+    log.write_text("test_mode: the transient stopped with 'timestep too small' at a 0.5n step; rerunning at 0.25n\n"
+                   + log.read_text())
+    result = run_script(tmp_path, tmp_path / "offset.md")
+    text = (tmp_path / "offset.md").read_text()
+    assert result.returncode == 1
+    assert "| tm ss_sample_1 | 0.25n |" in text and "meets the limit" in text

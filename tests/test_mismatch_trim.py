@@ -43,6 +43,20 @@ def test_stopped_sample_is_listed(tmp_path):
     assert "1 finished, 1 stopped" in text
 
 
+# a sample whose test mode finished only at the finer step is a listed miss, though its figures are kept
+def test_rerun_sample_is_a_miss(tmp_path):
+    notice = ("test_mode: the transient stopped with 'timestep too small' at a 0.5n step (ngspice failed on "
+              "test_mode.sp (exit 1); see test_mode.log); rerunning at 0.25n\n")
+    run = tmp_path / "spec" / "trim" / "ff_sample_3"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text(notice + "\n".join(f"{key} = {value}" for key, value in GOOD.items()) + "\n")
+    runs, failed = mismatch_trim.collect(tmp_path)
+    assert failed == {} and runs["ff_sample_3"]["code"] == 23
+    assert mismatch_trim.misses("ff_sample_3", runs["ff_sample_3"]) == [
+        "test mode finished only after the rerun at 0.25 ns"]
+    assert mismatch_trim.main([str(tmp_path), str(tmp_path / "trim.md")]) == 1
+
+
 # a garbled figure line counts as missing, so the run fails
 def test_garbled_figure_fails_the_run(tmp_path):
     figures = dict(GOOD)

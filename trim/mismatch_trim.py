@@ -35,6 +35,10 @@ def read_figures(log):
     return found
 
 
+# the bench's notice that a stopped test-mode transient was run again at a finer step
+RERUN = re.compile(r"rerunning at ([0-9.]+)n")
+
+
 def failure_reason(log):
     for line in log.read_text(errors="replace").splitlines():
         if "failed" in line or "rror" in line:
@@ -62,6 +66,9 @@ def collect(folder):
         if missing:
             failed[sample.name] = failure_reason(log) + f" (missing {', '.join(missing[:3])})"
             continue
+        rerun = RERUN.search(log.read_text(errors="replace"))
+        if rerun:
+            figures["rerun_step_ns"] = float(rerun.group(1))
         runs[sample.name] = figures
     return runs, failed
 
@@ -78,6 +85,8 @@ def misses(run, figures):
             found.append(f"f-3dB {error:+.2f}% at {TEMPS[label]} C")
     if abs(figures["match_27c_pct"]) > MATCH_LIMIT_PCT:
         found.append(f"match at the trim point {figures['match_27c_pct']:+.2f}%")
+    if "rerun_step_ns" in figures:
+        found.append(f"test mode finished only after the rerun at {figures['rerun_step_ns']:g} ns")
     return found
 
 
