@@ -2,9 +2,9 @@
 
 The sign-off corners move process, supply, temperature and the passives together: tt at 1.2 V and 27 C, ss at 1.08 V and -40 C with the resistor, capacitor and HBT corners at wcs, and ff at 1.32 V and 105 C with them at bcs. Each crossing takes one of these settings of ss or ff to the other end of the specification's range and keeps the rest. The shortest bench of every block runs once at each crossing, with no mismatch samples, on the merged extraction of the drawn haygm_ota and haygm_cmfb and the schematics of the other cells; ota_dc runs on the schematic, because it reads devices by name.
 
-These figures come from the cells of commit 6edbcde.
+These figures come from the cells of commit 8347be2.
 
-You can repeat the runs with `make crossings` (CROSSINGS_JOBS=N sets the simulations at a time, 3 in this run), which runs every bench with `signoff sim` at the corners of crossings/haygm_crossings.toml and writes this file. A figure that a row of the specification judges has the row's limit beside it, and a value outside that limit is marked (miss). A figure printed more than once lists its values in the order the bench printed them.
+You can repeat the runs with `make crossings` (CROSSINGS_JOBS=N sets the simulations at a time, 2 in this run), which runs every bench with `signoff sim` at the corners of crossings/haygm_crossings.toml and writes this file. A figure that a row of the specification judges has the row's limit beside it, and a value outside that limit is marked (miss). A figure printed more than once lists its values in the order the bench printed them.
 
 ## Crossings
 
@@ -21,20 +21,7 @@ You can repeat the runs with `make crossings` (CROSSINGS_JOBS=N sets the simulat
 
 | Crossing | Bench | Figure | Value | Row | Limit |
 |---|---|---|---|---|---|
-| ss_hot | headroom | sat_margin_mv | -3.956 | saturation | at least 0 mV |
-| ff_low_supply | headroom | sat_margin_mv | -14.81 | saturation | at least 0 mV |
-
-## Runs without figures
-
-These runs printed no figure. The first line of each run's output that says why is given (its last line where none does).
-
-| Crossing | Bench | Reason |
-|---|---|---|
-| ss_hot | tm | tm ss_hot temp=105.0: the command of bench tm exited with 1: tm bench failed: ngspice failed on test_mode.sp (exit 1); see build/crossings/ss_hot/tm/spec/tm/ss_hot_temp_105.0/test_mode.log; see build/crossings/ss_hot/tm/spec/tm/ss_hot_temp_105.0/command.log |
-| ss_high_supply | cmfb | cmfb ss_high_supply temp=-40.0: the command of bench cmfb exited with 1: cmfb bench failed: ngspice failed on cmfb.sp (exit 1); see build/crossings/ss_high_supply/cmfb/spec/cmfb/ss_high_supply_temp_-40.0/cmfb.log; see build/crossings/ss_high_supply/cmfb/spec/cmfb/ss_high_supply_temp_-40.0/command.log |
-| ss_high_supply | headroom | headroom ss_high_supply temp=-40.0: the command of bench headroom exited with 1: headroom bench failed: ngspice failed on headroom.sp (exit 1); see build/crossings/ss_high_supply/headroom/spec/headroom/ss_high_supply_temp_-40.0/headroom.log; see build/crossings/ss_high_supply/headroom/spec/headroom/ss_high_supply_temp_-40.0/command.log |
-| ff_low_supply | tm | tm ff_low_supply temp=105.0: the command of bench tm exited with 1: tm bench failed: ngspice failed on test_mode.sp (exit 1); see build/crossings/ff_low_supply/tm/spec/tm/ff_low_supply_temp_105.0/test_mode.log; see build/crossings/ff_low_supply/tm/spec/tm/ff_low_supply_temp_105.0/command.log |
-| ss_fast_passives | tm | tm ss_fast_passives temp=-40.0: the command of bench tm exited with 1: tm bench failed: ngspice failed on test_mode.sp (exit 1); see build/crossings/ss_fast_passives/tm/spec/tm/ss_fast_passives_temp_-40.0/test_mode.log; see build/crossings/ss_fast_passives/tm/spec/tm/ss_fast_passives_temp_-40.0/command.log |
+| ff_low_supply | headroom | sat_margin_mv | -6.497 | saturation | at least 0 mV |
 
 ## Figures
 
@@ -99,50 +86,58 @@ These runs printed no figure. The first line of each run's output that says why 
 | vid_down |  |  | -0.000122 | -0.0001092 | -0.0001133 | -0.0001137 | -0.0001243 | -0.0001103 |
 | offset_mv |  |  | 0.00057 | 0.00027 | 0.00028 | 0.00048 | 0.00051 | 0.0003 |
 | hysteresis_mv |  |  | 0.2451 | 0.219 | 0.2272 | 0.2284 | 0.2496 | 0.2212 |
+| edge_up |  |  | 2.51e-08 | 2.505e-08 | 2.507e-08 | 2.507e-08 | 2.51e-08 | 2.506e-08 |
+| split_up |  |  | 2.592e-08 | 2.54e-08 | 2.554e-08 | 2.564e-08 | 2.597e-08 | 2.549e-08 |
+| edge_down |  |  | 2.51e-08 | 2.505e-08 | 2.507e-08 | 2.507e-08 | 2.51e-08 | 2.506e-08 |
+| split_down |  |  | 2.592e-08 | 2.54e-08 | 2.554e-08 | 2.564e-08 | 2.597e-08 | 2.549e-08 |
+| t_latch_up_ns |  |  | 0.8166 | 0.3499 | 0.4691 | 0.573 | 0.865 | 0.4316 |
+| t_latch_down_ns |  |  | 0.8169 | 0.35 | 0.4691 | 0.5735 | 0.8653 | 0.4319 |
+| t_latch_ns |  |  | 0.8169 | 0.35 | 0.4691 | 0.5735 | 0.8653 | 0.4319 |
 
 ### cmfb (haygm_cmfb in the filter)
 
 | Figure | Row | Limit | ss_hot | ff_cold | ss_high_supply | ff_low_supply | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| pm_deg | cmfb_phase_margin | at least 55 deg | 100.1, 82.14, 78.73, 79.73 | 81.72, 71.26, 65.71, 69.24 |  | 108.6, 88.5, 87.83, 86.35 | 88.08, 75.46, 68.82, 73.96 | 85.27, 72.6, 67.81, 70.09 |
+| pm_deg | cmfb_phase_margin | at least 55 deg | 109, 85.3, 91.14, 85.45 | 91.77, 79.47, 79.03, 79.78 | 92.85, 79.71, 79.69, 79.73 | 113.6, 89.75, 96.11, 90.61 | 97.73, 81.62, 82.9, 81.45 | 97.05, 80.22, 84.38, 80.43 |
 
 ### headroom (the filter's common modes and saturation margins)
 
 | Figure | Row | Limit | ss_hot | ff_cold | ss_high_supply | ff_low_supply | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| cm_err_mv | cm_error | -30 to 30 mV | 2.12, 1.664, -2.861, -2.175, -7.363, -5.415 | 6.697, 5.786, 7.817, 6.49, 7.996, 6.519 |  | 2.253, 1.805, -4.204, -3.365, -11.06, -8.678 | -0.9897, -0.8272, -4.018, -3.233, -5.6, -4.432 | 11.64, 9.466, 12.85, 10.08, 12.94, 9.899 |
-| sat_margin_mv | saturation | at least 0 mV | -3.956 (miss) | 203.9 |  | -14.81 (miss) | 60.2 | 112.4 |
+| cm_err_mv | cm_error | -30 to 30 mV | -0.4208, -0.6891, -9.373, -7.252, -16.3, -11.95 | 4.323, 2.461, 1.646, 0.7863, -1.04, -1.274 | 3.338, 2.703, 0.7559, 0.5596, -1.644, -1.345 | -0.126, -4.027, -10.91, -10.36, -19.97, -16.62 | -3.199, -2.784, -9.505, -7.686, -13.53, -10.72 | 9.335, 2.852, 5.481, 2.044, 1.772, -0.3355 |
+| margin_code |  |  | 31 | 31 | 31 | 31 | 31 | 31 |
+| sat_margin_mv | saturation | at least 0 mV | 3.274 | 203.3 | 151.1 | -6.497 (miss) | 67.48 | 112.3 |
 
 ### ac (the whole filter)
 
 | Figure | Row | Limit | ss_hot | ff_cold | ss_high_supply | ff_low_supply | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| dc_gain_db |  |  | -0.5282, -0.5282 | -0.2998, -0.2998 | -0.2827, -0.2827 | -0.6868, -0.6868 | -0.3848, -0.3848 | -0.3153, -0.3153 |
-| peak_db |  |  | -0.5281 | -0.1878 | -0.2446 | -0.6764 | -0.3338 | -0.281 |
-| f3db |  |  | 7.791e+06 | 1.354e+07 | 8.311e+06 | 1.153e+07 | 1.059e+07 | 9.642e+06 |
-| f3db_mhz | function_typ (tt only) | 9.3 to 10.7 MHz | 7.791 | 13.54 | 8.311 | 11.53 | 10.59 | 9.642 |
-| peaking_db |  |  | 0.000119 | 0.112 | 0.03807 | 0.01035 | 0.05098 | 0.03427 |
+| dc_gain_db |  |  | -0.4899, -0.4899 | -0.2883, -0.2883 | -0.2646, -0.2646 | -0.6359, -0.6359 | -0.3635, -0.3635 | -0.3194, -0.3194 |
+| peak_db |  |  | -0.4899 | -0.2883 | -0.2629 | -0.6359 | -0.3635 | -0.3193 |
+| f3db |  |  | 8.397e+06 | 1.234e+07 | 8.74e+06 | 1.083e+07 | 1.006e+07 | 9.928e+06 |
+| f3db_mhz | function_typ (tt only) | 9.3 to 10.7 MHz | 8.397 | 12.34 | 8.74 | 10.83 | 10.06 | 9.928 |
+| peaking_db |  |  | 0 | 0 | 0.001736 | 0 | 0 | 6.56e-05 |
 
 ### startup (bias start-up)
 
 | Figure | Row | Limit | ss_hot | ff_cold | ss_high_supply | ff_low_supply | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| out_cm_final |  |  | 0.8478, 0.8478, 0.8478 | 0.8565, 0.8565, 0.8565 | 0.8552, 0.8552, 0.8552 | 0.8466, 0.8466, 0.8466 | 0.8468, 0.8468, 0.8468 | 0.8601, 0.8601, 0.8601 |
-| x_cm_final |  |  | 0.8471, 0.8471, 0.8471 | 0.8578, 0.8578, 0.8578 | 0.8564, 0.8564, 0.8564 | 0.8458, 0.8458, 0.8458 | 0.846, 0.846, 0.846 | 0.8628, 0.8628, 0.8628 |
-| supply_final |  |  | 740, 740, 740 | 660.9, 660.9, 660.9 | 435.8, 435.8, 435.8 | 1083, 1083, 1083 | 511.8, 511.8, 511.8 | 893.1, 893.1, 893.1 |
+| out_cm_final |  |  | 0.8427, 0.8427, 0.8427 | 0.8508, 0.8508, 0.8508 | 0.8506, 0.8506, 0.8506 | 0.8396, 0.8396, 0.8396 | 0.8423, 0.8423, 0.8423 | 0.852, 0.852, 0.852 |
+| x_cm_final |  |  | 0.8406, 0.8406, 0.8406 | 0.8516, 0.8516, 0.8516 | 0.8508, 0.8508, 0.8508 | 0.8391, 0.8391, 0.8391 | 0.8405, 0.8405, 0.8405 | 0.8555, 0.8555, 0.8555 |
+| supply_final |  |  | 743.7, 743.7, 743.8 | 664.5, 664.5, 664.5 | 437.9, 437.9, 437.9 | 1091, 1091, 1091 | 514.2, 514.2, 514.2 | 901, 901, 901 |
 | vbn_final |  |  | 0.3162, 0.3162, 0.3162 | 0.2946, 0.2946, 0.2946 | 0.3667, 0.3667, 0.3667 | 0.2543, 0.2543, 0.2543 | 0.3743, 0.3743, 0.3743 | 0.2369, 0.2369, 0.2369 |
-| settle_us | startup | at most 5 us | 2.652, 0, 2.63 | 2.288, 0, 2.291 | 3.333, 0, 3.346 | 2.123, 0, 2.088 | 3.083, 0, 3.076 | 2.292, 0, 2.254 |
-| supply_release |  |  | 36.3 | 113.9 | 75.42 | 54.99 | 47.06 | 81.13 |
+| settle_us | startup | at most 5 us | 2.643, 0, 2.62 | 2.283, 0, 2.284 | 3.312, 0, 3.325 | 2.112, 0, 2.079 | 3.062, 0, 3.056 | 2.288, 0, 2.249 |
+| supply_release |  |  | 36.36 | 113.8 | 75.47 | 55.79 | 47.1 | 82.3 |
 
 ### tm (negative-gm pair, test switch, comparator and counter in test mode)
 
 | Figure | Row | Limit | ss_hot | ff_cold | ss_high_supply | ff_low_supply | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| count |  |  |  | 244 | 156 |  |  | 180 |
-| f_osc_mhz |  |  |  | 12.21 | 7.791 |  |  | 9.018 |
-| implied_f3db_mhz |  |  |  | 13.16 | 8.416 |  |  | 9.711 |
-| ac_f3db_mhz |  |  |  | 13.55 | 8.317 |  |  | 9.648 |
-| f3db_over_fosc |  |  |  | 1.109 | 1.067 |  |  | 1.07 |
-| x_amp_mvpp |  |  |  | 258.9 | 264.3 |  |  | 259.8 |
-| y_amp_mvpp |  |  |  | 207.6 | 205.2 |  |  | 202.1 |
-| match_err_pct | test_mode | -3 to 3 % |  | -2.857 | 1.187 |  |  | 0.651 |
+| count |  |  | 167 | 251 | 173 | 223 | 203 | 198 |
+| f_osc_mhz |  |  | 8.375 | 12.51 | 8.651 | 11.15 | 10.17 | 9.901 |
+| implied_f3db_mhz |  |  | 8.273 | 12.63 | 8.705 | 11.05 | 10.06 | 9.963 |
+| ac_f3db_mhz |  |  | 8.408 | 12.35 | 8.748 | 10.84 | 10.07 | 9.939 |
+| f3db_over_fosc |  |  | 1.004 | 0.987 | 1.011 | 0.972 | 0.9905 | 1.004 |
+| x_amp_mvpp |  |  | 147.7 | 160.9 | 163.2 | 133.8 | 159.8 | 188 |
+| y_amp_mvpp |  |  | 112 | 114.6 | 119.9 | 99.4 | 117 | 137.1 |
+| match_err_pct | test_mode | -3 to 3 % | -1.598 | 2.291 | -0.484 | 1.942 | -0.173 | 0.242 |

@@ -57,3 +57,33 @@ vntol = 1e-5 V gave the same counts at tt (209) and ff (246) as the default, in 
 With the CMFB target offset added, the thd bench's test-mode run at ss sample 4 stopped at 0.82 us in the clean-clone CI run of 80fb7da, where the oscillation is still growing and the comparator decides on a small input at every clock edge. The same deck with a 0.25 ns step finished (count 173, 382 CPU-seconds), and so the bench now reruns a stopped test-mode transient once at 0.25 ns and keeps the stopped run's log beside it. A run that stops twice fails. The rerun costs time only where a run stops. On the ss deck the 0.25 ns run and the 0.5 ns run with vntol = 1e-5 V gave the same count, 162; no other deck was run at both steps. It stands in for a fix in the circuit, which is still open (pending row test_mode_convergence).
 
 With the amplitude loop on the negative-gm pair, the tm run at tt, 1.2 V, 27 C of `make trim-points` stopped at 13.10 us on the 0.5 ns step (the loop's design before its floor on vc), and its rerun at 0.25 ns did not finish within the tm bench's 20 minutes, so the point gave no figure. The same deck with the floor kept in the design finished at the 0.5 ns step, like the other eight points, and the tm runs at the sign-off corners finished on the design before the floor. The tm bench now allows 40 minutes and the trim and thd benches 45, so a rerun at the finer step can finish, and a run that needs it is still a listed miss (the trim-points document counts it as one).
+
+## Fifth round: the stop is a NaN in a device evaluation
+
+The clean-clone CI run of 2e07169 (test-mode deck at reltol = 2e-3) left three stopped decks: thd tt sample 3 (its rerun at 0.25 ns stopped at 3.04139 us), ss sample 2 (rerun stopped at 5.51137 us) and ss sample 3 (stopped at 6.96157 us at 0.5 ns, finished at 0.25 ns). These decks were run by hand with ngspice in copies of their folders, one setting changed at a time, writing every node where named.
+
+| Run | Result |
+|---|---|
+| tt sample 3, rerun deck, every node written | stops at 3.04139 us, 0.28 ns after a clock edge: X is -0.4 mV, the latch outputs 0.655 and 0.444 V are parting, left 0.026 V, right 0.058 V and the tail near 0 V; the last steps were 40 to 50 ps |
+| ss sample 2, rerun deck | stops at 5.51137 us, 0.06 ns into the comparator's evaluation, with X at 68 mV: left 0.48 V and right 0.67 V are falling fast, so the input is not small here |
+| ss sample 2, no XSPICE device (trtol = 1, the value that ngspice sets for XSPICE decks) | stops at 2.29158 us, 'trouble with node inp', with X at 3.2 mV, right at 3.5 mV and the tail at 5.5 mV |
+| tt sample 3 with abstol = 1e-10, with and without the XSPICE devices | both stop at 0.72138 us |
+| the same with `set ngdebug` | 'non-convergence, node inp is nan' on every retry, down to a step of 3.1e-22 s |
+
+The Newton solution is NaN at every retry, from the first failed step down to the smallest, so the step is not cut because a latch regenerates slowly: a device evaluation returns NaN during the comparator's evaluation, and no smaller step clears it. The counter, its bridges and the bridged clock play no part, since the deck without them stops the same way. With floating-point invalid-operation traps (a preloaded library that enables them) ngspice stopped inside psp103.osdi's eval at its first evaluation, in the operating point, where the PSP code raises such a flag in normal use, so the trap cannot name the instance. The DC current of the input device (8u/0.5u, 4 fingers, ss, -40 C) swept through VDS = 0 in 2 uV steps is smooth, and the kit's rppd and rhigh give no NaN up to 200 V.
+
+Where the stops fall moves with every setting, as in the rounds above:
+
+| Setting | Deck | Result |
+|---|---|---|
+| rshunt = 1e12 (1 pS a node) | tm tt of the CI run of db65aa7 | count 207, 381,979 iterations against 381,903 |
+| rshunt = 1e12 | thd ss sample 3 of the same run | count 164, as in CI |
+| rshunt = 1e12 | ss sample 2, rerun deck of 2e07169 | finishes, count 163 |
+| rshunt = 1e12 | ss sample 3 at 0.5 ns, reltol = 2e-3 | stops at 11.91 us instead of 6.96 us |
+| rshunt = 1e12, set xtrtol = 7 | tm tt | count 207, 302,605 iterations (-21%) |
+| rshunt = 1e12, set xtrtol = 7 | tm ss | stops at 3.39 us |
+| abstol = 1e-10 | tm tt | count 207, 360,002 iterations (-6%), x_amp_mvpp 159.9 against 160.4 |
+| abstol = 1e-10 | ss sample 2 without XSPICE devices | finishes |
+| abstol = 1e-10 | tt sample 3 rerun deck; ss sample 3 at 0.5 ns; ss sample 2 rerun deck | stop at 0.72, 0.92 and 6.47 us |
+
+None is kept. The deck stays at gear, reltol = 1e-3, chgtol = 1e-13 C, vntol = 1e-5 V and a 0.5 ns step, with the rerun at 0.25 ns as a guard whose use is a listed miss. The latch itself settles well within half the clock period from the least input that a count window gives it (comparator bench, t_latch_ns, document Comparator offset against the test-mode swing), so a faster latch is not the cure that the issue expected; the NaN's source inside the device model stays open (pending row test_mode_convergence).

@@ -161,3 +161,27 @@ On db65aa7, which commits the loop with the four transistors on vc, the same `si
 Of the settings that save more than 10%, only reltol = 2e-3 finishes with the same count at tt, ss and ff on both versions of the loop. It saves 16 to 20% of the Newton iterations, and in the paired runs of a9757c1 16 to 20% of the CPU time, from 7.5 to 7.7 CPU-minutes a run to 6.0 to 6.5 on this machine. The tmax, clock-edge and KLU settings keep the counts but save 6% or less, trtol and minbreak change nothing, and xtrtol, reltol = 1.5e-3 and trap, alone or with reltol = 2e-3, each stop a run. A stop depends on where the run's own trajectory puts a zero crossing of X on a clock edge, and each setting moves those crossings: the baseline stops at tt on a9757c1 but not on db65aa7, reltol = 1.5e-3 stops at ss where 2e-3 does not, and the third round saw reltol = 2e-3 stop tm at ss and thd tt sample 3. Before the test-mode deck takes reltol = 2e-3, run CI with it and check that all 21 test-mode runs finish at 0.5 ns with the counts of the present deck.
 
 test_mode_figures now drops a time point that prints like the one before it. reltol = 2e-3 was then tried in CI: in the clean-clone run of 2e07169 the test-mode runs of thd ss sample 3 and tt sample 3 stopped with 'timestep too small' at the 0.5 ns step and went to the rerun, where the clean-clone run of db65aa7 at reltol = 1e-3 had finished all 21 test-mode runs at 0.5 ns. The deck stays at 1e-3. That run of db65aa7 took 2334 s and 198.8 CPU-minutes on 8 cores, with other simulations beside it only in its first minutes, against 161.2 for 7ca6426 before the amplitude loop. The loop adds 25 devices to every test-mode run, and a run now takes about 466 CPU-seconds at tt, ss and ff, where the third round measured about 345 s on a loaded machine.
+
+## Fifth round: the bridges, the comparator's edges and the solver options
+
+The deck is the tm bench's deck at tt from the clean-clone CI run of db65aa7 (count 207), run by hand with ngspice in a copy of its folder, seven at a time, `rusage all` giving the time points (accepted and rejected) and iterations; the CPU times are user plus system time on the loaded machine, so the iterations are the measure.
+
+| Change | CPU (s) | Time points | Iterations | count | x_amp_mvpp |
+|---|---|---|---|---|---|
+| none | 408 | 100,453 | 381,903 | 207 | 160.39 |
+| option bypass = 1 | 407 | 100,453 | 381,903 | 207 | 160.39 |
+| abstol = 1e-10 | 381 | 100,416 | 360,002 | 207 | 159.90 |
+| bridge delays 1 ps in and 1 ps through the counter | 408 | 101,378 | 384,854 | 207 | 160.39 |
+| counter and its output bridge left out (the input bridge kept) | 401 | 99,848 | 380,528 | none | 160.39 |
+| every XSPICE device left out (ngspice then keeps trtol = 7) | 313 | 64,074 | 302,395 | none | 160.25 |
+| the counter's clock from a digital source whose edges fall on the clock source's breakpoints, clk not bridged | 410 | 99,935 | 377,663 | 207 | 160.39 |
+| the comparator's output not bridged | 415 | 99,854 | 379,355 | 0 | 160.39 |
+| chgtol = 3e-13 C | 291 | 69,271 | 551,204 | stopped at 12.52 us | |
+| rshunt = 1e12 | 414 | 100,467 | 381,979 | 207 | 160.39 |
+| rshunt = 1e12, set xtrtol = 7 | 328 | 64,613 | 302,605 | 207 | 160.25 (ss stops at 3.39 us) |
+
+The XSPICE devices cost a third of the time points only through the trtol = 1 that ngspice sets for them: the bridges' events themselves, the bridged clock and the counter's evaluations change less than 1%. Each clock period holds about 65 accepted points: about 26 in the nanosecond after the rising edge, where the step falls to 5 to 40 ps while the comparator evaluates, about 25 after the falling edge, where it resets, and one a 0.5 ns step in between.
+
+The comparator's edges were slowed in the same deck run to 3.2 us, counting the accepted points a clock period between 2 and 3 us: 64.8 as drawn, 61.2 with the four reset switches at 0.3u/0.5u, 64.4 with only the left and right reset switches so, 64.7 with the clock gate's driver XG3 at a quarter of its strength (0.5u/0.5u and 1u/0.5u), and 60.9 with both. Slower reset and clock-gate edges cut the points by 6% at most, while the evaluation itself (input pair, latch and their buffers) keeps its small steps, so the comparator was left as it is.
+
+The same settings on the stopped decks are in the design note Test-mode runs that stop with 'timestep too small': every setting that cuts the iterations (xtrtol, chgtol, reltol, abstol, the trapezoidal rule) also moves where a run meets the NaN of a device evaluation, and stops runs that finished before. No change is kept. A test-mode run costs about 400 CPU-seconds, and with 21 of them .ci/run stays near the 198.8 CPU-minutes of the clean-clone CI run of db65aa7 (ci_cpu_budget stays in signoff/pending).
