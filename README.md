@@ -30,7 +30,7 @@ The trim DAC has a vref port beyond the plan's list. Its vbp branch uses vref to
 
 ## Results
 
-Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run in a clean clone of commit f319924 under the folder '/tmp/CI Four/HayGM', with an empty HOME and a read-only copy of the shared folder beside it, on 8 cores. It ended in SIGNOFF PASS for both configurations. The whole of CI took 2565 s and 206.2 CPU-minutes, but three other simulations ran on the machine through the whole run, so that time is no measure of the budget (pending row ci_cpu_budget). haygm_ota and haygm_cmfb are simulated from their drawn layouts (the merged extraction below), while the bias, the DAC, the negative-gm pair with its amplitude loop, the test switch and the comparator are still schematics, which is why the status column reads 'on the schematic'. The model row compares the Verilog-A model with those transistors, the logic rows are Icarus runs of the counter and the flow rows come from OpenROAD. All four planted faults (start-up device removed, triode pair in series, two DAC bits exchanged, the counter's edge detector on the first synchroniser flop) are caught in the same run (66 s). The datasheet, doc/datasheet.md, holds the same figures with their margins.
+Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run in a clean clone of commit 13fc5eb under the folder '/tmp/CI Seven/HayGM', with an empty HOME and a read-only copy of the shared folder beside it, on 8 cores. It ended in SIGNOFF PASS for both configurations, with 351 tests passed. The whole of CI took 1748 s and 181.1 CPU-minutes, while the last three runs of a make trim-mismatch ran beside it in its first 16 minutes, so that figure is an upper bound, still above the 150 aimed at (pending row ci_cpu_budget). haygm_ota and haygm_cmfb are simulated from their drawn layouts (the merged extraction below), while the bias, the DAC, the negative-gm pair with its amplitude loop, the test switch and the comparator are still schematics, which is why the status column reads 'on the schematic'. The model row compares the Verilog-A model with those transistors, the logic rows are Icarus runs of the counter and the flow rows come from OpenROAD. All four planted faults (start-up device removed, triode pair in series, two DAC bits exchanged, the counter's edge detector on the first synchroniser flop) are caught in the same run (68 s). The datasheet, doc/datasheet.md, holds the same figures with their margins.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run i
 | f-3dB at the typical corner and mid code, untrimmed, on transistors | at least 9.3, at most 10.7 | 10.386 | MHz | tt | 10.386 | 10.386 | met on the schematic |
 | supply power at mid code, normal mode, from a transient | at most 1.2 | 0.82729 | mW | tt | 0.82729 | 0.82729 | met on the schematic |
 | phase margin of each CMFB loop, on transistors | at least 55 | 78.758 | deg | ff | 78.758 | 97.998 | met on the schematic |
-| each output common mode minus 0.85 V, mismatch included | at least -30, at most 30 | -23.42 | mV | ss sample 4 | -23.42 | 17.065 | met on the schematic |
+| each output common mode minus 0.85 V, mismatch included | at least -30, at most 30 | -23.419 | mV | ss sample 4 | -23.419 | 17.066 | met on the schematic |
 | least VDS - VDSsat of the tails and PMOS loads at code 31, outputs at the peaks of 200 mVpp | at least 0 | 3.274 | mV | ss temp=105 | 3.274 | 203.29 | met on the schematic |
 | bias and output common mode settled after the supply ramp, self-biased start-up | at most 5 | 3.6125 | us | ss | 0 | 3.6125 | met on the schematic |
 | f-3dB implied by the test-mode count against the ac f-3dB at the same code, on transistors | at least -3, at most 3 | 1.118 | % | ff | -1.054 | 1.118 | met on the schematic |
@@ -75,8 +75,8 @@ These are the open design items behind the pending rows.
 - The output conductance rises from 1.47% of G at tt to 3.44% at ss, 105 C, because the loads have only 0.23 V of VSD at 1.08 V (design note Output conductance).
 - Q's mismatch is the largest part of the trimmed error. Over 10 mismatch samples at ss and at ff, Q at 27 C has a sigma of 1.57% at ss and 1.88% at ff, and the test-mode constant k follows it, so one sample matches its trim point by +4.45% at ss and +4.23% at ff and trims to -7.46% at ss, -40 C (document Trim with mismatch; design note Trimmed error budget). The cells' G matching sets it.
 - The amplitude loop rings after the start's overshoot at low supply: the envelope comes back above its final swing by up to 20.7% at ss, 1.08 V, -40 C, and it settles within 5% of its swing 2.03 us after tm at ss, 1.2 V, 27 C, against 2 us (document Test-mode amplitude loop; pending row amplitude_loop_ringing). The count starts 3 us after tm, when every run has settled.
-- The tm deck with the trapezoidal rule (commit 6edbcde, since dropped for gear) stopped with 'timestep too small' on 6 of 20 ss and 1 of 20 ff mismatch samples and at three corner crossings, while the comparator latch regenerates from a small input (design note Test-mode runs that stop with 'timestep too small'). On the amplitude-loop design before its floor on vc, the tm run at tt, 1.2 V, 27 C stopped at 13.10 us, and its rerun at the finer step ran past the bench's time limit; with the floor it finished.
-- A test-mode run takes about 7.8 CPU-minutes with the amplitude loop's 25 devices (about 466 CPU-seconds at tt, ss and ff), and .ci/run on a clean clone of db65aa7 took 2334 s and 198.8 CPU-minutes on 8 cores, against the 150 aimed at and the 190 that keeps a two-core run inside CI's 120 minutes (design note Test-mode run time; pending row ci_cpu_budget). reltol = 2e-3 keeps the counts at tt, ss and ff with 16 to 20% fewer iterations, but it stopped two thd samples' test-mode runs in CI, so it is not used.
+- Test-mode runs can stop with 'timestep too small' when a device evaluation returns NaN during the comparator's evaluation, and no smaller step clears it (design note Test-mode runs that stop with 'timestep too small', fifth round). The bench reruns a stopped run at 0.25 ns, and each run that needs it is a listed miss: on the present design 1 of 40 tm runs of make comparator-offset needed it and 1 of its 40 comparator runs stopped, while the six crossing runs, the twenty trim-mismatch runs and the nine trim points all finished at the 0.5 ns step.
+- A test-mode run takes about 7 CPU-minutes with the amplitude loop's 25 devices (about 400 to 470 CPU-seconds), and .ci/run on a clean clone of 13fc5eb took 1748 s and 181.1 CPU-minutes on 8 cores (db65aa7: 2334 s and 198.8), against the 150 aimed at (design note Test-mode run time; pending row ci_cpu_budget). Five rounds of solver and bench settings are recorded there: every setting that cuts the iterations (reltol = 2e-3, xtrtol = 7, chgtol = 3e-13 C, the trapezoidal rule) also stops runs that finished before, and the bridges, bypass and slower comparator edges save little, so none is used.
 - The Verilog-A model holds no amplitude loop: its pair takes the figures of the loop's greatest tail, where the loop rests without a swing, so the model's test mode swings more than the transistors'. make model-grid, whose last run found the model's test mode dead at 1.08 V and 27 C, has not been rerun on the amplitude-loop design.
 - The trim over the whole grid on the model, with mismatch draws, reaches +8.17% at ss, 1.32 V, 105 C and -7.68% at ff, 1.08 V, 105 C, beyond +/-7%, because the model's k moves with the supply, from 0.966 at 1.08 V to 1.020 at 1.32 V (document Trim of the model over the grid).
 
@@ -152,11 +152,11 @@ The last run (document Corner crossings, commit 8347be2) gave figures in all 48 
 
 ## Trim with mismatch
 
-`make trim-mismatch` runs the trim bench's whole flow (test mode at code 16 and 27 C, the trim procedure, ac at the held code at -40, 27 and 105 C) on 10 mismatch samples at ss and at ff, with a seed of its own (TRIM_MISMATCH_SEED, 7), and writes the document Trim with mismatch in doc/, with stopped runs and misses listed. It takes about 25 minutes with six simulations at a time. Its run on 80fb7da finds Q's sigma at 27 C of 1.57% at ss and 1.88% at ff, one sample that matches its trim point by more than 3% at both corners and misses +/-7% at ss, -40 C, and one ss run that stopped before the bench reran stopped transients (pending row trim_mismatch).
+`make trim-mismatch` runs the trim bench's whole flow (test mode at code 16 and 27 C, the trim procedure, ac at the held code at -40, 27 and 105 C) on 10 mismatch samples at ss and at ff, with a seed of its own (TRIM_MISMATCH_SEED, 7), and writes the document Trim with mismatch in doc/, with stopped runs, runs that needed the finer step and misses listed. It took about 70 minutes with three simulations at a time beside other simulations. Its run on 13fc5eb finished every test mode at the 0.5 ns step and trims every sample within +/-7% (worst +5.85%), but Q's sigma at 27 C is 1.63% at ss and 1.86% at ff, and four samples match their trim point beyond 3% (-4.06% to +5.21%) (pending row trim_mismatch).
 
 ## Comparator offset
 
-`make comparator-offset` runs the tm bench and the comparator bench with 20 mismatch samples at ss and at ff (OFFSET_JOBS=N simulations at a time) and writes the document Comparator offset against the test-mode swing in doc/. Its run on commit 6edbcde (extracted core, degenerated negative-gm tail) gives a comparator offset of 19.9 mV (|mean| + 3 sigma) at ss against half the least peak at X, 27.7 mV (110.9 mVpp), so the budget holds over the runs that gave a figure; six ss and one ff tm run and one ff comparator run stopped with 'timestep too small' and are listed there as failures, so the target fails and comparator_offset_budget stays in signoff/pending.
+`make comparator-offset` runs the tm bench and the comparator bench with 20 mismatch samples at ss and at ff (OFFSET_JOBS=N simulations at a time) and writes the document Comparator offset against the test-mode swing in doc/. Its run on 13fc5eb gives a comparator offset of 19.9 mV (|mean| + 3 sigma) at ss against half the least peak at X, 32.5 mV (130.0 mVpp), and a latch that settles from the least input (0.1 mV beyond each flip point) within 1.02 ns against half the clock period. Every tm run gave a swing, but ss sample 9 finished only at the rerun at the finer step and the comparator run of ff sample 16 stopped with 'timestep too small', so the target fails and comparator_offset_budget stays in signoff/pending.
 
 ## Layout
 

@@ -59,7 +59,7 @@ Every figure below comes from the run named under the table. Figures marked "tra
 
 <!-- results table: written by doc/make_datasheet.py; do not edit by hand -->
 
-Source run: bash .ci/run, clean clone of f319924, 8 cores.
+Source run: clean-clone CI run of 13fc5eb.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
@@ -73,7 +73,7 @@ Source run: bash .ci/run, clean clone of f319924, 8 cores.
 | function_typ | at least 9.3, at most 10.7 MHz | 10.39 MHz | tt | 0.3135 MHz | transistors, extracted core |
 | power | at most 1.2 mW | 0.8273 mW | tt | 0.3727 mW | transistors, extracted core |
 | cmfb_phase_margin | at least 55 deg | 78.76 deg | ff | 23.76 deg | transistors, extracted core |
-| cm_error | at least -30, at most 30 mV | -23.42 mV | ss sample 4 | 6.58 mV | transistors, extracted core |
+| cm_error | at least -30, at most 30 mV | -23.42 mV | ss sample 4 | 6.581 mV | transistors, extracted core |
 | saturation | at least 0 mV | 3.274 mV | ss temp=105 | 3.274 mV | transistors, extracted core |
 | startup | at most 5 us | 3.612 us | ss | 1.388 us | transistors, extracted core |
 | test_mode | at least -3, at most 3 % | 1.118 % | ff | 1.882 % | transistors, extracted core |
