@@ -86,6 +86,6 @@ Where the stops fall moves with every setting, as in the rounds above:
 | abstol = 1e-10 | ss sample 2 without XSPICE devices | finishes |
 | abstol = 1e-10 | tt sample 3 rerun deck; ss sample 3 at 0.5 ns; ss sample 2 rerun deck | stop at 0.72, 0.92 and 6.47 us |
 
-The comparator bench gives a smaller case of the same failure. In `make comparator-offset` on 13fc5eb its ramp at ff sample 16 stopped at 3.92495 us, which is the start of a rising edge of the bench's clock source, with 'trouble with node clkmid' (the node between the two inverters of the bench's clock buffer), and the same deck run by hand with `set ngdebug` reported 'non-convergence, node clkmid is nan' at every retry. There the first inverter's PMOS is on with nearly no VDS; an op of that PMOS and of an NMOS with VDS of 0, +/-1e-21 to +/-1e-7 V gives finite currents, so the NaN is not in the DC currents at such a bias. That deck holds 43 transistors and runs in about a minute, which makes it the case to take the NaN apart on.
+The comparator bench gives a smaller case of the same failure. In `make comparator-offset` on 13fc5eb its ramp at ff sample 16 stopped at 3.92495 us, which is the start of a rising edge of the bench's clock source, with 'trouble with node clkmid' (the node between the two inverters of the bench's clock buffer), and the same deck run by hand with `set ngdebug` reported 'non-convergence, node clkmid is nan' at every retry. There the first inverter's PMOS is on with nearly no VDS; an op of that PMOS and of an NMOS with VDS of 0, +/-1e-21 to +/-1e-7 V gives finite currents, so the NaN is not in the DC currents at such a bias. With every node written, its last accepted point lies exactly on the breakpoint, after steps of 0.6 to 1 ns, with every node quiet (the comparator in reset, its tail drifting up at 0.79 V). No two accepted time points lie closer than 0.19 ps in it or in the two stopped test-mode decks written whole, so a zero step in the integration history is not the cause either. That deck holds 43 transistors and runs in about a minute, which makes it the case to take the NaN apart on.
 
 None is kept. The deck stays at gear, reltol = 1e-3, chgtol = 1e-13 C, vntol = 1e-5 V and a 0.5 ns step, with the rerun at 0.25 ns as a guard whose use is a listed miss. The latch itself settles well within half the clock period from the least input that a count window gives it (comparator bench, t_latch_ns, document Comparator offset against the test-mode swing), so a faster latch is not the cure that the issue expected; the NaN's source inside the device model stays open (pending row test_mode_convergence).
