@@ -168,7 +168,6 @@ def main():
 
     # combine voltage and current injection into each loop gain
     # Tv = -v(A)/v(B) with A the amplifier side, Ti = -i(A to B)/(i(A to B) + i injected).
-    margins = []
     for mode in (0, 1):
         for loop in LOOPS:
             frequency, (amplifier, load) = read_ac(env["dir"] / f"cmfb_v{loop}_mode{mode}.txt", 2)
@@ -178,12 +177,9 @@ def main():
             tv = -amplifier / load
             ti = current / (1 - current)
             gain_db, unity, margin = loop_figures(frequency, (tv * ti - 1) / (tv + ti + 2))
-            margins.append(margin)
             print(f"pm_deg = {margin:.6g}")
             print(f"mode {mode} loop {loop}: dc gain {gain_db:.6g} dB, unity {unity / 1e6:.6g} MHz, "
                   f"margin {margin:.6g} deg")
-    if len(margins) != 4:
-        raise BenchError(f"expected four pm_deg figures, got {len(margins)}")
 
 
 def read_ac(path, count):

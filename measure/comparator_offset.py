@@ -53,8 +53,9 @@ def collect(folder, bench, log_name, name):
     return runs, failed
 
 
-# the tm bench's notice that a stopped transient was run again at a finer step
-RERUN = re.compile(r"rerunning at ([0-9.]+n)")
+# the test-mode benches' notice that a stopped transient was run again at a finer step
+# (benches/haygm_bench.py): group 1 is the step as printed, group 2 its value in ns
+RERUN = re.compile(r"rerunning at (([0-9.]+)n)")
 
 
 def reruns(folder):

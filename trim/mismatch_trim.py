@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from measure.comparator_offset import RERUN  # noqa: E402
 from measure.paths import relative_paths, repository_path  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -33,10 +34,6 @@ def read_figures(log):
         if match:
             found[match.group(1)] = float(match.group(2))
     return found
-
-
-# the bench's notice that a stopped test-mode transient was run again at a finer step
-RERUN = re.compile(r"rerunning at ([0-9.]+)n")
 
 
 def failure_reason(log):
@@ -68,7 +65,7 @@ def collect(folder):
             continue
         rerun = RERUN.search(log.read_text(errors="replace"))
         if rerun:
-            figures["rerun_step_ns"] = float(rerun.group(1))
+            figures["rerun_step_ns"] = float(rerun.group(2))
         runs[sample.name] = figures
     return runs, failed
 
