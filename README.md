@@ -76,7 +76,7 @@ These are the open design items behind the pending rows.
 - Q's mismatch is the largest part of the trimmed error. Over 10 mismatch samples at ss and at ff, Q at 27 C has a sigma of 1.57% at ss and 1.88% at ff, and the test-mode constant k follows it, so one sample matches its trim point by +4.45% at ss and +4.23% at ff and trims to -7.46% at ss, -40 C (document Trim with mismatch; design note Trimmed error budget). The cells' G matching sets it.
 - The amplitude loop rings after the start's overshoot at low supply: the envelope comes back above its final swing by up to 20.7% at ss, 1.08 V, -40 C, and it settles within 5% of its swing 2.03 us after tm at ss, 1.2 V, 27 C, against 2 us (document Test-mode amplitude loop; pending row amplitude_loop_ringing). The count starts 3 us after tm, when every run has settled.
 - Test-mode runs can stop with 'timestep too small' when a device evaluation returns NaN during the comparator's evaluation, and no smaller step clears it (design note Test-mode runs that stop with 'timestep too small', fifth round). The bench reruns a stopped run at 0.25 ns, and each run that needs it is a listed miss: on the present design 1 of 40 tm runs of make comparator-offset needed it and 1 of its 40 comparator runs stopped, while the six crossing runs, the twenty trim-mismatch runs and the nine trim points all finished at the 0.5 ns step.
-- A test-mode run takes about 7 CPU-minutes with the amplitude loop's 25 devices (about 400 to 470 CPU-seconds), and .ci/run on a clean clone of 13fc5eb took 1748 s and 181.1 CPU-minutes on 8 cores (db65aa7: 2334 s and 198.8), against the 150 aimed at (design note Test-mode run time; pending row ci_cpu_budget). Five rounds of solver and bench settings are recorded there: every setting that cuts the iterations (reltol = 2e-3, xtrtol = 7, chgtol = 3e-13 C, the trapezoidal rule) also stops runs that finished before, and the bridges, bypass and slower comparator edges save little, so none is used.
+- A test-mode run takes about 7 CPU-minutes with the amplitude loop's 25 devices (about 400 to 470 CPU-seconds), and .ci/run on a clean clone of bf2a760 took 1559 s and 174.9 CPU-minutes on 8 cores with nothing beside it (13fc5eb: 1748 s and 181.1 with other runs beside it; db65aa7: 2334 s and 198.8), against the 150 aimed at (design note Test-mode run time; pending row ci_cpu_budget). Five rounds of solver and bench settings are recorded there: every setting that cuts the iterations (reltol = 2e-3, xtrtol = 7, chgtol = 3e-13 C, the trapezoidal rule) also stops runs that finished before, and the bridges, bypass and slower comparator edges save little, so none is used.
 - The Verilog-A model holds no amplitude loop: its pair takes the figures of the loop's greatest tail, where the loop rests without a swing, so the model's test mode swings more than the transistors'. make model-grid, whose last run found the model's test mode dead at 1.08 V and 27 C, has not been rerun on the amplitude-loop design.
 - The trim over the whole grid on the model, with mismatch draws, reaches +8.17% at ss, 1.32 V, 105 C and -7.68% at ff, 1.08 V, 105 C, beyond +/-7%, because the model's k moves with the supply, from 0.966 at 1.08 V to 1.020 at 1.32 V (document Trim of the model over the grid).
 
