@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 DRAWN := haygm_ota haygm_cmfb
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup tools python-packages typical test rtl signoff devices law-table layout extract layout-png layout-rules crossings comparator-offset trim-mismatch trim-points amplitude-loop model-spectra model-grid q-budget flow logic clean $(BENCHES) $(SCHEMATIC_BENCHES)
+.PHONY: all setup tools python-packages typical test rtl signoff devices law-table layout extract merge-check layout-png layout-rules crossings comparator-offset trim-mismatch trim-points amplitude-loop model-spectra model-grid q-budget flow logic clean $(BENCHES) $(SCHEMATIC_BENCHES)
 
 all: rtl test
 
@@ -90,11 +90,30 @@ build/layout/%.gds: layout/%.tcl layout/add_extblock.py
 	$(KLAYOUT_PYTHON) layout/add_extblock.py $@
 
 # extract the drawn cells and merge their parallel fingers for the filter benches
-# The filter benches simulate the merged netlists: one instance a device in place of hundreds
-# of fingers keeps a test-mode run near the schematic's time, with the same wiring capacitance.
+# The filter benches simulate the merged netlists: one instance of m copies in place of hundreds
+# of fingers keeps a test-mode run near the schematic's time, with the same devices and wiring capacitance.
 extract: layout
 	signoff extract signoff/haygm_core.toml $(DRAWN)
 	for cell in $(DRAWN); do $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; done
+
+# the ac bench at ff, 1.08 V, 27 C, mid code on the merged netlists and on Magic's, for f-3dB, f0 and Q
+# function_typ judges the tt corner alone, so signoff sim's exit status is not the verdict here: each run must
+# print its three figures.
+MERGE_CHECK_RUNS ?= build/merge_check
+merge-check: rtl extract
+	@mkdir -p $(MERGE_CHECK_RUNS)
+	sed 's#{cell}.merged.spice#{cell}.spice#' $(CONFIG) > $(MERGE_CHECK_RUNS)/haygm_magic.toml
+	@test "$$(grep -c '^extracted = "build/extracted/{cell}.spice"' $(MERGE_CHECK_RUNS)/haygm_magic.toml)" = 2 || \
+	  { echo "merge-check: $(CONFIG) does not name the merged netlists as the two drawn cells' views"; exit 1; }
+	-signoff sim $(CONFIG) ac --corner ff --at vdd=1.08 --at temp=27 --out $(MERGE_CHECK_RUNS)/merged \
+	  > $(MERGE_CHECK_RUNS)/merged.out 2>&1
+	-signoff sim $(MERGE_CHECK_RUNS)/haygm_magic.toml ac --corner ff --at vdd=1.08 --at temp=27 \
+	  --out $(MERGE_CHECK_RUNS)/magic > $(MERGE_CHECK_RUNS)/magic.out 2>&1
+	@for view in merged magic; do \
+	  line=$$(grep -m1 '^ac ff .*f3db_mhz=.*f0_mhz=.*q=' $(MERGE_CHECK_RUNS)/$$view.out) || \
+	    { echo "merge-check: the $$view run printed no f-3dB, f0 and Q; see $(MERGE_CHECK_RUNS)/$$view.out"; exit 1; }; \
+	  echo "merge-check: $$view: $$line"; \
+	done
 
 # write the committed snapshots of the drawn cells
 layout-png: layout

@@ -40,7 +40,7 @@ Vg3p g3p 0 0.85
 Vg3n g3n 0 0.85
 
 * load the outputs with the next stage
-XNEXT yp yn 0 haygm_next_stage
+XNEXT yp yn vbn vbp vref vdd 0 haygm_next_load
 .ends
 
 * place one copy for the voltage and one for the current injection

@@ -1,16 +1,23 @@
 * Bench fixture, next-stage load and clock buffer
 
-* next biquad input, one more transconductor on its own supply
+* next biquad input, one more transconductor on its own supply and bias
 .subckt haygm_next_stage yp yn vss
 Vsupply vddl vss {vdd}
-XLOAD yp yn lp ln lbn lbp lcm vddl vss haygm_ota
-Vlp lp vss 0.85
-Vln ln vss 0.85
 Ibn vddl lbn 10u
 XMBN lbn lbn vss vss sg13_lv_nmos w=8u l=1u ng=2
 Ibp lbp vss 10u
 XMBP lbp lbp vddl vddl sg13_lv_pmos w=104u l=5u ng=13
-Vlcm lcm vss {vdd-0.55}
+Vref lref vss 0.85
+XLOAD yp yn lbn lbp lref vddl vss haygm_next_load
+.ends
+
+* next biquad's transconductor driving its X node, which stands in as its damping (about 1/G) and capacitance
+* The CMFB holds that node as in the biquad, so the transconductor's gate-drain capacitance carries its Miller part.
+.subckt haygm_next_load yp yn vbn vbp vref vdd vss
+XG1 yp yn xp xn vbn vbp cmc vdd vss haygm_ota
+XCM xp xn vref cmc vbn vdd vss haygm_cmfb
+RX xp xn 2.7k
+CX xp xn 2p
 CLP yp vss 50f
 CLN yn vss 50f
 .ends

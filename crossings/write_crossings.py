@@ -98,7 +98,10 @@ def main():
         "The sign-off corners move process, supply, temperature and the passives together: tt at 1.2 V and 27 C, "
         "ss at 1.08 V and -40 C with the resistor, capacitor and HBT corners at wcs, and ff at 1.32 V and 105 C "
         "with them at bcs. Each crossing takes one of these settings of ss or ff to the other end of the "
-        "specification's range and keeps the rest. The shortest bench of every block runs once at each crossing, "
+        "specification's range and keeps the rest, but ff_low_supply_cold, which takes both the supply and the "
+        "temperature of ff to the other end, the low end of the spread of f-3dB over the test-mode oscillation "
+        "frequency. "
+        "The shortest bench of every block runs once at each crossing, "
         "with no mismatch samples, on the merged extraction of the drawn haygm_ota and haygm_cmfb and the "
         "schematics of the other cells; ota_dc runs on the schematic, because it reads devices by name.",
         "",

@@ -27,8 +27,8 @@ VDD = 1.2
 CM = 0.85
 
 # Load Y with the next stage's input, a side, in runs without the kit (model bench at tt,
-# next_ff = 148.93 fF across Y). The model bench loads it with the transistor next stage instead.
-NEXT_STAGE_F = 297.9e-15
+# next_ff = 160.94 fF across Y). The model bench loads it with the transistor next stage instead.
+NEXT_STAGE_F = 321.9e-15
 
 TM_AT = 100e-9
 TM_EDGE = 100e-12
