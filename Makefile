@@ -165,16 +165,21 @@ trim-mismatch: rtl extract
 	  --command "make trim-mismatch (--samples $(TRIM_MISMATCH_SAMPLES) --seed $(TRIM_MISMATCH_SEED))" || status=1; \
 	exit $$status
 
-# the tm bench at the tester's nine trim points (tt, ss and ff at 1.08, 1.2 and 1.32 V, 27 C), written to
-# doc/trim_points.md and doc/trim_points.csv with failed runs listed; the target fails if any run failed, needed
-# the rerun at the finer step or swung outside 120 to 250 mVpp at X
+# the tm bench at the tester's nine trim points (tt, ss and ff at 1.08, 1.2 and 1.32 V, 27 C) and at the eight
+# temperature ends (ss and ff at 1.08 and 1.32 V, -40 and 105 C), written to doc/trim_points.md and
+# doc/trim_points.csv with failed runs listed; the target fails if any run failed, needed the rerun at the finer
+# step or swung outside 120 to 250 mVpp at X
 TRIM_POINTS_JOBS ?= 4
 TRIM_POINTS_RUNS ?= build/trim_points
+TRIM_ENDS_RUNS ?= build/trim_ends
 trim-points: rtl extract
 	status=0; \
 	signoff sim $(CONFIG) tm --corner tt,ss,ff --at vdd=1.08,1.2,1.32 --at temp=27 \
 	  -j $(TRIM_POINTS_JOBS) --out $(TRIM_POINTS_RUNS) || status=1; \
-	$(PYTHON) trim/trim_points.py $(TRIM_POINTS_RUNS) --doc doc/trim_points.md --csv doc/trim_points.csv || status=1; \
+	signoff sim $(CONFIG) tm --corner ss,ff --at vdd=1.08,1.32 --at temp=-40,105 \
+	  -j $(TRIM_POINTS_JOBS) --out $(TRIM_ENDS_RUNS) || status=1; \
+	$(PYTHON) trim/trim_points.py $(TRIM_POINTS_RUNS) --ends $(TRIM_ENDS_RUNS) \
+	  --doc doc/trim_points.md --csv doc/trim_points.csv || status=1; \
 	exit $$status
 
 # the amplitude bench at the nine trim points and at the sign-off corners, written to doc/amplitude_loop.md

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from measure.comparator_offset import FIGURE, figures  # noqa: E402
 from measure.paths import relative_paths, repository_path  # noqa: E402
-from trim.trim_points import FINISHED, LOG, PROCESSES, REASON, SUPPLIES, TEMP, run_folders, source  # noqa: E402
+from trim.trim_points import FINISHED, LOG, PROCESSES, REASON, SUPPLIES, TRIM_TEMP, run_folders, source  # noqa: E402
 
 BENCH = "amplitude"
 COMMAND = "make amplitude-loop"
@@ -80,8 +80,8 @@ def collect(trim_runs, corner_runs, config=CONFIG):
     folders = run_folders(root) if root.is_dir() else {}
     for process in PROCESSES:
         for vdd in SUPPLIES:
-            found, status = read_run(folders.get((process, float(vdd), float(TEMP)), []))
-            rows.append({"process": process, "vdd": float(vdd), "temp": float(TEMP), "figures": found,
+            found, status = read_run(folders.get((process, float(vdd), float(TRIM_TEMP)), []))
+            rows.append({"process": process, "vdd": float(vdd), "temp": float(TRIM_TEMP), "figures": found,
                          "status": status})
 
     root = Path(corner_runs) / "spec" / BENCH

@@ -73,36 +73,42 @@ def run_cli(*arguments):
 
 
 def points_text(rows):
-    # a points file from (process, vdd, ratio or None, status) rows
+    # a points file from (process, vdd, temp, ratio or None, status) rows
     lines = ["# trim points written by tests/test_trim.py", HEADER]
-    for process, vdd, ratio, status in rows:
+    for process, vdd, temp, ratio, status in rows:
         figures = "" if ratio is None else ratio
-        count = "200,10.0,300.0,250.0" if status == "finished" else ",,,"
+        count = "200,10.0,200.0,170.0" if status == "finished" else ",,,"
         error = "0.1" if status == "finished" else ""
-        lines.append(f"{process},{vdd},27,{count},{figures},{error},{status}")
+        lines.append(f"{process},{vdd},{temp},{count},{figures},{error},{status}")
     return "\n".join(lines) + "\n"
 
 
-# greatest before least at 1.08 V, least first at 1.2 V, and one failed point with a ratio far off
+# At 27 C the greatest comes before the least at 1.08 V and the least first at 1.2 V, and one failed point has a
+# ratio far off. The ends at 1.08 and 1.32 V lie outside the trim points' range on either side, and the two
+# unfinished ends would move k a long way if they were not left out.
 KNOWN_ROWS = [
-    ("tt", "1.08", 1.03, "finished"), ("ss", "1.08", 0.98, "finished"), ("ff", "1.08", 0.5, "failed"),
-    ("tt", "1.2", 0.99, "finished"), ("ss", "1.2", 1.01, "finished"), ("ff", "1.2", 1.0, "finished"),
-    ("tt", "1.32", 1.04, "finished"), ("ss", "1.32", 1.0, "finished"), ("ff", "1.32", None, "stopped"),
+    ("tt", "1.08", "27", 1.03, "finished"), ("ss", "1.08", "27", 0.98, "finished"),
+    ("ff", "1.08", "27", 0.5, "failed"),
+    ("tt", "1.2", "27", 0.99, "finished"), ("ss", "1.2", "27", 1.01, "finished"),
+    ("ff", "1.2", "27", 1.0, "finished"),
+    ("tt", "1.32", "27", 1.04, "finished"), ("ss", "1.32", "27", 1.0, "finished"),
+    ("ff", "1.32", "27", None, "stopped"),
+    ("ss", "1.08", "-40", 1.0, "finished"), ("ss", "1.08", "105", 1.01, "finished"),
+    ("ss", "1.32", "-40", 1.02, "finished"), ("ss", "1.32", "105", 1.05, "finished"),
+    ("ff", "1.08", "-40", 0.96, "finished"), ("ff", "1.08", "105", None, "no run folder"),
+    ("ff", "1.32", "-40", 0.2, "swing 90.0 mVpp outside 120 to 250 mVpp"), ("ff", "1.32", "105", 0.97, "finished"),
 ]
 
 
 @pytest.fixture
-def known_points(tmp_path, monkeypatch):
-    # one point away from 27 C, below the least of its supply
-    monkeypatch.setattr(make_law_table, "OTHER_TEMPERATURE_POINTS",
-                        (make_law_table.Point("ff", 1.32, 105.0, 0.97),))
+def known_points(tmp_path):
     path = tmp_path / "points.csv"
     path.write_text(points_text(KNOWN_ROWS))
     return path
 
 
 def test_committed_table_matches_its_generator():
-    # the committed table must come from the nine-point run, so a missing points file fails here
+    # the committed table must come from the trim points and the ends, so a missing points file fails here
     assert make_law_table.POINTS.is_file(), (
         f"{make_law_table.POINTS} is missing, so the committed law table cannot be checked against it")
     committed = haygm_trim.load_law(TRIM / "law_table.csv")
@@ -367,28 +373,45 @@ def test_fit_takes_the_middle_of_each_supply(known_points):
     for vdd, fit in fits.items():
         print(f"{vdd:g} V: k {fit.k:.6f}, farthest {fit.distance_pct:.3f}%, {fit.points} points")
 
-    # check k and the farthest point at each supply
-    assert fits[1.08].k == pytest.approx(1.005) and fits[1.08].points == 2
-    assert fits[1.08].distance_pct == pytest.approx(0.025 / 1.005 * 100)
+    # check k and the farthest point at each supply, where the ends set the least at 1.08 V and both at 1.32 V
+    assert fits[1.08].k == pytest.approx(0.995) and fits[1.08].points == 5
+    assert fits[1.08].distance_pct == pytest.approx(0.035 / 0.995 * 100)
     assert fits[1.2].k == pytest.approx(1.0) and fits[1.2].points == 3
     assert fits[1.2].distance_pct == pytest.approx(1.0)
-    assert fits[1.32].k == pytest.approx(1.005) and fits[1.32].points == 3
-    assert fits[1.32].distance_pct == pytest.approx(0.035 / 1.005 * 100)
+    assert fits[1.32].k == pytest.approx(1.01) and fits[1.32].points == 5
+    assert fits[1.32].distance_pct == pytest.approx(0.04 / 1.01 * 100)
 
-    # check that the points that did not finish are left out and named
-    assert [(point.process, point.vdd, point.status) for point in left_out] == [
-        ("ff", 1.08, "failed"), ("ff", 1.32, "stopped")]
+    # check that the points that did not finish are left out and named, the ends among them
+    assert [(point.process, point.vdd, point.temp, point.status) for point in left_out] == [
+        ("ff", 1.08, 27.0, "failed"), ("ff", 1.32, 27.0, "stopped"), ("ff", 1.08, 105.0, "no run folder"),
+        ("ff", 1.32, -40.0, "swing 90.0 mVpp outside 120 to 250 mVpp")]
+
+
+def test_ends_move_k(known_points, tmp_path):
+    # the same trim points without a single finished end give k from 27 C alone
+    rows = [row if row[2] == "27" else row[:3] + (None, "no run folder") for row in KNOWN_ROWS]
+    path = tmp_path / "no_ends.csv"
+    path.write_text(points_text(rows))
+    alone, left_out = make_law_table.law_fit(path)
+    with_ends, _ = make_law_table.law_fit(known_points)
+    print({vdd: (alone[vdd].k, with_ends[vdd].k) for vdd in alone})
+    assert len(left_out) == 10
+    assert alone[1.08].k == pytest.approx(1.005) and alone[1.32].k == pytest.approx(1.02)
+    assert with_ends[1.08].k == pytest.approx(0.995) and with_ends[1.32].k == pytest.approx(1.01)
+    assert alone[1.2].k == with_ends[1.2].k == pytest.approx(1.0)
 
 
 def test_fit_of_explicit_points():
-    # least and greatest in either order, one or many points a supply
+    # least and greatest in either order, one or many points a supply, an end outside the trim points' range
     point = make_law_table.Point
     fits = make_law_table.fit_k([point("tt", 1.2, 27.0, 1.02), point("ss", 1.2, 27.0, 0.96),
                                  point("tt", 1.08, 27.0, 0.95), point("ss", 1.08, 27.0, 0.97),
-                                 point("ff", 1.08, 27.0, 0.96), point("tt", 1.32, 27.0, 1.1)])
+                                 point("ff", 1.08, 27.0, 0.96), point("tt", 1.32, 27.0, 1.1),
+                                 point("ss", 1.32, 105.0, 1.14)])
     assert fits[1.2].k == pytest.approx(0.99) and fits[1.2].distance_pct == pytest.approx(0.03 / 0.99 * 100)
     assert fits[1.08].k == pytest.approx(0.96) and fits[1.08].distance_pct == pytest.approx(0.01 / 0.96 * 100)
-    assert fits[1.32].k == pytest.approx(1.1) and fits[1.32].distance_pct == 0
+    assert fits[1.32].k == pytest.approx(1.12) and fits[1.32].distance_pct == pytest.approx(0.02 / 1.12 * 100)
+    assert fits[1.32].points == 2
     with pytest.raises(make_law_table.PointsError, match="no finished point at 1.32 V"):
         make_law_table.fit_k([point("tt", 1.2, 27.0, 1.0), point("tt", 1.08, 27.0, 1.0)])
 
@@ -399,20 +422,30 @@ def test_generator_writes_the_fit(known_points, tmp_path, capsys):
     printed = capsys.readouterr().out
     print(printed)
     assert status == 0
-    assert "k at 1.08 V = 1.005000" in printed and "left out ff at 1.32 V, 27 C, not finished (stopped)" in printed
+    assert "k at 1.08 V = 0.995000 from 5 points" in printed
+    assert "left out ff at 1.32 V, 27 C, not finished (stopped)" in printed
+    assert "left out ff at 1.32 V, -40 C, not finished (swing 90.0 mVpp outside 120 to 250 mVpp)" in printed
 
     # check the rows and comments of the written table, and that the trim procedure reads it
     text = output.read_text()
-    assert re.search(r"^k_1\.08,1\.005000\nk_1\.2,1\.000000\nk_1\.32,1\.005000\n", text, flags=re.M)
-    assert f"# greatest distance of a point from its k: {0.025 / 1.005 * 100:.2f}% at 1.08 V, 1.00% at 1.2 V" in text
-    assert "# left out of the fit, not finished: ff at 1.08 V, 27 C (failed), ff at 1.32 V, 27 C (stopped)" in text
-    assert haygm_trim.load_law(output).k_per_supply == pytest.approx((1.005, 1.0, 1.005))
+    assert re.search(r"^k_1\.08,0\.995000\nk_1\.2,1\.000000\nk_1\.32,1\.010000\n", text, flags=re.M)
+    assert "# greatest distance of a point from its k: 3.52% at 1.08 V, 1.00% at 1.2 V, 3.96% at 1.32 V\n" in text
+    assert ("# left out of the fit, not finished: ff at 1.08 V, 27 C (failed), ff at 1.32 V, 27 C (stopped), "
+            "ff at 1.08 V, 105 C (no run folder), ff at 1.32 V, -40 C (swing 90.0 mVpp outside 120 to 250 mVpp)\n"
+            ) in text
+    assert "'Test mode at the trim points and the temperature ends'" in text
+    assert "the temperature ends (ss and ff at -40 and 105 C)" in text
+    assert "ss at 1.08 V, -40 C and ff at 1.32 V, 105 C" not in text
+    assert haygm_trim.load_law(output).k_per_supply == pytest.approx((0.995, 1.0, 1.01))
 
 
 def test_points_case_reads():
     finished, left_out = make_law_table.read_points(POINTS_CASE)
     print(f"{len(finished)} finished, left out {left_out}")
-    assert len(finished) == 8 and [(point.process, point.vdd) for point in left_out] == [("ff", 1.08)]
+    assert len(finished) == 15
+    assert [(point.process, point.vdd, point.temp) for point in left_out] == [("ff", 1.08, 27.0),
+                                                                              ("ff", 1.32, 105.0)]
+    assert [point.temp for point in finished].count(-40.0) == 4 and [point.temp for point in finished].count(105.0) == 3
 
 
 def test_bad_points_fail(tmp_path, capsys):
@@ -429,19 +462,33 @@ def test_bad_points_fail(tmp_path, capsys):
         "bad process": (good.replace("tt,1.2,", "typ,1.2,"), "process 'typ'"),
         "off supply": (good.replace("tt,1.2,", "tt,1.1,"), "none of the trim supplies"),
         "bad supply": (good.replace("tt,1.2,", "tt,high,"), "vdd 'high' is not a number"),
-        "hot point": (good.replace("tt,1.2,27,", "tt,1.2,105,"), "runs at 27 C"),
-        "twice": (good.replace("ss,1.2,", "tt,1.2,"), "tt at 1.2 V appears twice"),
-        "eight rows": ("\n".join(line for line in lines if not line.startswith("ss,1.32,")) + "\n",
-                       "no row for ss at 1.32 V"),
+        "bad temperature": (good.replace("ss,1.08,-40,", "ss,1.08,cold,"), "temp 'cold' is not a number"),
+        "hot trim point": (good.replace("tt,1.2,27,", "tt,1.2,105,"),
+                           "tt at 1.2 V, 105 C is neither a trim point nor a temperature end"),
+        "unknown temperature": (good.replace("ss,1.08,-40,", "ss,1.08,0,"),
+                                "ss at 1.08 V, 0 C is neither a trim point nor a temperature end"),
+        "tt at an end": (good.replace("ss,1.32,105,", "tt,1.32,105,"),
+                         "tt at 1.32 V, 105 C is neither a trim point nor a temperature end"),
+        "end at 1.2 V": (good.replace("ff,1.08,-40,", "ff,1.2,-40,"),
+                         "ff at 1.2 V, -40 C is neither a trim point nor a temperature end"),
+        "twice": (good.replace("ss,1.2,", "tt,1.2,"), "tt at 1.2 V, 27 C appears twice"),
+        "end twice": (good.replace("ss,1.08,105,", "ss,1.08,-40,"), "ss at 1.08 V, -40 C appears twice"),
+        "missing trim point": ("\n".join(line for line in lines if not line.startswith("ss,1.32,27,")) + "\n",
+                               "no row for ss at 1.32 V, 27 C"),
+        "missing end": ("\n".join(line for line in lines if not line.startswith("ff,1.32,105,")) + "\n",
+                        "no row for ff at 1.32 V, 105 C"),
+        "no ends": ("\n".join(lines[:11]) + "\n",
+                    "no row for ss at 1.08 V, -40 C, ss at 1.08 V, 105 C, ss at 1.32 V, -40 C, ss at 1.32 V, 105 C, "
+                    "ff at 1.08 V, -40 C, ff at 1.08 V, 105 C, ff at 1.32 V, -40 C, ff at 1.32 V, 105 C"),
         "blank ratio": (good.replace(",1.03,0.1,finished", ",,0.1,finished"), "f3db_over_fosc '' is not a number"),
         "bad ratio": (good.replace(",1.03,0.1,finished", ",x,0.1,finished"), "f3db_over_fosc 'x' is not"),
         "zero ratio": (good.replace(",1.03,0.1,finished", ",0,0.1,finished"), "must be positive"),
         "bad count": (good.replace("tt,1.2,27,200,", "tt,1.2,27,20.5,"), "count '20.5'"),
         "no status": (good.replace(",0.99,0.1,finished", ",0.99,0.1,"), "status is empty"),
-        "all failed at a supply": (good.replace("1.08,27,200,10.0,300.0,250.0,1.03,0.1,finished",
+        "all failed at a supply": (good.replace("1.08,27,200,10.0,200.0,170.0,1.03,0.1,finished",
                                                 "1.08,27,,,,,,,failed")
-                                   .replace("1.08,27,200,10.0,300.0,250.0,0.98,0.1,finished",
-                                            "1.08,27,,,,,,,failed"), "no trim point at 1.08 V finished"),
+                                   .replace("1.08,27,200,10.0,200.0,170.0,0.98,0.1,finished",
+                                            "1.08,27,,,,,,,failed"), "no trim point at 1.08 V, 27 C finished"),
     }
     for name, (text, message) in cases.items():
         print(f"points {name}")

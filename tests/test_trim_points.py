@@ -1,25 +1,32 @@
-"""Tests of the table of the test mode at the nine trim points"""
+"""Tests of the test-mode table at the trim points and the temperature ends"""
 
 import csv
 import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "trim_points"
 sys.path.insert(0, str(ROOT / "trim"))
+import make_law_table  # noqa: E402
 import trim_points  # noqa: E402
 
 HEADER = ["process", "vdd", "temp", "count", "f_osc_mhz", "x_amp_mvpp", "y_amp_mvpp", "f3db_over_fosc",
           "match_err_pct", "status"]
-ORDER = [(process, vdd) for process in ("tt", "ss", "ff") for vdd in ("1.08", "1.2", "1.32")]
+TRIM_ORDER = [(process, vdd, "27") for process in ("tt", "ss", "ff") for vdd in ("1.08", "1.2", "1.32")]
+END_ORDER = [("ss", "1.08", "-40"), ("ss", "1.08", "105"), ("ss", "1.32", "-40"), ("ss", "1.32", "105"),
+             ("ff", "1.08", "-40"), ("ff", "1.08", "105"), ("ff", "1.32", "-40"), ("ff", "1.32", "105")]
+ORDER = TRIM_ORDER + END_ORDER
 
 
-def generate(tmp_path, tree):
+def generate(tmp_path, tree, ends="complete_ends"):
     # run the generator as make does, writing into tmp_path
     doc, table = tmp_path / "trim_points.md", tmp_path / "trim_points.csv"
     result = subprocess.run([sys.executable, str(ROOT / "trim" / "trim_points.py"), str(CASES / tree),
-                             "--doc", str(doc), "--csv", str(table), "--table", str(CASES / "law_table.csv")], capture_output=True, text=True, timeout=60)
+                             "--ends", str(CASES / ends), "--doc", str(doc), "--csv", str(table),
+                             "--table", str(CASES / "law_table.csv")], capture_output=True, text=True, timeout=60)
     print(result.stdout, result.stderr)
     return result, doc.read_text(), table.read_text()
 
@@ -32,72 +39,96 @@ def csv_rows(text):
     return [dict(zip(HEADER, row)) for row in rows[1:]]
 
 
+def keyed(rows):
+    return {(row["process"], row["vdd"], row["temp"]): row for row in rows}
+
+
 def table_rows(doc):
-    # the document's table as {(process, supply): cells}
+    # the document's table as {(process, supply, temp): cells}
     rows = [[cell.strip() for cell in line.strip().strip("|").split(" | ")]
             for line in doc.splitlines() if line.startswith("| ")]
-    assert rows[0] == ["Process", "Supply (V)", "Count", "X swing (mVpp)", "Y swing (mVpp)", "f-3dB/f_osc",
-                       "Match (%)", "Status"]
-    return {(row[0], row[1]): row[2:] for row in rows[1:]}
+    assert rows[0] == ["Process", "Supply (V)", "Temp (C)", "Count", "X swing (mVpp)", "Y swing (mVpp)",
+                       "f-3dB/f_osc", "Match (%)", "Status"]
+    return {(row[0], row[1], row[2]): row[3:] for row in rows[1:]}
 
 
-# nine finished runs: the table, the CSV in the tester's order, the spread lines and exit 0
+# every run finished: the CSV in the tester's order and then the ends, the document's lines, exit 0
 def test_finished_runs(tmp_path):
     result, doc, text = generate(tmp_path, "complete")
     assert result.returncode == 0
     rows = csv_rows(text)
-    assert [(row["process"], row["vdd"]) for row in rows] == ORDER
-    assert all(row["temp"] == "27" and row["status"] == "finished" for row in rows)
+    assert [(row["process"], row["vdd"], row["temp"]) for row in rows] == ORDER
+    assert all(row["status"] == "finished" for row in rows)
     assert rows[3] == {"process": "ss", "vdd": "1.08", "temp": "27", "count": "178", "f_osc_mhz": "8.8900",
                        "x_amp_mvpp": "157.0", "y_amp_mvpp": "132.5", "f3db_over_fosc": "1.0022",
                        "match_err_pct": "-0.112", "status": "finished"}
+    assert rows[13] == {"process": "ff", "vdd": "1.08", "temp": "-40", "count": "243", "f_osc_mhz": "12.1600",
+                        "x_amp_mvpp": "141.6", "y_amp_mvpp": "119.3", "f3db_over_fosc": "0.9800",
+                        "match_err_pct": "1.957", "status": "finished"}
 
-    # check the document's table, its lines and the rerun note
+    # check the document's table, with the end whose folder names vdd first
     table = table_rows(doc)
     assert list(table) == ORDER
-    assert table[("ff", "1.32")] == ["255", "188.3", "159.5", "0.9922", "0.631", "finished"]
+    assert table[("ff", "1.32", "27")] == ["255", "188.3", "159.5", "0.9922", "0.631", "finished"]
+    assert table[("ff", "1.32", "105")] == ["246", "196.4", "165.3", "0.9935", "0.654", "finished"]
 
-    # the match takes k at each point's own supply from the law table, here 1.02 at 1.2 V
-    assert rows[4]["match_err_pct"] == "1.661"  # 180 counts x 50 kHz x 1.02 against 9.03 MHz
+    # the match takes k at each point's own supply from the law table, here 1.02 at 1.2 V and 1 elsewhere
+    assert keyed(rows)[("ss", "1.2", "27")]["match_err_pct"] == "1.661"  # 180 x 50 kHz x 1.02 against 9.03 MHz
+    assert keyed(rows)[("ss", "1.32", "-40")]["match_err_pct"] == "-2.663"  # 176 x 50 kHz against 9.0408 MHz
     assert "with k at the point's supply from tests/cases/trim_points/law_table.csv" in doc
-    assert doc.startswith("# Test mode at the nine trim points\n")
-    assert "`signoff sim signoff/haygm.toml tm --corner tt,ss,ff --at vdd=1.08,1.2,1.32 --at temp=27` on commit " in doc
-    assert ("1.08 V 0.9873 (tt) to 1.0022 (ss); 1.2 V 0.9952 (ff) to 1.0022 (ss); "
-            "1.32 V 0.9922 (ff) to 1.0198 (ss).") in doc
-    assert "X swing: least 157.0 mVpp (ss, 1.08 V), greatest 190.3 mVpp (tt, 1.32 V)." in doc
+
+    # check the title, both commands and the folders
+    assert doc.startswith("# Test mode at the trim points and the temperature ends\n")
+    assert ("`signoff sim signoff/haygm.toml tm --corner tt,ss,ff --at vdd=1.08,1.2,1.32 --at temp=27` for the "
+            "trim points and `signoff sim signoff/haygm.toml tm --corner ss,ff --at vdd=1.08,1.32 --at temp=-40,105` "
+            "for the temperature ends") in doc
+    assert " on commit " in doc.split("\n\n")[1]
+    assert ("under tests/cases/trim_points/complete/spec/tm for the trim points and under "
+            "tests/cases/trim_points/complete_ends/spec/tm for the ends.") in doc
+
+    # the ends set the least at 1.08 V, the greatest at 1.08 and 1.32 V, and the farthest from k at both
+    assert ("1.08 V 0.9800 (ff, -40 C) to 1.0105 (ss, 105 C); 1.2 V 0.9952 (ff, 27 C) to 1.0022 (ss, 27 C); "
+            "1.32 V 0.9922 (ff, 27 C) to 1.0262 (ss, -40 C).") in doc
+    assert ("Greatest distance of f-3dB/f_osc from k at its supply, with k from "
+            "tests/cases/trim_points/law_table.csv: 1.08 V 2.00% (ff, -40 C, k 1.0000); "
+            "1.2 V 2.43% (ff, 27 C, k 1.0200); 1.32 V 2.62% (ss, -40 C, k 1.0000).") in doc
+    assert "X swing: least 141.6 mVpp (ff, 1.08 V, -40 C), greatest 196.4 mVpp (ff, 1.32 V, 105 C)." in doc
     assert "timestep too small" not in doc
-    assert "under tests/cases/trim_points/complete/spec/tm." in doc
     assert str(ROOT) not in doc + text
 
 
-# stopped, garbled, empty, cut-off and missing runs are listed with their reasons, and the exit is non-zero
+# stopped, garbled, empty, cut-off and missing trim-point runs are listed with their reasons, and the exit is non-zero
 def test_failed_runs_are_listed(tmp_path):
     result, doc, text = generate(tmp_path, "broken")
     assert result.returncode == 1
-    assert "5 of 9 points missed: ss at 1.08 V, ss at 1.2 V, ss at 1.32 V, ff at 1.08 V, ff at 1.32 V" \
-        in result.stderr
-    rows = {(row["process"], row["vdd"]): row for row in csv_rows(text)}
+    assert ("5 of 17 points missed: ss at 1.08 V, 27 C, ss at 1.2 V, 27 C, ss at 1.32 V, 27 C, ff at 1.08 V, 27 C, "
+            "ff at 1.32 V, 27 C\n") in result.stderr
+    rows = keyed(csv_rows(text))
     assert list(rows) == ORDER
 
     # a failed run has empty figure fields and its reason as status
     status = {key: row["status"] for key, row in rows.items()}
-    assert status[("ss", "1.08")] == ("tm bench failed: ngspice failed on test_mode.sp (exit 1); "
-                                      "see test_mode.log in a folder outside the repository")
-    assert status[("ss", "1.2")] == "garbled figure line 'count = 1.8.0' in command.log"
-    assert status[("ss", "1.32")] == "no command.log"
-    assert status[("ff", "1.08")] == "no figure printed; command.log ends with 'running test_mode.sp'"
-    assert status[("ff", "1.32")] == "no run folder"
-    for key in [("ss", "1.08"), ("ss", "1.2"), ("ss", "1.32"), ("ff", "1.08"), ("ff", "1.32")]:
+    assert status[("ss", "1.08", "27")] == ("tm bench failed: ngspice failed on test_mode.sp (exit 1); "
+                                            "see test_mode.log in a folder outside the repository")
+    assert status[("ss", "1.2", "27")] == "garbled figure line 'count = 1.8.0' in command.log"
+    assert status[("ss", "1.32", "27")] == "no command.log"
+    assert status[("ff", "1.08", "27")] == "no figure printed; command.log ends with 'running test_mode.sp'"
+    assert status[("ff", "1.32", "27")] == "no run folder"
+    for key in [("ss", "1.08", "27"), ("ss", "1.2", "27"), ("ss", "1.32", "27"), ("ff", "1.08", "27"),
+                ("ff", "1.32", "27")]:
         assert [rows[key][name] for name in HEADER[3:-1]] == [""] * 6
-    assert rows[("ff", "1.2")]["count"] == "252" and status[("ff", "1.2")] == "finished"
+    assert rows[("ff", "1.2", "27")]["count"] == "252" and status[("ff", "1.2", "27")] == "finished"
+    assert all(status[key] == "finished" for key in END_ORDER)
 
-    # the document lists the same, and its summary lines take the finished runs only
+    # the document lists the same, and its summary lines take the runs with figures only
     table = table_rows(doc)
-    assert table[("ss", "1.32")] == ["-", "-", "-", "-", "-", "no command.log"]
-    assert ("1.08 V 0.9873 (tt) to 0.9873 (tt, 1 of 3 runs finished); 1.2 V 0.9952 (ff) to 1.0010 (tt, 2 of 3 runs "
-            "finished); 1.32 V 1.0076 (tt) to 1.0076 (tt, 1 of 3 runs finished).") in doc
-    assert "X swing: least 173.0 mVpp (tt, 1.08 V), greatest 190.3 mVpp (tt, 1.32 V)." in doc
-    assert "ss at 1.08 V at 0.25n (did not finish)." in doc
+    assert table[("ss", "1.32", "27")] == ["-", "-", "-", "-", "-", "no command.log"]
+    assert ("1.08 V 0.9800 (ff, -40 C) to 1.0105 (ss, 105 C, 5 of 7 runs finished); 1.2 V 0.9952 (ff, 27 C) to "
+            "1.0010 (tt, 27 C, 2 of 3 runs finished); 1.32 V 0.9935 (ff, 105 C) to 1.0262 (ss, -40 C, 5 of 7 runs "
+            "finished).") in doc
+    assert "1.2 V 2.43% (ff, 27 C, k 1.0200); 1.32 V 2.62% (ss, -40 C, k 1.0000)." in doc
+    assert "X swing: least 141.6 mVpp (ff, 1.08 V, -40 C), greatest 196.4 mVpp (ff, 1.32 V, 105 C)." in doc
+    assert "after 'timestep too small': ss at 1.08 V, 27 C (0.25n, did not finish)." in doc
     assert "/home/ci" not in doc + text and str(ROOT) not in doc + text
 
 
@@ -105,15 +136,73 @@ def test_failed_runs_are_listed(tmp_path):
 def test_swing_and_rerun_misses(tmp_path):
     result, doc, text = generate(tmp_path, "misses")
     assert result.returncode == 1
-    assert "3 of 9 points missed: tt at 1.08 V, ss at 1.08 V, ff at 1.32 V" in result.stderr
-    rows = {(row["process"], row["vdd"]): row for row in csv_rows(text)}
-    assert rows[("tt", "1.08")]["status"] == "swing 59.0 mVpp outside 120 to 250 mVpp"
-    assert rows[("tt", "1.08")]["count"] == "205"
-    assert rows[("ff", "1.32")]["status"] == "swing 313.9 mVpp outside 120 to 250 mVpp"
-    assert rows[("ss", "1.08")]["status"] == "finished only after the rerun at 0.25n"
-    assert rows[("ss", "1.08")]["x_amp_mvpp"] == "157.0"
-    assert rows[("tt", "1.2")]["status"] == "finished"
-    assert "after 'timestep too small': ss at 1.08 V at 0.25n (did not finish)." in doc
+    assert "3 of 17 points missed: tt at 1.08 V, 27 C, ss at 1.08 V, 27 C, ff at 1.32 V, 27 C\n" in result.stderr
+    rows = keyed(csv_rows(text))
+    assert rows[("tt", "1.08", "27")]["status"] == "swing 59.0 mVpp outside 120 to 250 mVpp"
+    assert rows[("tt", "1.08", "27")]["count"] == "205"
+    assert rows[("ff", "1.32", "27")]["status"] == "swing 313.9 mVpp outside 120 to 250 mVpp"
+    assert rows[("ss", "1.08", "27")]["status"] == "finished only after the rerun at 0.25n"
+    assert rows[("ss", "1.08", "27")]["x_amp_mvpp"] == "157.0"
+    assert rows[("tt", "1.2", "27")]["status"] == "finished"
+    assert "after 'timestep too small': ss at 1.08 V, 27 C (0.25n, finished at that step)." in doc
+
+
+# ends that stop, go missing, garble, swing too little or need the finer step are misses like the trim points
+def test_end_misses_are_listed(tmp_path):
+    result, doc, text = generate(tmp_path, "complete", ends="end_misses")
+    assert result.returncode == 1
+    assert ("5 of 17 points missed: ss at 1.08 V, -40 C, ss at 1.32 V, -40 C, ff at 1.08 V, -40 C, "
+            "ff at 1.08 V, 105 C, ff at 1.32 V, 105 C\n") in result.stderr
+    rows = keyed(csv_rows(text))
+    assert list(rows) == ORDER
+    status = {key: row["status"] for key, row in rows.items()}
+    assert status[("ss", "1.08", "-40")] == "no run folder"
+    assert status[("ss", "1.32", "-40")] == ("tm bench failed: ngspice failed on test_mode.sp (exit 1); "
+                                             "see test_mode.log in a folder outside the repository")
+    assert status[("ff", "1.08", "-40")] == "swing 104.3 mVpp outside 120 to 250 mVpp"
+    assert status[("ff", "1.08", "105")] == "garbled figure line 'f3db_over_fosc = 0.98.51' in command.log"
+    assert status[("ff", "1.32", "105")] == "finished only after the rerun at 0.25n"
+    assert [status[key] for key in [("ss", "1.08", "105"), ("ss", "1.32", "105"), ("ff", "1.32", "-40")]] == [
+        "finished"] * 3
+    assert rows[("ff", "1.08", "-40")]["f3db_over_fosc"] == "0.9800"
+    assert rows[("ff", "1.08", "105")]["f3db_over_fosc"] == ""
+    assert table_rows(doc)[("ss", "1.08", "-40")] == ["-", "-", "-", "-", "-", "no run folder"]
+    assert ("Rerun at a finer step after 'timestep too small': ss at 1.32 V, -40 C (0.25n, did not finish), "
+            "ff at 1.32 V, 105 C (0.25n, finished at that step).") in doc
+    assert "/home/ci" not in doc + text
+
+    # the law table's fit leaves the missed ends out, so 1.08 V takes its least from a trim point
+    finished, left_out = make_law_table.read_points(tmp_path / "trim_points.csv")
+    fits, _ = make_law_table.law_fit(tmp_path / "trim_points.csv")
+    assert [(point.process, point.vdd, point.temp) for point in left_out] == [
+        ("ss", 1.08, -40.0), ("ss", 1.32, -40.0), ("ff", 1.08, -40.0), ("ff", 1.08, 105.0), ("ff", 1.32, 105.0)]
+    assert len(finished) == 12
+    assert fits[1.08].k == pytest.approx((0.9873 + 1.0105) / 2) and fits[1.08].points == 4
+    assert fits[1.32].k == pytest.approx((0.9922 + 1.0198) / 2) and fits[1.32].points == 5
+
+
+# the law table reads the generator's own CSV, and the ends move k at 1.08 and 1.32 V
+def test_law_table_reads_the_generated_table(tmp_path):
+    result, _, _ = generate(tmp_path, "complete")
+    assert result.returncode == 0
+    fits, left_out = make_law_table.law_fit(tmp_path / "trim_points.csv")
+    for vdd, fit in fits.items():
+        print(f"{vdd:g} V: k {fit.k:.6f} from {fit.points} points")
+    assert left_out == []
+    assert fits[1.08].k == pytest.approx((0.9800 + 1.0105) / 2) and fits[1.08].points == 7
+    assert fits[1.2].k == pytest.approx((0.9952 + 1.0022) / 2) and fits[1.2].points == 3
+    assert fits[1.32].k == pytest.approx((0.9922 + 1.0262) / 2) and fits[1.32].points == 7
+    assert fits[1.08].distance_pct == pytest.approx((1.0105 - 0.9800) / (0.9800 + 1.0105) * 100)
+
+
+# ends are read from the --ends folder only, so a trim-point folder there gives eight missing ends
+def test_ends_come_from_their_own_folder(tmp_path):
+    result, doc, text = generate(tmp_path, "complete", ends="complete")
+    assert result.returncode == 1
+    rows = keyed(csv_rows(text))
+    assert [rows[key]["status"] for key in END_ORDER] == ["no run folder"] * 8
+    assert all(rows[key]["status"] == "finished" for key in TRIM_ORDER)
+    assert "8 of 17 points missed: ss at 1.08 V, -40 C," in result.stderr
 
 
 # a figure that reads nan is a garbled line, so the run fails with that line as its reason
@@ -123,19 +212,34 @@ def test_nan_figure_fails_the_run():
     assert status == "garbled figure line 'x_amp_mvpp = nan' in command.log"
 
 
-# no runs folder at all still writes both files, with nine missing points, and fails
+# no runs folder at all still writes both files, with seventeen missing points, and fails
 def test_no_runs_fails(tmp_path):
-    assert trim_points.main([str(tmp_path / "absent"), "--doc", str(tmp_path / "a.md"),
-                             "--csv", str(tmp_path / "a.csv")]) == 1
+    assert trim_points.main([str(tmp_path / "absent"), "--ends", str(tmp_path / "absent_ends"),
+                             "--doc", str(tmp_path / "a.md"), "--csv", str(tmp_path / "a.csv")]) == 1
     rows = csv_rows((tmp_path / "a.csv").read_text())
-    assert [row["status"] for row in rows] == ["no run folder"] * 9
-    assert "no finished run" in (tmp_path / "a.md").read_text()
+    assert [(row["process"], row["vdd"], row["temp"]) for row in rows] == ORDER
+    assert [row["status"] for row in rows] == ["no run folder"] * 17
+    doc = (tmp_path / "a.md").read_text()
+    assert "1.08 V no finished run; 1.2 V no finished run; 1.32 V no finished run." in doc
+    assert "X swing: no finished run." in doc
 
 
-# run folder names, in either order of their changes; other names are no trim point
+# the ends folder must be named
+def test_ends_folder_is_required(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        trim_points.main([str(CASES / "complete"), "--doc", str(tmp_path / "a.md"), "--csv", str(tmp_path / "a.csv")])
+    assert stop.value.code != 0
+    assert not (tmp_path / "a.md").exists() and not (tmp_path / "a.csv").exists()
+
+
+# run folder names, in either order of their changes and at negative temperatures; other names are no point
 def test_point_key():
     assert trim_points.point_key("ss_temp_27.0_vdd_1.08") == ("ss", 1.08, 27.0)
     assert trim_points.point_key("ff_vdd_1.32_temp_27.0") == ("ff", 1.32, 27.0)
+    assert trim_points.point_key("ss_temp_-40.0_vdd_1.08") == ("ss", 1.08, -40.0)
+    assert trim_points.point_key("ff_vdd_1.32_temp_105.0") == ("ff", 1.32, 105.0)
+    assert trim_points.point_key("ff_temp_-40_vdd_1.32") == ("ff", 1.32, -40.0)
     assert trim_points.point_key("tt_sample_3") is None
     assert trim_points.point_key("tt_temp_27.0_vdd_high") is None
+    assert trim_points.point_key("tt_temp_-_vdd_1.2") is None
     assert trim_points.point_key("tt_temp_27.0_vdd_1.2_cload_1p") is None

@@ -15,6 +15,8 @@ MID_CODE = 16
 SUPPLIES = (1.08, 1.2, 1.32)
 PROCESSES = ("tt", "ss", "ff")
 TRIM_TEMP = 27.0
+TRIM_POINTS = [(process, vdd, TRIM_TEMP) for process in PROCESSES for vdd in SUPPLIES]
+END_POINTS = [(process, vdd, temp) for process in ("ss", "ff") for vdd in (1.08, 1.32) for temp in (-40.0, 105.0)]
 SWEEP = Path(__file__).with_name("code_sweep_tt.txt")
 POINTS = ROOT / "doc" / "trim_points.csv"
 POINT_COLUMNS = ["process", "vdd", "temp", "count", "f_osc_mhz", "x_amp_mvpp", "y_amp_mvpp", "f3db_over_fosc",
@@ -44,15 +46,6 @@ class Fit(NamedTuple):
 class PointsError(ValueError):
     pass
 
-
-# f-3dB over the oscillation frequency at mid code, extracted core, at the sign-off corners whose tm bench runs
-# away from 27 C (signoff sim signoff/haygm.toml tm --corner ss,ff with the amplitude loop, f_osc through the
-# bench's hysteresis). That run came before the floor on the loop node, which left every figure of the nine
-# trim points unchanged to its printed digit.
-OTHER_TEMPERATURE_POINTS = (
-    Point("ss", 1.08, -40.0, 0.9980),
-    Point("ff", 1.32, 105.0, 0.9946),
-)
 
 # f-3dB in MHz at -40, 27 and 105 C with the code held from the 27 C trim, from the trim bench run with the
 # Q-centred capacitors (signoff sim signoff/haygm.toml trim, extracted core; codes 12, 21 and 7 at tt, ss and
@@ -114,11 +107,11 @@ def _trim_supply(text, where):
 
 
 def read_points(path=POINTS):
-    """The finished trim points of the nine-point test-mode run, and the points that did not finish."""
+    """The finished rows of the test-mode run at the trim points and the temperature ends, and the rest."""
     path = Path(path)
     if not path.is_file():
         raise PointsError(f"trim points file {path} does not exist; the law table is fitted from the "
-                          "test-mode run at the nine trim points")
+                          "test-mode run at the trim points and the temperature ends")
     lines = path.read_text().splitlines()
     if not lines or not lines[0].startswith("#"):
         raise PointsError(f"{path}: the first line must be a '#' comment naming the run")
@@ -143,11 +136,12 @@ def read_points(path=POINTS):
             raise PointsError(f"{where}: process {row['process']!r} is none of {', '.join(PROCESSES)}")
         vdd = _trim_supply(row["vdd"], where)
         temp = _point_number(row["temp"], "temp", where)
-        if temp != TRIM_TEMP:
-            raise PointsError(f"{where}: a trim point runs at {TRIM_TEMP:g} C, not {row['temp']} C")
-        if (row["process"], vdd) in seen:
-            raise PointsError(f"{where}: {row['process']} at {vdd:g} V appears twice")
-        seen.add((row["process"], vdd))
+        key = (row["process"], vdd, temp)
+        if key not in TRIM_POINTS and key not in END_POINTS:
+            raise PointsError(f"{where}: {key_name(key)} is neither a trim point nor a temperature end")
+        if key in seen:
+            raise PointsError(f"{where}: {key_name(key)} appears twice")
+        seen.add(key)
         if not row["status"]:
             raise PointsError(f"{where}: the status is empty")
 
@@ -164,10 +158,10 @@ def read_points(path=POINTS):
             raise PointsError(f"{where}: f3db_over_fosc must be positive, got {row['f3db_over_fosc']!r}")
         finished.append(Point(row["process"], vdd, temp, ratio))
 
-    # insist on all nine points
+    # insist on every trim point and every end
     if header is None:
         raise PointsError(f"{path}: no header line '{','.join(POINT_COLUMNS)}'")
-    missing = [f"{process} at {vdd:g} V" for process in PROCESSES for vdd in SUPPLIES if (process, vdd) not in seen]
+    missing = [key_name(key) for key in TRIM_POINTS + END_POINTS if key not in seen]
     if missing:
         raise PointsError(f"{path}: no row for {', '.join(missing)}")
     return finished, left_out
@@ -188,11 +182,12 @@ def fit_k(points):
 def law_fit(points=POINTS):
     finished, left_out = read_points(points)
 
-    # refuse a supply whose k would rest on the other temperatures alone
+    # refuse a supply whose k would rest on the temperature ends alone
     for vdd in SUPPLIES:
-        if not any(point.vdd == vdd for point in finished):
-            raise PointsError(f"{points}: no trim point at {vdd:g} V finished, so its k cannot be fitted")
-    return fit_k(finished + list(OTHER_TEMPERATURE_POINTS)), left_out
+        if not any(point.vdd == vdd and point.temp == TRIM_TEMP for point in finished):
+            raise PointsError(f"{points}: no trim point at {vdd:g} V, {TRIM_TEMP:g} C finished, "
+                              "so its k cannot be fitted")
+    return fit_k(finished), left_out
 
 
 def shown(path):
@@ -200,21 +195,26 @@ def shown(path):
     return path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else str(path)
 
 
+def key_name(key):
+    process, vdd, temp = key
+    return f"{process} at {vdd:g} V, {temp:g} C"
+
+
 def point_name(point):
-    return f"{point.process} at {point.vdd:g} V, {point.temp:g} C"
+    return key_name((point.process, point.vdd, point.temp))
 
 
 def table_text(points=POINTS, sweep=SWEEP):
     law = swept_law(sweep)
     fits, left_out = law_fit(points)
-    others = " and ".join(point_name(point) for point in OTHER_TEMPERATURE_POINTS)
     lines = [
         f"# Generated by trim/make_law_table.py from {shown(sweep)}, the ac f-3dB of every code at tt, and",
-        f"# from the trim points in {shown(points)}. Regenerate it with 'make law-table' instead of editing it.",
+        f"# from {shown(points)}, the table behind 'Test mode at the trim points and the temperature ends'.",
+        "# Regenerate it with 'make law-table' instead of editing it.",
         "# k_V converts the implied oscillation frequency into f-3dB at supply V, and the trim procedure",
         "# interpolates k linearly between supplies. k_V is the middle of the least and the greatest f-3dB over",
-        "# oscillation frequency at mid code among the trim points at V (27 C) and the tm bench's corners at V",
-        f"# ({others}).",
+        "# oscillation frequency at mid code among the finished rows at V. These are the trim points at 27 C",
+        "# (tt, ss and ff) and, at 1.08 and 1.32 V, the temperature ends (ss and ff at -40 and 105 C).",
         "# greatest distance of a point from its k: "
         + ", ".join(f"{fit.distance_pct:.2f}% at {vdd:g} V" for vdd, fit in fits.items()),
     ]
@@ -235,7 +235,8 @@ def table_text(points=POINTS, sweep=SWEEP):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the trim law table.")
-    parser.add_argument("--points", default=str(POINTS), help="trim points of the nine-point test-mode run")
+    parser.add_argument("--points", default=str(POINTS),
+                        help="the test-mode table of the trim points and the temperature ends")
     parser.add_argument("--output", default=str(Path(__file__).with_name("law_table.csv")))
     arguments = parser.parse_args(argv)
 
