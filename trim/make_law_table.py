@@ -47,13 +47,14 @@ class PointsError(ValueError):
     pass
 
 
-# f-3dB in MHz at -40, 27 and 105 C with the code held from the 27 C trim, from the trim bench run with the
-# Q-centred capacitors (signoff sim signoff/haygm.toml trim, extracted core; codes 12, 21 and 7 at tt, ss and
-# ff, picked with the earlier k, which moves each band by well under its width).
+# f-3dB in MHz at -40, 27 and 105 C with the code held from the 27 C trim, from the trim bench run on the
+# extracted core with fingers merged as m copies and the next stage loaded (signoff sim signoff/haygm.toml trim
+# --corner tt,ss,ff on the cells and benches of d30e28f; codes 15, 26 and 9 at tt, ss and ff, picked with k fitted
+# over the trim points and the temperature ends and the earlier target, which picks the same codes).
 HELD_CODE_F3DB_MHZ = {
-    "tt": (8.9927, 9.3327, 9.3258),
-    "ss": (9.1120, 9.5247, 9.2118),
-    "ff": (9.2005, 9.4217, 9.3311),
+    "tt": (9.7634, 10.113, 10.066),
+    "ss": (10.034, 10.439, 10.056),
+    "ff": (9.8958, 10.112, 9.9257),
 }
 SPEC_HZ = 10e6
 

@@ -46,12 +46,12 @@ The tester trims every part once at 27 C at its own supply, and the code is held
 2. Set code 16 on t0 to t4 (t4 high, the others low).
 3. Raise tm. The loop oscillates near its corner, an amplitude loop holds the swing at X near 150 to 190 mVpp within about 2 us, and the counter waits 300 clock periods (3 us) before it counts.
 4. Wait for done, which rises about 1303 clock periods (13.03 us) after tm, the gate of 1300 periods and the synchroniser's delay, and read count[9:0].
-5. Pass the count and the supply that you set in step 1 to the trim procedure: `python3 trim/haygm_trim.py --count N --vdd V`, with V in volts. It prints the supply, k, the code and the five pins. It converts the count to an implied f-3dB (k x count x 50 kHz, with k from trim/law_table.csv at that supply), predicts the f-3dB of every code from the table, and picks the code nearest the 27 C target of 10.175 MHz, which centres the drift from -40 to 105 C on 10 MHz.
+5. Pass the count and the supply that you set in step 1 to the trim procedure: `python3 trim/haygm_trim.py --count N --vdd V`, with V in volts. It prints the supply, k, the code and the five pins. It converts the count to an implied f-3dB (k x count x 50 kHz, with k from trim/law_table.csv at that supply), predicts the f-3dB of every code from the table, and picks the code nearest the 27 C target of 10.160 MHz, which centres the drift from -40 to 105 C on 10 MHz.
 6. Write the code to t0 to t4 and drop tm. The counter resets, and the filter returns to normal operation.
 
 The procedure refuses a part, with a message and exit status 1, when the count lies outside 100 to 400 (the oscillation is broken), when the supply lies outside 1.08 to 1.32 V or is not a number, or when the nearest code is 0 or 31 and still misses the target by more than half a code step. One count near 200 corresponds to 0.5% of the corner.
 
-The ratio of f-3dB to the oscillation frequency depends on the supply, so the law table holds one k for each trim supply (1.08, 1.2 and 1.32 V). At a supply between two of them the procedure interpolates k linearly. Each k is fitted to the trim points at its supply and is regenerated from the test-mode run at the nine trim points (document Test mode at the nine trim points): k is 0.9908 at 1.08 V, 1.0023 at 1.2 V and 1.0064 at 1.32 V, and every trim point lies within 1.46% of its supply's k.
+The ratio of f-3dB to the oscillation frequency depends on the supply, so the law table holds one k for each trim supply (1.08, 1.2 and 1.32 V). At a supply between two of them the procedure interpolates k linearly. Each k is fitted to the test-mode runs at its supply, the trim points at 27 C and, at 1.08 and 1.32 V, ss and ff at -40 and 105 C, where the spread ends (document Test mode at the trim points and the temperature ends): k is 0.9772 at 1.08 V, 0.9918 at 1.2 V and 0.99575 at 1.32 V, every point lies within 2.16% of its supply's k, and the count's implied f-3dB matches the ac f-3dB within -1.84 to +2.29% at every point.
 
 ## Results
 

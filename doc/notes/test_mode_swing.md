@@ -80,7 +80,7 @@ Against the ringing that the loop shows at low supply after the start's overshoo
 | 1.2 V | 227.5 | 239.9 | 214.4 | 1.0018 | 1.0159 | 0.9863 |
 | 1.32 V | 309.1 | 314.8 | 301.6 | 1.0079 | 1.0207 | 0.9937 |
 
-With the amplitude loop (commit a6c2295, document Test mode at the nine trim points):
+With the amplitude loop (`make trim-points` on commit a6c2295, on the merged netlist and the pinned next stage of that commit):
 
 | Point | tt X swing (mVpp) | ss | ff | tt f-3dB/f_osc | ss | ff |
 |---|---|---|---|---|---|---|
@@ -88,6 +88,6 @@ With the amplitude loop (commit a6c2295, document Test mode at the nine trim poi
 | 1.2 V | 160.4 | 163.5 | 160.2 | 1.0025 | 1.0165 | 0.9881 |
 | 1.32 V | 170.9 | 171.6 | 175.1 | 1.0070 | 1.0199 | 0.9929 |
 
-Every run finished without the rerun at the finer step. The swing lies within 147.7 to 175.1 mVpp, so half the least peak is 36.9 mV against the comparator's 19.9 mV offset plus 10 mV. With the clock running, the comparator's kick at every clock edge adds to what the rectifier sees, so the loop settles 10 to 15 mVpp lower than in the runs above without the clock. The tm bench at the sign-off corners' own temperatures reads 152.5 mVpp at ss, -40 C and 190.1 mVpp at ff, 105 C (signoff sim on the amplitude-loop design before its floor). One k per supply (trim procedure) holds every point within 1.46% at 1.08 V, 1.42% at 1.2 V and 1.34% at 1.32 V.
+Every run finished without the rerun at the finer step. The swing lies within 147.7 to 175.1 mVpp, so half the least peak is 36.9 mV against the comparator's 19.9 mV offset plus 10 mV. With the clock running, the comparator's kick at every clock edge adds to what the rectifier sees, so the loop settles 10 to 15 mVpp lower than in the runs above without the clock. The tm bench at the sign-off corners' own temperatures reads 152.5 mVpp at ss, -40 C and 190.1 mVpp at ff, 105 C (signoff sim on the amplitude-loop design before its floor). On that view one k per supply held every point within 1.46% at 1.08 V, 1.42% at 1.2 V and 1.34% at 1.32 V. The present view and fit are in the design note Test-mode match at the fast crossings.
 
 The loop's own bench (`make amplitude-loop`, document Test-mode amplitude loop) runs the test mode for 8 us with the clock held low, and again with the loop opened at the tail gate, held at the closed loop's mean. It reads a swing of 151.3 to 193.5 mVpp over the nine points and the three sign-off corners, a settling within 5% of the final swing in 0.80 to 2.03 us after tm, and a ripple on vc that moves f_osc by 0.126% at most.
