@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches.haygm_bench import ROOT, BenchError, bench_main, environment, includes, run  # noqa: E402
+from benches.haygm_bench import ROOT, BenchError, bench_main, environment, includes, one, ramp, run  # noqa: E402
+from measure.rawfile import last_point  # noqa: E402
 
 TOP = ROOT / "cells" / "haygm.spice"
 CMFB = ROOT / "cells" / "haygm_cmfb.spice"
@@ -159,12 +160,11 @@ def main():
     # what each copy writes: the amplifier and load sides of a voltage injection, the current of a current one
     written = {"vx": "v(vx_ax) v(vx_bx)", "ix": "i(vix)", "vy": "v(vy_ay) v(vy_by)", "iy": "i(viy)"}
     for copy, instance in copies.items():
-        control = [".control"]
         for mode in (0, 1):
-            control += [f"alterparam tm_level = {mode}", "reset", "ac dec 20 1k 2g",
-                        f"wrdata cmfb_{copy}_mode{mode}.txt {written[copy]}"]
-        control.append(".endc")
-        run(env, f"cmfb_{copy}", lines + [*instance, ""] + control)
+            deck = lines + [*instance, ""] + nodesets(env, f"cmfb_{copy}_ramp{mode}", lines + [*instance, ""], mode)
+            control = [".control", f"alterparam tm_level = {mode}", "reset", "ac dec 20 1k 2g",
+                       f"wrdata cmfb_{copy}_mode{mode}.txt {written[copy]}", ".endc"]
+            run(env, f"cmfb_{copy}_mode{mode}", deck + control)
 
     # combine voltage and current injection into each loop gain
     # Tv = -v(A)/v(B) with A the amplifier side, Ti = -i(A to B)/(i(A to B) + i injected).
@@ -180,6 +180,32 @@ def main():
             print(f"pm_deg = {margin:.6g}")
             print(f"mode {mode} loop {loop}: dc gain {gain_db:.6g} dB, unity {unity / 1e6:.6g} MHz, "
                   f"margin {margin:.6g} deg")
+
+
+def nodesets(env, name, lines, mode):
+    """.nodeset lines for every node at the end of a supply ramp in the given mode.
+
+    The plain op of one copy in test mode at ss, 1.32 V, -40 C ended in NaN, and gmin stepping, source
+    stepping and the transient op failed, while the ramp reaches full supply by continuation. The ac
+    analysis then starts its own op from the ramp's last point and solves it to the same tolerance.
+    """
+    control = [".control", f"alterparam tm_level = {mode}", "reset", *ramp(env["vdd"]),
+               "set filetype=ascii", f"write {name}.raw", ".endc"]
+    figures, _ = run(env, name, lines + control)
+    reached = one(figures, "vdd_reached", name)
+    if abs(reached - env["vdd"]) > 1e-6:
+        raise BenchError(f"{name}: the supply ramp ended at {reached:g} V, not {env['vdd']:g} V")
+
+    # keep the circuit's nodes, not the devices' own inner nodes or the sweep
+    try:
+        point = last_point(env["dir"] / f"{name}.raw")
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    settings = [f"{node}={value:.9g}" for node, (kind, value) in point.items()
+                if kind == "voltage" and node.startswith("v(") and "#" not in node and node != "v(v-sweep)"]
+    if not settings:
+        raise BenchError(f"{name}: the supply ramp wrote no node voltage")
+    return [".nodeset " + " ".join(settings[start:start + 8]) for start in range(0, len(settings), 8)] + [""]
 
 
 def read_ac(path, count):

@@ -86,6 +86,25 @@ def fixture(env, code, tm_at=None, drive="quiet", clock=True):
     return lines
 
 
+# The supply ramp's first value as a fraction of the supply, and its steps. At the first value every
+# device is nearly off and Newton starts from zero; each later point starts from the one before.
+RAMP_START = 0.25
+RAMP_STEPS = 30
+
+
+def ramp(vdd):
+    """Lines that find the operating point by a dc sweep of the supply up to vdd, and name its last point n.
+
+    A plain op from zero at ss, 1.32 V, -40 C and code 31 ended in NaN node voltages, and gmin and source
+    stepping failed too (design note Headroom bench operating point at ff, -40 C); the ramp reaches the
+    same circuit at full supply by continuation, the way the supply comes up on a part.
+    """
+    start = round(vdd * RAMP_START, 6)
+    step = (vdd - start) / RAMP_STEPS
+    return [f"dc Vdd {start} {vdd + step / 2} {step}", "let n = length(v(vdd)) - 1",
+            "let vdd_reached = v(vdd)[n]", "echo \"vdd_reached = $&vdd_reached\""]
+
+
 COSIM_IMAGE = "haygm_counter_cosim.vvp"
 
 

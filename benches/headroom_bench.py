@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.haygm_bench import (ROOT, BenchError, bench_main, code_from_environment, environment,  # noqa: E402
-                                 includes, one, run)
+                                 includes, one, ramp, run)
 
 CM_CODES = [0, 16, 31]
 MARGIN_CODE = 31
@@ -85,25 +85,6 @@ def watched_devices(ota):
 def voltage(node):
     # the last point of the supply ramp that stands in for each operating point
     return "0" if node == "0" else f"v({node})[n]"
-
-
-# The supply ramp's first value as a fraction of the supply, and its steps. At the first value every
-# device is nearly off and Newton starts from zero; each later point starts from the one before.
-RAMP_START = 0.25
-RAMP_STEPS = 30
-
-
-def ramp(vdd):
-    """Lines that find the operating point by a dc sweep of the supply up to vdd, and name its last point n.
-
-    A plain op from zero at ss, 1.32 V, -40 C and code 31 ended in NaN node voltages, and gmin and source
-    stepping failed too (design note Headroom bench operating point at ff, -40 C); the ramp reaches the
-    same circuit at full supply by continuation, the way the supply comes up on a part.
-    """
-    start = round(vdd * RAMP_START, 6)
-    step = (vdd - start) / RAMP_STEPS
-    return [f"dc Vdd {start} {vdd + step / 2} {step}", "let n = length(v(vdd)) - 1",
-            "let vdd_reached = v(vdd)[n]", "echo \"vdd_reached = $&vdd_reached\""]
 
 
 def probes(filter_cell, ota, devices):
