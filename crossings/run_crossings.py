@@ -30,8 +30,10 @@ def simulate(crossing, bench):
     folder = BUILD / name
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Pin the temperature, since a row's own temperature sweep would replace it
+    # Pin the temperature and the supply, since a row's own sweep of either would replace the crossing's
+    # or add runs at other settings
     command = ["signoff", "sim", CONFIG, bench, "--corner", name, "--at", f"temp={crossing['temp']}",
+               "--at", f"vdd={crossing['vdd']}",
                "--samples", "0", "-j", "1", "--out", f"build/crossings/{name}/{bench}"]
     if bench in SCHEMATIC:
         command.append("--schematic")
