@@ -204,7 +204,7 @@ The script is stricter than the kit's KLayout deck in two cases. The deck passes
 
 ### Extracted core in the filter benches
 
-signoff/haygm.toml gives both cells their layout, so the filter benches simulate the drawn core. Magic extracts every finger as its own device (234 in haygm_ota), which made a test-mode run take more than 20 minutes. `make extract` therefore runs `signoff extract` and then layout/merge_fingers.py, which merges fingers that share every net, the length and the finger width into one device with ng fingers and their summed junctions. Every wiring capacitor stays as extracted, and signoff/haygm.toml names the merged netlists as the cells' extracted views. The ac bench reads 10.470 MHz at tt and mid code on the merged netlist against 10.514 MHz on Magic's. Each OTA output carries about 163 fF of wiring, most of it to vbp and vdd across the PMOS load rows, and C1 and C2 were resized for the drawn core.
+signoff/haygm.toml gives both cells their layout, so the filter benches simulate the drawn core. Magic extracts every finger as its own device (234 in haygm_ota), which made a test-mode run take more than 20 minutes. `make extract` therefore runs `signoff extract` and then layout/merge_fingers.py, which writes the fingers that share every net and every parameter but their junctions as m copies of one finger, with the finger's own w, l and pre_layout=0 and the group's mean junction areas and perimeters, and drops the dummies, whose terminals all sit on one net (haygm_ota keeps 14 devices, haygm_cmfb 5 and its resistor segments). One device of ng fingers would not be equivalent, because the kit's model card divides the fringe capacitance by ng. Every wiring capacitor stays as extracted, and signoff/haygm.toml names the merged netlists as the cells' extracted views. `make merge-check` runs the ac bench at ff, 1.08 V, 27 C and code 16 on the merged netlist and on Magic's: on 1abf11a both read f-3dB 11.509 MHz, f0 11.984 MHz and Q 0.6826, the same to the printed digit. Each OTA output carries about 163 fF of wiring, most of it to vbp and vdd across the PMOS load rows, and C1 and C2 were resized for the drawn core.
 
 The extracted netlists renumber the devices, so a probe such as @n.xdut.xg1.xt1.nsg13_lv_nmos[vdss] finds nothing. Nets keep their schematic names, and v(xdut.xg1.s1) still works. The headroom bench is therefore a command bench (benches/headroom_bench.py). It reads haygm_ota from the netlist under test, finds every finger of the tails (gate on vbn), the fixed loads (vbp) and the CMFB loads (cmc) by its nets, and reads each finger's vdss in G1 to G4 at the filter's operating point. A device's margin is the least over its fingers. Because the filter's own devices are read, every mismatch sample is measured on its own draws. On the schematic the bench repeats the figures of the plain deck that it replaces within 0.001 mV at tt, ss and ff, mismatch samples included.
 

@@ -32,7 +32,7 @@ The counter is a separate logic block, placed in the digital part of the chip.
 | Temperature | -40 to 105 C |
 | Input common mode | 0.85 V, set by the stage ahead |
 | Source impedance | 1 kOhm a side, as in every bench |
-| Load | the input of one more haygm transconductor and 50 fF a side |
+| Load | the input of one more haygm transconductor, whose outputs drive the next biquad's X node (2.7 kOhm and 2 pF across them, held by its own CMFB), and 50 fF a side |
 | Clock | 100 MHz, 100 ps edges through a buffer, needed only in test mode |
 | Process | tt, ss (with slow resistors and MIM capacitors) and ff (with fast resistors and MIM capacitors) |
 
