@@ -30,40 +30,41 @@ The trim DAC has a vref port beyond the plan's list. Its vbp branch uses vref to
 
 ## Results
 
-Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run in a clean clone of commit 13fc5eb under the folder '/tmp/CI Seven/HayGM', with an empty HOME and a read-only copy of the shared folder beside it, on 8 cores. It ended in SIGNOFF PASS for both configurations, with 351 tests passed. The whole of CI took 1748 s and 181.1 CPU-minutes, while the last three runs of a make trim-mismatch ran beside it in its first 16 minutes, so that figure is an upper bound, still above the 150 aimed at (pending row ci_cpu_budget). haygm_ota and haygm_cmfb are simulated from their drawn layouts (the merged extraction below), while the bias, the DAC, the negative-gm pair with its amplitude loop, the test switch and the comparator are still schematics, which is why the status column reads 'on the schematic'. The model row compares the Verilog-A model with those transistors, the logic rows are Icarus runs of the counter and the flow rows come from OpenROAD. All four planted faults (start-up device removed, triode pair in series, two DAC bits exchanged, the counter's edge detector on the first synchroniser flop) are caught in the same run (68 s). The datasheet, doc/datasheet.md, holds the same figures with their margins.
+Every figure below comes from `signoff run signoff/haygm.toml`, run by .ci/run in a clean clone of commit b1c20d7 under the folder '/tmp/CI Eight/HayGM', with an empty HOME and a read-only copy of the shared folder beside it, on 8 cores with nothing beside it. It ended in SIGNOFF PASS for both configurations, with 361 tests passed. The whole of CI took 2245 s and 255.8 CPU-minutes, above the 150 aimed at and the 190 that keeps a two-core run inside 120 minutes (pending row ci_cpu_budget). haygm_ota and haygm_cmfb are simulated from their drawn layouts (the merged extraction below), while the bias, the DAC, the negative-gm pair with its amplitude loop, the test switch and the comparator are still schematics, which is why the status column reads 'on the schematic'. The model row compares the Verilog-A model with those transistors, the logic rows are Icarus runs of the counter and the flow rows come from OpenROAD. All four planted faults (start-up device removed, triode pair in series, two DAC bits exchanged, the counter's edge detector on the first synchroniser flop) are caught in the same run (86 s). The datasheet, doc/datasheet.md, holds the same figures with their margins.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| f-3dB error from 10 MHz at -40, 27 and 105 C, code held from the 27 C trim, on transistors | at least -7, at most 7 | 4.528 | % | ss | -2.179 | 4.528 | met on the schematic |
-| f-3dB error from 10 MHz at mid code and -40, 27 and 105 C, untrimmed spread (reported) | no limit | 0.592 | % | tt | -19.891 | 24.923 | measured on the schematic (stretch) |
-| passband peaking at the trimmed code, at -40, 27 and 105 C, on transistors | at most 0.5 | 0.0001 | dB | tt | 0 | 0.0001 | met on the schematic |
-| integrated differential output noise, 10 kHz to 10 MHz, at the trimmed code and -40, 27 and 105 C, estimate from .noise, extracted core in the filter | at most 300 | 176.59 | uV | tt | 134.27 | 176.59 | met on the schematic |
-| THD at 200 mVpp differential and 1 MHz, trimmed, mismatch included, on transistors | at most -40 | -52.21 | dBc | ss sample 1 | -67.44 | -52.21 | met on the schematic |
-| THD at 400 mVpp differential and 1 MHz, trimmed, mismatch included | at most -40 | -47.43 | dBc | ss sample 1 | -55.31 | -47.43 | met on the schematic (stretch) |
-| passband gain at 1 MHz after trim, whole circuit with its logic, on transistors | at least -1, at most 1 | -0.631 | dB | ss sample 3 | -0.631 | -0.2112 | met on the schematic |
-| f-3dB at the typical corner and mid code, untrimmed, on transistors | at least 9.3, at most 10.7 | 10.386 | MHz | tt | 10.386 | 10.386 | met on the schematic |
-| supply power at mid code, normal mode, from a transient | at most 1.2 | 0.82729 | mW | tt | 0.82729 | 0.82729 | met on the schematic |
-| phase margin of each CMFB loop, on transistors | at least 55 | 78.758 | deg | ff | 78.758 | 97.998 | met on the schematic |
-| each output common mode minus 0.85 V, mismatch included | at least -30, at most 30 | -23.419 | mV | ss sample 4 | -23.419 | 17.066 | met on the schematic |
-| least VDS - VDSsat of the tails and PMOS loads at code 31, outputs at the peaks of 200 mVpp | at least 0 | 3.274 | mV | ss temp=105 | 3.274 | 203.29 | met on the schematic |
-| bias and output common mode settled after the supply ramp, self-biased start-up | at most 5 | 3.6125 | us | ss | 0 | 3.6125 | met on the schematic |
-| f-3dB implied by the test-mode count against the ac f-3dB at the same code, on transistors | at least -3, at most 3 | 1.118 | % | ff | -1.054 | 1.118 | met on the schematic |
-| Verilog-A model against transistors on f-3dB at mid code, parameters from block runs at the same corner | at least -2, at most 2 | 0.644 | % | ss | 0.239 | 0.644 | met on the schematic |
+| f-3dB error from 10 MHz at -40, 27 and 105 C, code held from the 27 C trim, on transistors | at least -7, at most 7 | 4.388 | % | ss | -2.366 | 4.388 | met on the schematic |
+| f-3dB error from 10 MHz at mid code and -40, 27 and 105 C, untrimmed spread (reported) | no limit | 0.41 | % | tt | -19.996 | 24.601 | measured on the schematic (stretch) |
+| passband peaking at the trimmed code, at -40, 27 and 105 C, on transistors | at most 0.5 | 0 | dB | tt | 0 | 0 | met on the schematic |
+| integrated differential output noise, 10 kHz to 10 MHz, at the trimmed code and -40, 27 and 105 C, estimate from .noise, extracted core in the filter | at most 300 | 176.1 | uV | tt | 133.8 | 176.1 | met on the schematic |
+| THD at 200 mVpp differential and 1 MHz, trimmed, mismatch included, on transistors | at most -40 | -52.28 | dBc | ss sample 2 | -67.31 | -52.28 | met on the schematic |
+| THD at 400 mVpp differential and 1 MHz, trimmed, mismatch included | at most -40 | -44.65 | dBc | ss sample 5 | -56.63 | -44.65 | met on the schematic (stretch) |
+| passband gain at 1 MHz after trim, whole circuit with its logic, on transistors | at least -1, at most 1 | -0.536 | dB | ss sample 1 | -0.536 | 0.0914 | met on the schematic |
+| f-3dB at the typical corner and mid code, untrimmed, on transistors | at least 9.3, at most 10.7 | 10.368 | MHz | tt | 10.368 | 10.368 | met on the schematic |
+| supply power at mid code, normal mode, from a transient | at most 1.2 | 0.8273 | mW | tt | 0.8273 | 0.8273 | met on the schematic |
+| phase margin of each CMFB loop, on transistors | at least 55 | 78.955 | deg | ff | 78.955 | 98.299 | met on the schematic |
+| each output common mode minus 0.85 V, mismatch included | at least -30, at most 30 | -26.424 | mV | ss sample 4 | -26.424 | 19.953 | met on the schematic |
+| least VDS - VDSsat of the tails and PMOS loads at code 31, outputs at the peaks of 200 mVpp | at least 0 | 3.272 | mV | ss temp=105 | 3.272 | 203.3 | met on the schematic |
+| bias and output common mode settled after the supply ramp, self-biased start-up | at most 5 | 3.5675 | us | ss | 0 | 3.5675 | met on the schematic |
+| f-3dB implied by the test-mode count against the ac f-3dB at the same code, on transistors | at least -3, at most 3 | 1.73 | % | ff | -1.063 | 1.73 | met on the schematic |
+| Verilog-A model against transistors on f-3dB at mid code, parameters from block runs at the same corner | at least -2, at most 2 | 0.645 | % | ss | 0.306 | 0.645 | met on the schematic |
 | self-checking counter bench around the filter's behavioural model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs after reset that are X or Z | at most 0 | 0 |  | tt | 0 | 0 | met |
 | DRC violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup and hold slack at the slow corner, 5% derate | at least 0 | 0.3566 | ns | tt | 0.3566 | 0.3566 | met |
 | worst setup and hold slack at the fast corner, 5% derate | at least 0 | 0.1183 | ns | tt | 0.1183 | 0.1183 | met |
 | least step of G between adjacent trim codes 0 to 31, from the model bench's block runs on transistors | at least 0 | 1.404 | % | ff | 1.404 | 1.66 | met on the schematic |
-| differential swing at X in the tm bench's test-mode run, at the corner's own temperature | at least 120, at most 250 | 152.5 | mVpp | ss | 152.5 | 190.4 | met on the schematic |
-| differential swing at X in the trim bench's test-mode run at 27 C | at least 120, at most 250 | 154.8 | mVpp | ss | 154.8 | 175.1 | met on the schematic |
-| differential swing at X in the test-mode run that trims each mismatch sample of the thd bench, at 27 C | at least 120, at most 250 | 127.5 | mVpp | ss sample 3 | 127.5 | 195.3 | met on the schematic |
+| differential swing at X in the tm bench's test-mode run, at the corner's own temperature | at least 120, at most 250 | 152.3 | mVpp | ss | 152.3 | 188 | met on the schematic |
+| f-3dB implied by the test-mode count against the ac f-3dB at the same code, ff at 1.08 V and -40 C | at least -3, at most 3 | 1.915 | % | ff temp=-40 vdd=1.08 | 1.915 | 1.915 | met on the schematic |
+| differential swing at X in the trim bench's test-mode run at 27 C | at least 120, at most 250 | 154.6 | mVpp | ss | 154.6 | 173.6 | met on the schematic |
+| differential swing at X in the test-mode run that trims each mismatch sample of the thd bench, at 27 C | at least 120, at most 250 | 146.2 | mVpp | ss sample 4 | 146.2 | 179.2 | met on the schematic |
 
-The last four rows are the project's own, in signoff/haygm.toml. dac_law_monotonic holds the trim DAC's law monotonic, which the trim procedure's prediction of every code needs. test_mode_swing, trim_swing and thd_swing hold the swing at X of every test-mode run within 120 to 250 mVpp, because a clocked comparator gives a count even when the oscillation has died, and half the least peak must clear the comparator's 19.9 mV offset plus 10 mV.
+The last five rows are the project's own, in signoff/haygm.toml. dac_law_monotonic holds the trim DAC's law monotonic, which the trim procedure's prediction of every code needs. test_mode_swing, trim_swing and thd_swing hold the swing at X of every test-mode run within 120 to 250 mVpp, because a clocked comparator gives a count even when the oscillation has died, and half the least peak must clear the comparator's 19.9 mV offset plus 10 mV. test_mode_ff_cold holds the test-mode match at ff, 1.08 V, -40 C, the low end of the spread of f-3dB over the oscillation frequency, which the sign-off corners leave out.
 
-Every mismatch sample trims (the thd bench's counts run from 163 to 173 at ss, 201 to 214 at tt and 245 to 258 at ff), so the THD and gain rows are measured on all fifteen samples, and no test-mode run of this CI run needed the rerun at the finer step. f3db_trimmed reaches +4.53% at ss, against +3.00% with the single k before, because each supply's k now sits in the middle of its own trim points, which leaves the ss point at 1.08 V 1.68% below its k.
+Every mismatch sample trims (the thd bench's counts run from 163 to 177 at ss, 202 to 218 at tt and 247 to 263 at ff), so the THD and gain rows are measured on all fifteen samples. One test-mode run, that of thd ss sample 2, stopped with 'timestep too small' at 13.18 us at the 0.5 ns step and finished at the rerun at 0.25 ns (pending row test_mode_convergence). f3db_trimmed reaches +4.39% at ss, 27 C, because the ss trim point at 1.08 V lies 1.99% above its supply's k, so its count implies an f-3dB that much too low and the trim picks a code that much too high.
 
-The drawn core's own configuration, `signoff run signoff/haygm_core.toml`, passes in the same CI run: zero DRC errors, LVS match, and a CMFB phase margin of 88.5 deg worst on the extracted core (core bench, 88.5 at tt to 92.8).
+The drawn core's own configuration, `signoff run signoff/haygm_core.toml`, passes in the same CI run: zero DRC errors, LVS match, and a CMFB phase margin of 89.1 deg worst on the extracted core (core bench, 89.1 at ff to 93.6 at ss).
 
 Block figures at tt from `make ota_dc` (schematic) on the haygm_ota of that commit: G = 364 uS, G/gm1 = 0.505 with beta1/beta3 = 4.6, G ripple 1.27% over +/-100 mV and 4.91% over +/-200 mV, differential output conductance 5.34 uS (1.47% of G) per output, output capacitance 742 fF and input capacitance 182 fF. The bias_dac bench gives 9.98 uA mean and 2.27% sigma of the mid-code current over 20 samples at tt (`signoff sim signoff/haygm.toml bias_dac --corner tt --samples 20`).
 
@@ -75,8 +76,8 @@ These are the open design items behind the pending rows.
 - The output conductance rises from 1.47% of G at tt to 3.44% at ss, 105 C, because the loads have only 0.23 V of VSD at 1.08 V (design note Output conductance).
 - Q's mismatch is the largest part of the trimmed error. Over 10 mismatch samples at ss and at ff, Q at 27 C has a sigma of 1.57% at ss and 1.88% at ff, and the test-mode constant k follows it, so one sample matches its trim point by +4.45% at ss and +4.23% at ff and trims to -7.46% at ss, -40 C (document Trim with mismatch; design note Trimmed error budget). The cells' G matching sets it.
 - The amplitude loop rings after the start's overshoot at low supply: the envelope comes back above its final swing by up to 20.7% at ss, 1.08 V, -40 C, and it settles within 5% of its swing 2.03 us after tm at ss, 1.2 V, 27 C, against 2 us (document Test-mode amplitude loop; pending row amplitude_loop_ringing). The count starts 3 us after tm, when every run has settled.
-- Test-mode runs can stop with 'timestep too small' when a device evaluation returns NaN during the comparator's evaluation, and no smaller step clears it (design note Test-mode runs that stop with 'timestep too small', fifth round). The bench reruns a stopped run at 0.25 ns, and each run that needs it is a listed miss: on the earlier merged netlist (13fc5eb) 1 of 40 tm runs of make comparator-offset needed it and 1 of its 40 comparator runs stopped, and the twenty trim-mismatch runs finished at the 0.5 ns step. On the present view the 17 runs of make trim-points and the seven tm runs of make crossings all finished at the 0.5 ns step.
-- A test-mode run takes about 7 CPU-minutes with the amplitude loop's 25 devices (about 400 to 470 CPU-seconds), and .ci/run on a clean clone of bf2a760 took 1559 s and 174.9 CPU-minutes on 8 cores with nothing beside it (13fc5eb: 1748 s and 181.1 with other runs beside it; db65aa7: 2334 s and 198.8), against the 150 aimed at (design note Test-mode run time; pending row ci_cpu_budget). Five rounds of solver and bench settings are recorded there: every setting that cuts the iterations (reltol = 2e-3, xtrtol = 7, chgtol = 3e-13 C, the trapezoidal rule) also stops runs that finished before, and the bridges, bypass and slower comparator edges save little, so none is used.
+- Test-mode runs can stop with 'timestep too small' when a device evaluation returns NaN during the comparator's evaluation, and no smaller step clears it (design note Test-mode runs that stop with 'timestep too small', fifth round). The bench reruns a stopped run at 0.25 ns, and each run that needs it is a listed miss: on the earlier merged netlist (13fc5eb) 1 of 40 tm runs of make comparator-offset needed it and 1 of its 40 comparator runs stopped, and the twenty trim-mismatch runs finished at the 0.5 ns step. On the present view the 17 runs of make trim-points and the seven tm runs of make crossings all finished at the 0.5 ns step, and in the clean-clone CI run of b1c20d7 1 of 22 test-mode runs (thd ss sample 2) needed the rerun.
+- A test-mode run at tt takes 521 CPU-seconds with two runs at a time on the machine of the latest CI run below (543 s there on the view before the fingers were merged as m copies and the next stage was loaded), and 500 to 680 s a run with eight at a time in CI. .ci/run on a clean clone of b1c20d7 took 2245 s and 255.8 CPU-minutes on 8 cores with nothing beside it, with 22 test-mode runs, one of them rerun at the finer step (bf2a760, on an earlier machine: 1559 s and 174.9 CPU-minutes with 21), against the 150 aimed at (design note Test-mode run time; pending row ci_cpu_budget). Five rounds of solver and bench settings are recorded there: every setting that cuts the iterations (reltol = 2e-3, xtrtol = 7, chgtol = 3e-13 C, the trapezoidal rule) also stops runs that finished before, and the bridges, bypass and slower comparator edges save little, so none is used.
 - The Verilog-A model holds no amplitude loop: its pair takes the figures of the loop's greatest tail, where the loop rests without a swing, so the model's test mode swings more than the transistors'. make model-grid, whose last run found the model's test mode dead at 1.08 V and 27 C, has not been rerun on the amplitude-loop design.
 - The trim over the whole grid on the model, with mismatch draws, reaches +8.17% at ss, 1.32 V, 105 C and -7.68% at ff, 1.08 V, 105 C, beyond +/-7%, because the model's k moves with the supply, from 0.966 at 1.08 V to 1.020 at 1.32 V (document Trim of the model over the grid).
 
@@ -94,7 +95,7 @@ Run the project's own tests (measurement code, trim procedure, counter, model, d
 
     make test
 
-`make BENCH CORNER=ss` runs one bench (ac, power, cmfb, headroom, startup, tm, trim, thd, model, or the block benches ota_dc, ota_integrator, bias_dac, comparator, g_temp and code_sweep) at one corner, `make logic` and `make flow` run the counter's benches, `make signoff` runs every row at every corner, and `make devices` repeats the device points of the design note Device points before sizing. Each of these first builds the drawn core and its merged extraction (`make extract`). A test-mode run (13.4 us of transient with the clock, the comparator and the co-simulated counter) takes about 8 minutes of one core on the extracted core, and every thd sample trims itself with one, so the whole sign-off is the longest part of CI. The thd bench's tone runs hold the clock pin low through its buffer, because in normal mode the clock reaches only the comparator's gate, which tm holds shut. That took each tone run from about 52 s to 15 s with THD and gain unchanged to the printed digit at tt, ss and ff (design note Test-mode run time). .ci/run prints its wall time and the CPU time of everything it ran.
+`make BENCH CORNER=ss` runs one bench (ac, power, cmfb, headroom, startup, tm, trim, thd, model, or the block benches ota_dc, ota_integrator, bias_dac, comparator, g_temp and code_sweep) at one corner, `make logic` and `make flow` run the counter's benches, `make signoff` runs every row at every corner, and `make devices` repeats the device points of the design note Device points before sizing. Each of these first builds the drawn core and its merged extraction (`make extract`). A test-mode run (13.4 us of transient with the clock, the comparator and the co-simulated counter) takes about 9 to 11 minutes of one core on the extracted core, and every thd sample trims itself with one, so the whole sign-off is the longest part of CI. The thd bench's tone runs hold the clock pin low through its buffer, because in normal mode the clock reaches only the comparator's gate, which tm holds shut. That took each tone run from about 52 s to 15 s with THD and gain unchanged to the printed digit at tt, ss and ff (design note Test-mode run time). .ci/run prints its wall time and the CPU time of everything it ran.
 
 The clone can sit in any folder, capitals and spaces included. The plain decks name their includes relative to benches/, and the command benches quote every path they write and copy the compiled counter into each run folder, because ngspice lowercases the d_cosim model line (design note Benches in a folder with capitals or a space).
 

@@ -59,34 +59,35 @@ Every figure below comes from the run named under the table. Figures marked "tra
 
 <!-- results table: written by doc/make_datasheet.py; do not edit by hand -->
 
-Source run: clean-clone CI run of 13fc5eb.
+Source run: clean-clone CI run of b1c20d7.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
-| f3db_trimmed | at least -7, at most 7 % | 4.528 % | ss | 2.472 % | transistors, extracted core |
-| f3db_untrimmed | reported (stretch) | 24.92 % | ff |  | transistors, extracted core |
-| peaking | at most 0.5 dB | 0.0001 dB | tt | 0.4999 dB | transistors, extracted core |
-| noise | at most 300 uV | 176.6 uV | tt | 123.4 uV | transistors, extracted core |
-| thd | at most -40 dBc | -52.21 dBc | ss sample 1 | 12.21 dBc | transistors, extracted core |
-| thd_400mvpp | at most -40 dBc (stretch) | -47.43 dBc | ss sample 1 | 7.43 dBc | transistors, extracted core |
-| function_corners | at least -1, at most 1 dB | -0.631 dB | ss sample 3 | 0.369 dB | transistors, extracted core |
-| function_typ | at least 9.3, at most 10.7 MHz | 10.39 MHz | tt | 0.3135 MHz | transistors, extracted core |
+| f3db_trimmed | at least -7, at most 7 % | 4.388 % | ss | 2.612 % | transistors, extracted core |
+| f3db_untrimmed | reported (stretch) | 24.6 % | ff |  | transistors, extracted core |
+| peaking | at most 0.5 dB | 0 dB | tt | 0.5 dB | transistors, extracted core |
+| noise | at most 300 uV | 176.1 uV | tt | 123.9 uV | transistors, extracted core |
+| thd | at most -40 dBc | -52.28 dBc | ss sample 2 | 12.28 dBc | transistors, extracted core |
+| thd_400mvpp | at most -40 dBc (stretch) | -44.65 dBc | ss sample 5 | 4.65 dBc | transistors, extracted core |
+| function_corners | at least -1, at most 1 dB | -0.536 dB | ss sample 1 | 0.464 dB | transistors, extracted core |
+| function_typ | at least 9.3, at most 10.7 MHz | 10.37 MHz | tt | 0.332 MHz | transistors, extracted core |
 | power | at most 1.2 mW | 0.8273 mW | tt | 0.3727 mW | transistors, extracted core |
-| cmfb_phase_margin | at least 55 deg | 78.76 deg | ff | 23.76 deg | transistors, extracted core |
-| cm_error | at least -30, at most 30 mV | -23.42 mV | ss sample 4 | 6.581 mV | transistors, extracted core |
-| saturation | at least 0 mV | 3.274 mV | ss temp=105 | 3.274 mV | transistors, extracted core |
-| startup | at most 5 us | 3.612 us | ss | 1.388 us | transistors, extracted core |
-| test_mode | at least -3, at most 3 % | 1.118 % | ff | 1.882 % | transistors, extracted core |
-| model_agreement | at least -2, at most 2 % | 0.644 % | ss | 1.356 % | model against transistors |
+| cmfb_phase_margin | at least 55 deg | 78.96 deg | ff | 23.96 deg | transistors, extracted core |
+| cm_error | at least -30, at most 30 mV | -26.42 mV | ss sample 4 | 3.576 mV | transistors, extracted core |
+| saturation | at least 0 mV | 3.272 mV | ss temp=105 | 3.272 mV | transistors, extracted core |
+| startup | at most 5 us | 3.567 us | ss | 1.433 us | transistors, extracted core |
+| test_mode | at least -3, at most 3 % | 1.73 % | ff | 1.27 % | transistors, extracted core |
+| model_agreement | at least -2, at most 2 % | 0.645 % | ss | 1.355 % | model against transistors |
 | logic_bench | at most 0 | 0  | tt | 0 | RTL, Icarus |
 | logic_reset | at most 0 | 0  | tt | 0 | RTL, Icarus |
 | flow_violations | at most 0 | 0  | tt | 0 | OpenROAD flow |
 | slack_slow | at least 0 ns | 0.3566 ns | tt | 0.3566 ns | OpenROAD flow, OpenSTA |
 | slack_fast | at least 0 ns | 0.1183 ns | tt | 0.1183 ns | OpenROAD flow, OpenSTA |
 | dac_law_monotonic | at least 0 % | 1.404 % | ff | 1.404 % | transistor block runs of the model bench |
-| test_mode_swing | at least 120, at most 250 mVpp | 152.5 mVpp | ss | 32.5 mVpp | transistors, extracted core |
-| trim_swing | at least 120, at most 250 mVpp | 154.8 mVpp | ss | 34.8 mVpp | transistors, extracted core |
-| thd_swing | at least 120, at most 250 mVpp | 127.5 mVpp | ss sample 3 | 7.5 mVpp | transistors, extracted core |
+| test_mode_swing | at least 120, at most 250 mVpp | 152.3 mVpp | ss | 32.3 mVpp | transistors, extracted core |
+| test_mode_ff_cold | at least -3, at most 3 % | 1.915 % | ff temp=-40 vdd=1.08 | 1.085 % | transistors, extracted core |
+| trim_swing | at least 120, at most 250 mVpp | 154.6 mVpp | ss | 34.6 mVpp | transistors, extracted core |
+| thd_swing | at least 120, at most 250 mVpp | 146.2 mVpp | ss sample 4 | 26.2 mVpp | transistors, extracted core |
 
 <!-- end of results table -->
 

@@ -17,3 +17,5 @@ Three things added up.
 - `make trim-points` also runs ss and ff at 1.08 and 1.32 V, -40 and 105 C, and `make law-table` fits each supply's k as the middle of every point at that supply. The row test_mode_ff_cold holds the match at ff, 1.08 V, -40 C in every sign-off run.
 
 After the fix (document Test mode at the trim points and the temperature ends, same runs), f-3dB/f_osc spans 0.9578 (ff, -40 C) to 0.9966 (ss, 27 C) at 1.08 V, 0.9755 to 1.0081 at 1.2 V and 0.9742 (ff, -40 C) to 1.0173 (ss, 105 C) at 1.32 V. The refit k is 0.9772, 0.9918 and 0.99575, every point lies within 2.16% of its k, and every match lies within -1.840 to +2.291%. The counts run from 162 to 254, so one count is 0.39 to 0.62%, which the 0.71% left at the worst point still covers. No circuit change was needed.
+
+In the clean-clone CI run of b1c20d7 the row test_mode_ff_cold reads +1.915%, and the test_mode row reads -1.063 to +1.730% at tt, ss and ff.

@@ -185,3 +185,7 @@ The XSPICE devices cost a third of the time points only through the trtol = 1 th
 The comparator's edges were slowed in the same deck run to 3.2 us, counting the accepted points a clock period between 2 and 3 us: 64.8 as drawn, 61.2 with the four reset switches at 0.3u/0.5u, 64.4 with only the left and right reset switches so, 64.7 with the clock gate's driver XG3 at a quarter of its strength (0.5u/0.5u and 1u/0.5u), and 60.9 with both. Slower reset and clock-gate edges cut the points by 6% at most, while the evaluation itself (input pair, latch and their buffers) keeps its small steps, so the comparator was left as it is.
 
 The same settings on the stopped decks are in the design note Test-mode runs that stop with 'timestep too small': every setting that cuts the iterations (xtrtol, chgtol, reltol, abstol, the trapezoidal rule) also moves where a run meets the NaN of a device evaluation, and stops runs that finished before. No change is kept. A test-mode run costs about 400 CPU-seconds, and with 21 of them .ci/run stays near the 198.8 CPU-minutes of the clean-clone CI run of db65aa7 (ci_cpu_budget stays in signoff/pending).
+
+## On the view with fingers merged as m copies
+
+Merging the fingers as m copies drops the dummies, and the loaded next stage adds a CMFB and a stand-in X node. On the machine of the clean-clone CI run of b1c20d7, two tm runs at tt side by side took 543 s on the view of ea19d1c and 521 s on the present one. In that CI run, with eight runs at a time, a test-mode run took 500 to 680 s, and the whole of .ci/run 255.8 CPU-minutes with 22 test-mode runs, one of them rerun at 0.25 ns.
