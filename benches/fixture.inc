@@ -12,7 +12,8 @@ XLOAD yp yn lbn lbp lref vddl vss haygm_next_load
 .ends
 
 * next biquad's transconductor driving its X node, which stands in as its damping (about 1/G) and capacitance
-* The CMFB holds that node as in the biquad, so the transconductor's gate-drain capacitance carries its Miller part.
+* Its outputs swing on that node as in the biquad, so its gate-drain capacitance carries the Miller part, and the CMFB
+* holds the node's common mode.
 .subckt haygm_next_load yp yn vbn vbp vref vdd vss
 XG1 yp yn xp xn vbn vbp cmc vdd vss haygm_ota
 XCM xp xn vref cmc vbn vdd vss haygm_cmfb
